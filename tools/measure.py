@@ -1,0 +1,173 @@
+"""The project's measurements of settling, readout offset, loop gain, supply rejection and noise.
+
+Each function takes waveforms already read by waveform.read and returns figures, or raises
+WaveformError when the waveform can't give an honest figure: then the bench prints none and its run
+fails. Every figure that bounds an error is an absolute value (a signed error could pass a row with
+the wrong sign), and every worst-of figure fails when one of its cases is missing.
+"""
+
+import numpy as np
+
+from waveform import WaveformError, falling_edges, rising_edges, window
+
+REFS = ("vrhigh", "vrmid", "vrlow")
+
+
+def settled(t, y, start, end, max_pp):
+    """Refuse a window in which y moves more than max_pp peak-to-peak (DR9: no average over a swing)."""
+    w = window(t, y, start, end)
+    swing = float(w.max() - w.min())
+    if swing > max_pp:
+        raise WaveformError(f"not settled: {swing * 1e6:.1f} uV peak-to-peak in {start:.4g}..{end:.4g} s")
+    return float(w.mean())
+
+
+def dc_figures(t, v, avg_span=2e-6, max_pp=50e-6):
+    """Row 1 and 2 figures from the last avg_span of a power-up transient (dc bench).
+
+    v holds vrhigh, vrmid, vrlow and i_vdd (the current the supply delivers, positive out of it).
+    """
+    end = t[-1]
+    start = end - avg_span
+    ref = {r: settled(t, v[r], start, end, max_pp) for r in REFS}
+    idd = float(window(t, v["i_vdd"], start, end).mean())
+    return {
+        "vdiff_mv": (ref["vrhigh"] - ref["vrlow"]) * 1e3,
+        "vmid_err_mv": (ref["vrmid"] - 0.5 * (ref["vrhigh"] + ref["vrlow"])) * 1e3,
+        "idd_ua": idd * 1e6,
+        **{f"{r}_v": ref[r] for r in REFS},
+    }
+
+
+def kicks_from_phases(t, phases, level):
+    """The DAC's kicks: (time, reference, end of connection), and the pre-charge reference.
+
+    phases maps each reference to its switch drive; a kick is a rising edge. Two drives high at once
+    short two references (DR6): refused.
+    """
+    high = np.vstack([phases[r] > level for r in REFS])
+    if np.any(high.sum(axis=0) > 1):
+        raise WaveformError("overlapping bench phases: two references shorted through the DAC cap")
+    start = [r for r in REFS if phases[r][0] > level]
+    if len(start) != 1:
+        raise WaveformError("the DAC cap is not pre-charged on one reference at the start")
+    kicks = []
+    for r in REFS:
+        falls = falling_edges(t, phases[r], level)
+        for tk in rising_edges(t, phases[r], level):
+            end = next((f for f in falls if f > tk), t[-1])
+            kicks.append((tk, r, end))
+    kicks.sort()
+    return kicks, start[0]
+
+
+def kick_figures(t, v, phases, level, cdac, cdec, settle_times=(250e-9, 150e-9), win=10e-9,
+                 idle_span=1e-6, idle_pp=50e-6, peak_span=20e-9, min_delivered=0.9, min_kicks=12):
+    """Settling after every kick, for every reference, against its idle value (kick bench, DR6).
+
+    For each kick at tk and each settling time T, the error of a reference is its largest absolute
+    deviation from idle in the last win before T (ending earlier if the DAC switch opens first).
+    A kick must have delivered min_delivered of its ideal charge-sharing step
+    (V_old - V_new) * cdac / (cdac + cdec) to the kicked reference within peak_span, or the run fails.
+    Returns the worst error for each settling time, the worst on V(VOTA) if given, and per-kick rows.
+    """
+    kicks, first_ref = kicks_from_phases(t, phases, level)
+    if len(kicks) < min_kicks:
+        raise WaveformError(f"{len(kicks)} kicks, at least {min_kicks} needed")
+    seen = set()
+    prev = first_ref
+    for _, r, _ in kicks:
+        seen.add((prev, r))
+        prev = r
+    missing = [(a, b) for a in REFS for b in REFS if a != b and (a, b) not in seen]
+    if missing:
+        raise WaveformError(f"transitions never kicked: {missing}")
+    t0 = kicks[0][0]
+    nodes = list(REFS) + (["vota"] if "vota" in v else [])
+    idle = {n: settled(t, v[n], t0 - idle_span, t0 - 1e-9, idle_pp) for n in nodes}
+    worst = {T: 0.0 for T in settle_times}
+    worst_vota = {T: 0.0 for T in settle_times}
+    rows = []
+    prev = first_ref
+    for tk, r, end_conn in kicks:
+        ideal = (idle[prev] - idle[r]) * cdac / (cdac + cdec)
+        dev = window(t, v[r], tk, tk + peak_span) - idle[r]
+        delivered = float(np.max(dev * np.sign(ideal))) / abs(ideal)
+        if delivered < min_delivered:
+            raise WaveformError(f"kick at {tk * 1e9:.1f} ns onto {r} delivered {delivered:.0%} of its ideal "
+                                f"step of {ideal * 1e3:.1f} mV")
+        row = {"t_ns": tk * 1e9, "ref": r, "from": prev, "delivered": delivered}
+        for T in settle_times:
+            end = min(tk + T, end_conn)
+            for n in nodes:
+                err = float(np.max(np.abs(window(t, v[n], end - win, end) - idle[n]))) * 1e3
+                row[f"{n}_{T * 1e9:.0f}ns_mv"] = err
+                if n == "vota":
+                    worst_vota[T] = max(worst_vota[T], err)
+                else:
+                    worst[T] = max(worst[T], err)
+        rows.append(row)
+        prev = r
+    return {"worst_mv": worst, "vota_mv": worst_vota if "vota" in v else None, "rows": rows, "idle": idle}
+
+
+def readout_figure(t, v_s, v_f, v_out, v_in, start, end, span=1e-6, max_force_err=0.05e-3, settle_pp=10e-6):
+    """Row 4 for one buffer in its hold window (atest bench).
+
+    read offset = V(ATEST_S) - V(ATEST_F), pin offset = V(OUTx) - V(INx), averaged over the last span
+    of the window; read_err_mv = |read - pin|. The force path must conduct: |V(INx) - V(ATEST_F)| below
+    max_force_err, or the run fails (the tester forces the tap + 20 mV, DR8). A window whose difference
+    still moves by more than settle_pp is refused.
+    """
+    a, b = end - span, end
+    read = settled(t, v_s - v_f, a, b, settle_pp)
+    pin = settled(t, v_out - v_in, a, b, settle_pp)
+    force = float(np.mean(window(t, v_in - v_f, a, b)))
+    if abs(force) >= max_force_err:
+        raise WaveformError(f"force path does not conduct: V(IN) - V(ATEST_F) = {force * 1e3:.3f} mV")
+    return {"read_err_mv": abs(read - pin) * 1e3, "read_mv": read * 1e3, "pin_mv": pin * 1e3,
+            "force_err_mv": force * 1e3}
+
+
+def loop_figures(f, re, im, f_max_dc=10.0):
+    """Phase margin and DC gain of a loop gain T = re + j im (pm bench, DR3, DR9).
+
+    T must be positive at DC (negative feedback); exactly one crossing of |T| = 1, or no figure.
+    """
+    T = re + 1j * im
+    mag = np.abs(T)
+    if f[0] > f_max_dc:
+        raise WaveformError(f"sweep starts at {f[0]:.3g} Hz, above {f_max_dc} Hz")
+    if T[0].real <= 0:
+        raise WaveformError("loop gain is not positive at DC: the loop is not negative feedback")
+    above = mag > 1
+    crossings = np.nonzero(above[:-1] != above[1:])[0]
+    if len(crossings) != 1:
+        raise WaveformError(f"{len(crossings)} unity crossings of the loop gain, exactly one needed")
+    i = crossings[0]
+    # interpolate on log |T| against log f
+    x0, x1 = np.log10(f[i]), np.log10(f[i + 1])
+    y0, y1 = np.log10(mag[i]), np.log10(mag[i + 1])
+    xc = x0 + (0 - y0) * (x1 - x0) / (y1 - y0)
+    phase = np.unwrap(np.angle(T))
+    ph = np.interp(xc, np.log10(f), np.degrees(phase))
+    return {"pm_deg": 180.0 + ph, "ugf_hz": 10 ** xc, "dc_gain_db": 20 * np.log10(mag[0])}
+
+
+def psrr_figure(f, re, im, f_max=1e5):
+    """Worst supply rejection of VRHIGH - VRLOW from the sweep's start to f_max (VDD driven by 1 V ac)."""
+    if f[-1] < f_max:
+        raise WaveformError(f"sweep ends at {f[-1]:.3g} Hz, below {f_max:.3g} Hz")
+    gain = np.abs(re + 1j * im)[f <= f_max]
+    return {"psrr_db": float(-20 * np.log10(gain.max()))}
+
+
+def op_check(op, vdd_lo=10e-6, vdd_hi=1e-3, tol=0.02):
+    """DR9: an .ac or .noise figure stands only on a live operating point (each reference within tol of
+    nominal and a plausible supply current). op maps vrhigh, vrmid, vrlow and i_vdd to values."""
+    nominal = {"vrhigh": 0.8, "vrmid": 0.6, "vrlow": 0.4}
+    bad = [f"{r} = {op[r]:.4f} V" for r in REFS if abs(op[r] - nominal[r]) > tol]
+    if not vdd_lo <= op["i_vdd"] <= vdd_hi:
+        bad.append(f"supply current {op['i_vdd'] * 1e6:.1f} uA")
+    if bad:
+        raise WaveformError("operating point off: " + ", ".join(bad))

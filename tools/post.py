@@ -1,0 +1,154 @@
+#!/usr/bin/env python3
+"""After-run measurement of a ketref bench: reads what the deck wrote in its run folder and prints
+figures as 'name = number'. A waveform it can't measure prints 'error: ...' and exits 1, so the run
+yields no figure.
+
+    python3 tools/post.py BENCH [--dir DIR] [bench options]
+
+DIR defaults to $SIGNOFF_DIR, else the current folder. Benches: dc, kick, atest, psrr, pm, noise.
+"""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import measure  # noqa: E402
+import waveform  # noqa: E402
+from waveform import WaveformError  # noqa: E402
+
+LOOPS = ("bufh", "bufm", "bufl", "ota")
+
+
+def read_values(path):
+    """A 'name value' file that a deck wrote with echo; every line must parse."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: missing")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            if len(fields) != 2:
+                raise ValueError
+            values[fields[0].lower()] = float(fields[1])
+        except ValueError:
+            raise WaveformError(f"{path}:{number}: unparsed line: {line.strip()}") from None
+    return values
+
+
+def emit(name, value, fmt="{:.6g}"):
+    print(f"{name} = {fmt.format(value)}")
+
+
+def post_dc(d, args):
+    v = waveform.read(d / "dc.wav", ["time", "vrhigh", "vrmid", "vrlow", "i_vdd"])
+    fig = measure.dc_figures(v["time"], v)
+    for r in measure.REFS:
+        emit(f"{r}_v", fig[f"{r}_v"])
+    for name in ("vdiff_mv", "vmid_err_mv", "idd_ua"):
+        emit(name, fig[name])
+
+
+def post_kick(d, args):
+    names = ["time", "vrhigh", "vrmid", "vrlow", "vota", "ph_h", "ph_m", "ph_l"]
+    v = waveform.read(d / "kick.wav", names, min_rows=1000)
+    phases = {"vrhigh": v["ph_h"], "vrmid": v["ph_m"], "vrlow": v["ph_l"]}
+    level = 0.5 * max(float(p.max()) for p in phases.values())
+    fig = measure.kick_figures(v["time"], v, phases, level, args.cdac, args.cdec)
+    for row in fig["rows"]:
+        print(f"# kick {row['t_ns']:8.1f} ns {row['from']:>6} -> {row['ref']:<6} delivered {row['delivered']:.0%}  "
+              + "  ".join(f"{k}={row[k]:.4f}" for k in row if k.endswith("_mv")))
+    emit("vota_err_mv", fig["vota_mv"][250e-9])
+    emit("vota_err150_mv", fig["vota_mv"][150e-9])
+    emit("settle_mv", fig["worst_mv"][250e-9])
+    emit("settle150_mv", fig["worst_mv"][150e-9])
+
+
+def inc_params(path):
+    """The .param lines of the generated controller sequence (hold windows of the atest bench)."""
+    params = {}
+    for line in Path(path).read_text().splitlines():
+        m = re.match(r"\s*\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line, re.I)
+        if m:
+            params[m.group(1).lower()] = float(m.group(2))
+    return params
+
+
+def post_atest(d, args):
+    names = ["time", "atest_s", "atest_f", "outh", "inh", "outm", "inm", "outl", "inl"]
+    v = waveform.read(d / "atest.wav", names, min_rows=1000)
+    params = inc_params(args.seq)
+    for key, out, inn in (("h", "outh", "inh"), ("m", "outm", "inm"), ("l", "outl", "inl")):
+        try:
+            start, end = params[f"t_{key}_start"], params[f"t_{key}_end"]
+        except KeyError:
+            raise WaveformError(f"{args.seq}: no hold window t_{key}_start/t_{key}_end") from None
+        fig = measure.readout_figure(v["time"], v["atest_s"], v["atest_f"], v[out], v[inn], start, end)
+        print(f"# buffer {key}: read {fig['read_mv']:.4f} mV, pin {fig['pin_mv']:.4f} mV, "
+              f"force error {fig['force_err_mv'] * 1e3:.2f} uV")
+        emit("read_err_mv", fig["read_err_mv"])
+
+
+def checked_op(d):
+    op = read_values(d / "op.txt")
+    missing = [k for k in ("vrhigh", "vrmid", "vrlow", "i_vdd") if k not in op]
+    if missing:
+        raise WaveformError(f"op.txt lacks {missing}")
+    measure.op_check(op)
+    return op
+
+
+def post_psrr(d, args):
+    checked_op(d)
+    v = waveform.read(d / "psrr.wav", ["frequency", "vre", "vim"])
+    emit("psrr_db", measure.psrr_figure(v["frequency"], v["vre"], v["vim"])["psrr_db"])
+
+
+def post_pm(d, args):
+    checked_op(d)
+    for loop in LOOPS:
+        v = waveform.read(d / f"pm_{loop}.wav", ["frequency", "tre", "tim"])
+        fig = measure.loop_figures(v["frequency"], v["tre"], v["tim"])
+        emit(f"{loop}_dc_gain_db", fig["dc_gain_db"])
+        emit(f"{loop}_ugf_mhz", fig["ugf_hz"] / 1e6)
+        emit("pm_deg", fig["pm_deg"])
+
+
+def post_noise(d, args):
+    checked_op(d)
+    n = read_values(d / "noise.txt")
+    # The ladder's own units seen at MID (25 k || 25 k) must make thermal noise (known trap: rppd).
+    kt4 = 4 * 1.380649e-23 * (273.15 + float(os.environ.get("SIGNOFF_TEMP", "27")))
+    expect = (kt4 * n["r_mid_ohm"]) ** 0.5
+    ratio = n["ladder_density"] / expect
+    print(f"# ladder thermal noise at MID: {n['ladder_density'] * 1e9:.2f} nV/rtHz, "
+          f"{ratio:.2f} of sqrt(4kTR)")
+    if not 0.7 <= ratio <= 1.3:
+        raise WaveformError(f"the rppd ladder makes {ratio:.2f} of its thermal noise: .noise can't be trusted")
+    emit("noise_uvrms", n["onoise_total"] * 1e6)
+
+
+def main(argv=None):
+    p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    p.add_argument("bench", choices=["dc", "kick", "atest", "psrr", "pm", "noise"])
+    p.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    p.add_argument("--cdac", type=float, default=4e-12, help="kick bench: DAC cap (F)")
+    p.add_argument("--cdec", type=float, default=20e-12, help="kick bench: decoupling cap (F)")
+    p.add_argument("--seq", default="benches/atest_ctrl.inc", help="atest bench: the controller's sequence")
+    args = p.parse_args(argv)
+    try:
+        globals()[f"post_{args.bench}"](Path(args.dir), args)
+    except WaveformError as e:
+        print(f"error: {args.bench}: {e}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
