@@ -57,8 +57,8 @@ def test_known_exponential():
     tau = 40e-9
     t, v, ph = burst(lambda k, r, dt, step: step * np.exp(-dt / tau))
     fig = kick(t, v, ph)
-    # worst at the start of the window, 10 ns before the switch opens at 248 ns (or 150 ns)
-    expect250 = 400 / 6 * np.exp(-(PERIOD - GAP - 10e-9) / tau)
+    # worst at the start of the window: 10 ns before 1 ns before the switch opens at 248 ns (or 150 ns)
+    expect250 = 400 / 6 * np.exp(-(PERIOD - GAP - 1e-9 - 10e-9) / tau)
     expect150 = 400 / 6 * np.exp(-(150e-9 - 10e-9) / tau)
     assert fig["worst_mv"][250e-9] == pytest.approx(expect250, rel=0.01)
     assert fig["worst_mv"][150e-9] == pytest.approx(expect150, rel=0.01)
@@ -74,7 +74,7 @@ def test_worst_of_unequal_values_either_order(slow_kick):
         return step * np.exp(-dt / tau)
     fig = kick(*burst(resp))
     slow_step = abs(IDLE[ORDER[slow_kick - 1]] - IDLE[ORDER[slow_kick]]) * 1e3 / 6
-    expect = slow_step * np.exp(-(PERIOD - GAP - 10e-9) / 60e-9)
+    expect = slow_step * np.exp(-(PERIOD - GAP - 1e-9 - 10e-9) / 60e-9)
     assert fig["worst_mv"][250e-9] == pytest.approx(expect, rel=0.01)
 
 
@@ -225,3 +225,12 @@ def test_dead_operating_point_gives_no_figure():
     with pytest.raises(WaveformError, match="operating point"):
         measure.op_check({"vrhigh": 0.8, "vrmid": 0.6, "vrlow": 0.05, "i_vdd": 3e-4})
     measure.op_check({"vrhigh": 0.801, "vrmid": 0.6, "vrlow": 0.399, "i_vdd": 3e-4})
+
+
+def test_sequence_params_are_read_with_their_suffixes(tmp_path):
+    inc = tmp_path / "seq.inc"
+    inc.write_text("* generated\n.param t_h_start=800.000n t_h_end=8.8u\n.param t_none_end=34900n\n")
+    assert post.inc_params(inc) == pytest.approx({"t_h_start": 800e-9, "t_h_end": 8.8e-6, "t_none_end": 34.9e-6})
+    inc.write_text(".param t_h_start=8x00n\n")
+    with pytest.raises(WaveformError):
+        post.inc_params(inc)

@@ -62,11 +62,13 @@ def kicks_from_phases(t, phases, level):
 
 
 def kick_figures(t, v, phases, level, cdac, cdec, settle_times=(250e-9, 150e-9), win=10e-9,
-                 idle_span=1e-6, idle_pp=50e-6, peak_span=20e-9, min_delivered=0.9, min_kicks=12):
+                 idle_span=1e-6, idle_pp=50e-6, peak_span=20e-9, min_delivered=0.9, min_kicks=12,
+                 switch_margin=1e-9):
     """Settling after every kick, for every reference, against its idle value (kick bench, DR6).
 
     For each kick at tk and each settling time T, the error of a reference is its largest absolute
-    deviation from idle in the last win before T (ending earlier if the DAC switch opens first).
+    deviation from idle in the last win before T, ending switch_margin before the DAC switch starts to
+    open if that comes first (the next kick's own charge injection is the next kick's).
     A kick must have delivered min_delivered of its ideal charge-sharing step
     (V_old - V_new) * cdac / (cdac + cdec) to the kicked reference within peak_span, or the run fails.
     Returns the worst error for each settling time, the worst on V(VOTA) if given, and per-kick rows.
@@ -82,9 +84,10 @@ def kick_figures(t, v, phases, level, cdac, cdec, settle_times=(250e-9, 150e-9),
     missing = [(a, b) for a in REFS for b in REFS if a != b and (a, b) not in seen]
     if missing:
         raise WaveformError(f"transitions never kicked: {missing}")
-    t0 = kicks[0][0]
+    # idle ends before the pre-charge switch opens (its own charge injection is part of the first kick)
+    t0 = min([kicks[0][0]] + falling_edges(t, phases[first_ref], level)[:1]) - 1e-9
     nodes = list(REFS) + (["vota"] if "vota" in v else [])
-    idle = {n: settled(t, v[n], t0 - idle_span, t0 - 1e-9, idle_pp) for n in nodes}
+    idle = {n: settled(t, v[n], t0 - idle_span, t0, idle_pp) for n in nodes}
     worst = {T: 0.0 for T in settle_times}
     worst_vota = {T: 0.0 for T in settle_times}
     rows = []
@@ -98,7 +101,7 @@ def kick_figures(t, v, phases, level, cdac, cdec, settle_times=(250e-9, 150e-9),
                                 f"step of {ideal * 1e3:.1f} mV")
         row = {"t_ns": tk * 1e9, "ref": r, "from": prev, "delivered": delivered}
         for T in settle_times:
-            end = min(tk + T, end_conn)
+            end = min(tk + T, end_conn - switch_margin)
             for n in nodes:
                 err = float(np.max(np.abs(window(t, v[n], end - win, end) - idle[n]))) * 1e3
                 row[f"{n}_{T * 1e9:.0f}ns_mv"] = err
@@ -159,6 +162,8 @@ def psrr_figure(f, re, im, f_max=1e5):
     if f[-1] < f_max:
         raise WaveformError(f"sweep ends at {f[-1]:.3g} Hz, below {f_max:.3g} Hz")
     gain = np.abs(re + 1j * im)[f <= f_max]
+    if not gain.max() > 0:
+        raise WaveformError("no response to the supply at all: the ac source does not reach the circuit")
     return {"psrr_db": float(-20 * np.log10(gain.max()))}
 
 

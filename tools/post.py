@@ -70,13 +70,24 @@ def post_kick(d, args):
     emit("settle150_mv", fig["worst_mv"][150e-9])
 
 
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    """A SPICE number such as 800.000n or 1.5meg; anything else raises WaveformError."""
+    m = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?s?", text.strip().lower())
+    if not m:
+        raise WaveformError(f"not a SPICE number: {text}")
+    return float(m.group(1)) * SUFFIX.get(m.group(2), 1.0)
+
+
 def inc_params(path):
-    """The .param lines of the generated controller sequence (hold windows of the atest bench)."""
+    """The plain-number .param values of the generated controller sequence (the atest hold windows)."""
     params = {}
     for line in Path(path).read_text().splitlines():
-        m = re.match(r"\s*\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line, re.I)
-        if m:
-            params[m.group(1).lower()] = float(m.group(2))
+        if line.strip().lower().startswith(".param"):
+            for name, value in re.findall(r"(\w+)\s*=\s*([^\s{}]+)", line):
+                params[name.lower()] = spice_number(value)
     return params
 
 

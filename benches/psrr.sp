@@ -1,0 +1,18 @@
+* ketref psrr bench (row 5): VRHIGH - VRLOW against a 1 V ac on VDD, 1 Hz to 100 kHz, normal mode.
+* The bandgap voltage and the bias current come from ideal sources here: the figure is ketref's own.
+* tools/post.py psrr checks the operating point first (DR9) and prints the worst rejection.
+.include spice/ketref.spice
+.include benches/common_normal.inc
+VDD vdd 0 DC {vdd} AC 1
+
+.control
+op
+.include benches/op_check.inc
+ac dec 10 1 100k
+let vre = real(v(vrhigh) - v(vrlow))
+let vim = imag(v(vrhigh) - v(vrlow))
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.wav vre vim
+.endc
+.end
