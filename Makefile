@@ -2,6 +2,9 @@
 # Every simulation goes through signoff (a tool the project needs, on PATH), which loads the kit's
 # models for the corner; runs land in build/signoff/.
 
+SHELL   := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 CONFIG  := signoff/ketref.toml
 SIM     := signoff sim $(CONFIG)
 PYTHON  ?= python3
@@ -30,7 +33,9 @@ mc:
 	@for c in $(CORNERS); do $(SIM) dc --corner $$c || exit 1; done
 
 logic:
-	bash tb/run_logic.sh
+	mkdir -p build
+	bash tb/run_logic.sh | tee build/logic.log
+	grep -qx 'failures = 0' build/logic.log
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -8,15 +8,16 @@
 VDD vdd 0 {vdd}
 
 .param t0=3u tp=250n tg=2n tr=0.2n tpw={tp-tg-tr}
-* the DAC cap (top plate 'dac') and its three switches; 40/0.13 N with 80/0.13 P is ~60 Ohm at typ,
-* so the switch's RC with the caps in series (3.3 pF) is 0.2 ns: the kick arrives whole
+* the DAC cap (top plate 'dac') and its three switches, sized at slow (1.08 V, -40 C) for 0.6 V:
+* 80/0.13 N with 160/0.13 P; the measurement fails the run unless the cap has covered 90% of its step
+* within 20 ns of each kick
 XCdac dac 0 cap_cmim w=51.6u l=51.6u m=1
-XSNH vrhigh ph_h dac 0 sg13_lv_nmos w=40u l=0.13u ng=8
-XSPH vrhigh phb_h dac vdd sg13_lv_pmos w=80u l=0.13u ng=16
-XSNM vrmid ph_m dac 0 sg13_lv_nmos w=40u l=0.13u ng=8
-XSPM vrmid phb_m dac vdd sg13_lv_pmos w=80u l=0.13u ng=16
-XSNL vrlow ph_l dac 0 sg13_lv_nmos w=40u l=0.13u ng=8
-XSPL vrlow phb_l dac vdd sg13_lv_pmos w=80u l=0.13u ng=16
+XSNH vrhigh ph_h dac 0 sg13_lv_nmos w=80u l=0.13u ng=16
+XSPH vrhigh phb_h dac vdd sg13_lv_pmos w=160u l=0.13u ng=32
+XSNM vrmid ph_m dac 0 sg13_lv_nmos w=80u l=0.13u ng=16
+XSPM vrmid phb_m dac vdd sg13_lv_pmos w=160u l=0.13u ng=32
+XSNL vrlow ph_l dac 0 sg13_lv_nmos w=80u l=0.13u ng=16
+XSPL vrlow phb_l dac vdd sg13_lv_pmos w=160u l=0.13u ng=32
 * phases: slot k lasts from t0 + k tp to t0 + (k+1) tp - tg; H in slots 0, 4, 6, 10; M in 1, 3, 7, 9;
 * L before t0 (the pre-charge) and in slots 2, 5, 8, 11. Two pulse trains in series add; the
 * complements are ideal inverters.
@@ -30,7 +31,7 @@ VPL2 ph_l3 0 PULSE(0 {vdd} {t0+5*tp} {tr} {tr} {tpw} {6*tp} 2)
 BPHB_H phb_h 0 V={vdd}-v(ph_h)
 BPHB_M phb_m 0 V={vdd}-v(ph_m)
 BPHB_L phb_l 0 V={vdd}-v(ph_l)
-.save v(vrhigh) v(vrmid) v(vrlow) v(xk.vota) v(ph_h) v(ph_m) v(ph_l)
+.save v(vrhigh) v(vrmid) v(vrlow) v(xk.vota) v(dac) v(ph_h) v(ph_m) v(ph_l)
 
 .control
 tran 0.1n 6.01u 0 0.5n
@@ -41,6 +42,6 @@ let ph_m = v(ph_m)
 let ph_l = v(ph_l)
 set wr_singlescale
 set wr_vecnames
-wrdata kick.wav vrhigh vrmid vrlow vota ph_h ph_m ph_l
+wrdata kick.wav vrhigh vrmid vrlow vota dac ph_h ph_m ph_l
 .endc
 .end

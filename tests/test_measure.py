@@ -28,13 +28,15 @@ T_IDLE = 2e-6
 LIMIT_MV = 0.2
 
 
-def burst(response, order=ORDER, share=1.0):
+def burst(response, order=ORDER, switch_tau=0.3e-9):
     """Waveforms of a kick burst. response(k, ref, dt, step) is the kicked reference's deviation from
-    idle dt after kick k whose ideal charge-sharing step is step (V); share scales the kick."""
+    idle dt after kick k whose ideal charge-sharing step is step (V). The DAC cap's plate follows the
+    reference it is switched onto through a switch of time constant switch_tau."""
     t = np.arange(0, T_IDLE + PERIOD * len(order) + 20e-9, DT)
     v = {n: np.full_like(t, IDLE[n]) for n in IDLE}
     ph = {r: np.zeros_like(t) for r in measure.REFS}
     ph["vrlow"][t < T_IDLE - GAP] = 1.2
+    dac = np.full_like(t, IDLE["vrlow"])
     prev = "vrlow"
     for k, r in enumerate(order):
         tk = T_IDLE + k * PERIOD
@@ -42,15 +44,17 @@ def burst(response, order=ORDER, share=1.0):
         if k == len(order) - 1:
             on = t >= tk
         ph[r][on] = 1.2
-        step = (IDLE[prev] - IDLE[r]) * CDAC / (CDAC + CDEC) * share
+        step = (IDLE[prev] - IDLE[r]) * CDAC / (CDAC + CDEC)
         after = t >= tk
         v[r][after] += response(k, r, t[after] - tk, step)
+        dac[after] = v[r][after] + (IDLE[prev] - v[r][after]) * np.exp(-(t[after] - tk) / switch_tau)
         prev = r
+    v["dac"] = dac
     return t, v, ph
 
 
 def kick(t, v, ph):
-    return measure.kick_figures(t, v, ph, 0.6, CDAC, CDEC)
+    return measure.kick_figures(t, v, ph, 0.6)
 
 
 def test_known_exponential():
@@ -98,8 +102,8 @@ def test_drifting_waveform_does_not_pass():
 
 
 def test_short_kick_fails_the_run():
-    """A weak bench switch that delivers half the step gives no figure (DR6)."""
-    t, v, ph = burst(lambda k, r, dt, step: step * np.exp(-dt / 20e-9), share=0.5)
+    """A weak bench switch (30 ns) smears the kick: under 90% of the step in 20 ns gives no figure (DR6)."""
+    t, v, ph = burst(lambda k, r, dt, step: step * np.exp(-dt / 20e-9), switch_tau=30e-9)
     with pytest.raises(WaveformError, match="delivered"):
         kick(t, v, ph)
 

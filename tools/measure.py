@@ -61,16 +61,16 @@ def kicks_from_phases(t, phases, level):
     return kicks, start[0]
 
 
-def kick_figures(t, v, phases, level, cdac, cdec, settle_times=(250e-9, 150e-9), win=10e-9,
-                 idle_span=1e-6, idle_pp=50e-6, peak_span=20e-9, min_delivered=0.9, min_kicks=12,
-                 switch_margin=1e-9):
+def kick_figures(t, v, phases, level, settle_times=(250e-9, 150e-9), win=10e-9, idle_span=1e-6,
+                 idle_pp=50e-6, charge_span=20e-9, min_delivered=0.9, min_kicks=12, switch_margin=1e-9):
     """Settling after every kick, for every reference, against its idle value (kick bench, DR6).
 
     For each kick at tk and each settling time T, the error of a reference is its largest absolute
     deviation from idle in the last win before T, ending switch_margin before the DAC switch starts to
     open if that comes first (the next kick's own charge injection is the next kick's).
-    A kick must have delivered min_delivered of its ideal charge-sharing step
-    (V_old - V_new) * cdac / (cdac + cdec) to the kicked reference within peak_span, or the run fails.
+    v["dac"] is the DAC cap's top plate: within charge_span of its kick it must have covered
+    min_delivered of the way from where it stood to the reference it is switched onto, or the run fails
+    (a weak bench switch smears the kick into a pass).
     Returns the worst error for each settling time, the worst on V(VOTA) if given, and per-kick rows.
     """
     kicks, first_ref = kicks_from_phases(t, phases, level)
@@ -93,12 +93,13 @@ def kick_figures(t, v, phases, level, cdac, cdec, settle_times=(250e-9, 150e-9),
     rows = []
     prev = first_ref
     for tk, r, end_conn in kicks:
-        ideal = (idle[prev] - idle[r]) * cdac / (cdac + cdec)
-        dev = window(t, v[r], tk, tk + peak_span) - idle[r]
-        delivered = float(np.max(dev * np.sign(ideal))) / abs(ideal)
+        before = float(np.interp(tk, t, v["dac"]))
+        after = tk + charge_span
+        step = float(np.interp(after, t, v[r])) - before
+        delivered = (float(np.interp(after, t, v["dac"])) - before) / step if abs(step) > 1e-3 else 0.0
         if delivered < min_delivered:
-            raise WaveformError(f"kick at {tk * 1e9:.1f} ns onto {r} delivered {delivered:.0%} of its ideal "
-                                f"step of {ideal * 1e3:.1f} mV")
+            raise WaveformError(f"kick at {tk * 1e9:.1f} ns onto {r} delivered {delivered:.0%} of its step "
+                                f"of {step * 1e3:.1f} mV within {charge_span * 1e9:.0f} ns")
         row = {"t_ns": tk * 1e9, "ref": r, "from": prev, "delivered": delivered}
         for T in settle_times:
             end = min(tk + T, end_conn - switch_margin)

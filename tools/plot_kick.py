@@ -17,7 +17,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waveform  # noqa: E402
 
-NAMES = ["time", "vrhigh", "vrmid", "vrlow", "vota", "ph_h", "ph_m", "ph_l"]
+NAMES = ["time", "vrhigh", "vrmid", "vrlow", "vota", "dac", "ph_h", "ph_m", "ph_l"]
 
 
 def main(src, out):

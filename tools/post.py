@@ -56,11 +56,11 @@ def post_dc(d, args):
 
 
 def post_kick(d, args):
-    names = ["time", "vrhigh", "vrmid", "vrlow", "vota", "ph_h", "ph_m", "ph_l"]
+    names = ["time", "vrhigh", "vrmid", "vrlow", "vota", "dac", "ph_h", "ph_m", "ph_l"]
     v = waveform.read(d / "kick.wav", names, min_rows=1000)
     phases = {"vrhigh": v["ph_h"], "vrmid": v["ph_m"], "vrlow": v["ph_l"]}
     level = 0.5 * max(float(p.max()) for p in phases.values())
-    fig = measure.kick_figures(v["time"], v, phases, level, args.cdac, args.cdec)
+    fig = measure.kick_figures(v["time"], v, phases, level)
     for row in fig["rows"]:
         print(f"# kick {row['t_ns']:8.1f} ns {row['from']:>6} -> {row['ref']:<6} delivered {row['delivered']:.0%}  "
               + "  ".join(f"{k}={row[k]:.4f}" for k in row if k.endswith("_mv")))
@@ -149,8 +149,6 @@ def main(argv=None):
     p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     p.add_argument("bench", choices=["dc", "kick", "atest", "psrr", "pm", "noise"])
     p.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    p.add_argument("--cdac", type=float, default=4e-12, help="kick bench: DAC cap (F)")
-    p.add_argument("--cdec", type=float, default=20e-12, help="kick bench: decoupling cap (F)")
     p.add_argument("--seq", default="benches/atest_ctrl.inc", help="atest bench: the controller's sequence")
     args = p.parse_args(argv)
     try:

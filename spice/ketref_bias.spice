@@ -1,0 +1,31 @@
+* ketref_bias: one bench current in, four 5 uA references out.
+* IBIAS: 5 uA from the bench into an NMOS diode to VSS.
+* IOTA, IBL: NMOS mirror outputs, each SINKS 5 uA out of its block's PMOS diode (port sits
+*            0.45 to 0.7 V below VDD).
+* IBH, IBM:  PMOS mirror outputs, each SOURCES 5 uA into its block's NMOS diode (port sits
+*            0.35 to 0.55 V above VSS), from an internal PMOS master diode fed by MN3.
+* Own current: the 5 uA master branch only (budget ~15 uA); the four outputs are extra.
+*
+* No cascodes: the long devices below keep each output within -2.2 % .. +2.7 % of the
+* 5 uA over the ports' whole range at typ, slow and fast (the output conductance of
+* sg13_lv_nmos is what limits), which the blocks' bias needs (measured in the notes and
+* the report). Matching: sigma(dI/I) = 0.5 to 0.6 % per output (30 mismatch samples, typ).
+* Bodies: NMOS to VSS, PMOS to VDD. Layout: the NMOS four side by side with the diode in
+* the middle, the PMOS three likewise, dummies at the row ends.
+
+.subckt ketref_bias VDD VSS IBIAS IOTA IBH IBM IBL
+* --- NMOS: W/L = 1/4 in strong inversion, so the diode rests at Vgs ~0.55 V (typ), in the
+*     middle of the IOTA/IBL port range, and Vdsat (0.24 V at slow) stays below the lowest
+*     port voltage at slow (1.08 - 0.7 = 0.38 V); W L = 36 um^2 for matching ---
+XMN0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=3u l=12u ng=1 m=1
+XMN1 IOTA  IBIAS VSS VSS sg13_lv_nmos w=3u l=12u ng=1 m=1
+XMN2 IBL   IBIAS VSS VSS sg13_lv_nmos w=3u l=12u ng=1 m=1
+XMN3 PM    IBIAS VSS VSS sg13_lv_nmos w=3u l=12u ng=1 m=1
+* --- PMOS master diode and its outputs: W/L = 2, Vsg ~0.6 V (0.64 V at slow), so MN3's
+*     drain rests near MN0's Vgs (same Vds, no NMOS output-conductance error) and the
+*     outputs (Vsd 0.53 V at slow with the port at 0.55 V) keep > 0.3 V over Vdsat;
+*     W L = 128 um^2 ---
+XMP0 PM    PM    VDD VDD sg13_lv_pmos w=16u l=8u ng=1 m=1
+XMP1 IBH   PM    VDD VDD sg13_lv_pmos w=16u l=8u ng=1 m=1
+XMP2 IBM   PM    VDD VDD sg13_lv_pmos w=16u l=8u ng=1 m=1
+.ends ketref_bias

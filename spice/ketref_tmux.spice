@@ -1,0 +1,144 @@
+* ketref_tmux -- analog test mux of ketref (IHP SG13G2, sg13_lv switches, sg13_hv pad clamps)
+*
+* Normal mode (TAP_EN_x = 1, TST_EN_x = 0): each ladder tap TAPx reaches its buffer input INx through a
+* transmission gate; every T-switch is off and its middle node is held at its own buffer's output OUTx.
+* Test mode for buffer x (TAP_EN_x = 0, TST_EN_x = 1): ATEST_F forces INx through two series gates and
+* OUTx is read on ATEST_S through two series gates. The middle node of an off T-switch sits at OUTx in
+* every mode (design review DR1), so an off gate sees Vds ~ 0 (the buffer offset) or a gate drive of
+* -0.4 V or less: the off gates leak next to nothing into the ladder taps or the on path. What reaches
+* the taps is mostly the gate (tunnelling) current of the on tap gates' NMOS, kept small by its area.
+*
+* Control inputs are 0 / VDD logic levels straight from ketref_ctrl's flops. Each is turned into
+* complementary gate drives by a driver that turns a path off within a gate delay and on only after a
+* ~5 ns RC delay, so no two paths conduct together (RST_N included). No static current: CMOS logic and
+* switches only.
+*
+* Every switch passing 0.4 to 0.8 V is a transmission gate with L = 1 um (DR8: long-channel thresholds);
+* at slow (ss, 1.08 V, -40 C) a 10u/10u gate is ~2 kOhm at 0.6 V and ~3.6 kOhm at 0.7 V (worst level),
+* NMOS carries the low levels, PMOS the high ones; PMOS is drawn twice as wide as NMOS for 0.6 to 0.8 V.
+
+.subckt ketref_tmux VDD VSS TAPH TAPM TAPL INH INM INL OUTH OUTM OUTL ATEST_F ATEST_S
++ TAP_EN_H TAP_EN_M TAP_EN_L TST_EN_H TST_EN_M TST_EN_L
+
+* ---- pads: first ESD stage at the pad, series rppd, then the lv switches as second stage ----
+* hv grounded-gate NMOS to VSS and gate-to-VDD PMOS to VDD; both off (Vgs = 0) in use, hv threshold
+* keeps their leakage into the sense path far below the 30 nA budget at fast.
+XCNF ATEST_F VSS VSS VSS sg13_hv_nmos w=40u l=0.6u ng=4 m=1
+XCPF ATEST_F VDD VDD VDD sg13_hv_pmos w=40u l=0.6u ng=4 m=1
+XCNS ATEST_S VSS VSS VSS sg13_hv_nmos w=40u l=0.6u ng=4 m=1
+XCPS ATEST_S VDD VDD VDD sg13_hv_pmos w=40u l=0.6u ng=4 m=1
+* 8u x 9u rppd ~ 300 Ohm: limits ESD current into the lv junctions behind it; wide for current
+* density. In the sense path it is 300 of the 1500 Ohm budget.
+XRF ATEST_F atf VSS rppd w=8u l=9u b=0 m=1
+XRS ATEST_S ats VSS rppd w=8u l=9u b=0 m=1
+
+* ---- buffer H (tap VOTA, 0.8 V) ----
+* tap: carries no DC (buffer gate); Ron 2.7 kOhm at slow at 0.8 V (3.3 kOhm for M at 0.6 V), x C(INx)
+* ~0.4 pF = 1.3 ns << 20 ns; wider than needed for speed so its thermal noise stays small (~2 kOhm at typ).
+XTAPH TAPH INH taph_on taph_onb VDD VSS ketref_tmux_tg wn=5u wp=10u ngn=1 ngp=2
+* force T: no DC current, small gates (leakage, kick coupling); ~10 kOhm per gate at slow 0.62 V is
+* fine for a path that carries only leakage (V(INx) - V(ATEST_F) is microvolts)
+XFOH atf fmh tsth_on tsth_onb VDD VSS ketref_tmux_tg wn=2u wp=4u ngn=1 ngp=1
+XFIH fmh INH tsth_on tsth_onb VDD VSS ketref_tmux_tg wn=2u wp=4u ngn=1 ngp=1
+* force middle shunt to OUTH (not VSS, DR1): only holds leakage, minimum-ish TG
+XFSH fmh OUTH shh_on shh_onb VDD VSS ketref_tmux_tg wn=1u wp=2u ngn=1 ngp=1
+* sense T: carries the tester current; two gates ~400 Ohm each at slow 0.62 V + ~330 Ohm rppd = 1.1 kOhm
+* <= 1.5 kOhm (row 4: 0.8 V / 10 MOhm x 1.5 kOhm = 0.12 mV)
+XSIH OUTH smh tsth_on tsth_onb VDD VSS ketref_tmux_tg wn=40u wp=80u ngn=4 ngp=8
+XSOH smh ats tsth_on tsth_onb VDD VSS ketref_tmux_tg wn=40u wp=80u ngn=4 ngp=8
+* sense middle shunt to OUTH: holds the middle at OUTH when the path is off
+XSSH smh OUTH shh_on shh_onb VDD VSS ketref_tmux_tg wn=1u wp=2u ngn=1 ngp=1
+XDTH TAP_EN_H taph_on taph_onb VDD VSS ketref_tmux_drvtap
+XDSH TST_EN_H tsth_on tsth_onb shh_on shh_onb VDD VSS ketref_tmux_drvtst
+
+* ---- buffer M (tap T06, 0.6 V): same sizes as H ----
+XTAPM TAPM INM tapm_on tapm_onb VDD VSS ketref_tmux_tg wn=5u wp=10u ngn=1 ngp=2
+XFOM atf fmm tstm_on tstm_onb VDD VSS ketref_tmux_tg wn=2u wp=4u ngn=1 ngp=1
+XFIM fmm INM tstm_on tstm_onb VDD VSS ketref_tmux_tg wn=2u wp=4u ngn=1 ngp=1
+XFSM fmm OUTM shm_on shm_onb VDD VSS ketref_tmux_tg wn=1u wp=2u ngn=1 ngp=1
+XSIM OUTM smm tstm_on tstm_onb VDD VSS ketref_tmux_tg wn=40u wp=80u ngn=4 ngp=8
+XSOM smm ats tstm_on tstm_onb VDD VSS ketref_tmux_tg wn=40u wp=80u ngn=4 ngp=8
+XSSM smm OUTM shm_on shm_onb VDD VSS ketref_tmux_tg wn=1u wp=2u ngn=1 ngp=1
+XDTM TAP_EN_M tapm_on tapm_onb VDD VSS ketref_tmux_drvtap
+XDSM TST_EN_M tstm_on tstm_onb shm_on shm_onb VDD VSS ketref_tmux_drvtst
+
+* ---- buffer L (tap MID, 0.4 V): at 0.4 V the NMOS carries it ----
+* tap: NMOS only 1u x 1u. An on NMOS with its gate at VDD and its channel at 0.4 V tunnels ~0.6 nA/um^2
+* of gate current into the channel at fast (ff, 1.32 V, 95 C), and all of it lands on MID (50 uV/nA on
+* VRHIGH - VRLOW): a 5u gate put 3.4 nA there. 1 um^2 leaves 0.95 nA from the whole mux at fast;
+* Ron 7 kOhm at slow 0.4 V is still ~3 ns with C(INL). PMOS kept at 10u for typ/fast (its gate
+* current at Vsg = 0.4 V is pA).
+XTAPL TAPL INL tapl_on tapl_onb VDD VSS ketref_tmux_tg wn=1u wp=10u ngn=1 ngp=2
+XFOL atf fml tstl_on tstl_onb VDD VSS ketref_tmux_tg wn=2u wp=4u ngn=1 ngp=1
+XFIL fml INL tstl_on tstl_onb VDD VSS ketref_tmux_tg wn=2u wp=4u ngn=1 ngp=1
+XFSL fml OUTL shl_on shl_onb VDD VSS ketref_tmux_tg wn=1u wp=2u ngn=1 ngp=1
+XSIL OUTL sml tstl_on tstl_onb VDD VSS ketref_tmux_tg wn=40u wp=80u ngn=4 ngp=8
+XSOL sml ats tstl_on tstl_onb VDD VSS ketref_tmux_tg wn=40u wp=80u ngn=4 ngp=8
+XSSL sml OUTL shl_on shl_onb VDD VSS ketref_tmux_tg wn=1u wp=2u ngn=1 ngp=1
+XDTL TAP_EN_L tapl_on tapl_onb VDD VSS ketref_tmux_drvtap
+XDSL TST_EN_L tstl_on tstl_onb shl_on shl_onb VDD VSS ketref_tmux_drvtst
+.ends ketref_tmux
+
+* Transmission gate A-B, on when G = VDD and GB = VSS. L = 1 um (DR8). NMOS body VSS, PMOS body VDD.
+.subckt ketref_tmux_tg A B G GB VDD VSS wn=2u wp=4u ngn=1 ngp=1
+XN A G B VSS sg13_lv_nmos w={wn} l=1u ng={ngn} m=1
+XP A GB B VDD sg13_lv_pmos w={wp} l=1u ng={ngp} m=1
+.ends ketref_tmux_tg
+
+* Delay: C -> D, non-inverting, ~5 ns at typ on both edges. Inverter, rppd 25 kOhm (0.5u x 48u,
+* ~96 squares), cap_cmim 14u x 14u (~0.3 pF): tau ~7 ns; the second inverter squares the ramp up.
+.subckt ketref_tmux_dly C D VDD VSS
+XN1 x C VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XP1 x C VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XR1 x y VSS rppd w=0.5u l=48u b=0 m=1
+XC1 y VSS cap_cmim w=14u l=14u m=1
+XN2 D y VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XP2 D y VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+.ends ketref_tmux_dly
+
+* Tap driver: ON/ONB = C and delayed C. Turn-off follows C's fall within two gate delays; turn-on waits
+* for the RC delay, so a tap closes only after the test paths it replaces have opened.
+.subckt ketref_tmux_drvtap C ON ONB VDD VSS
+XD C cd VDD VSS ketref_tmux_dly
+* NAND(C, cd) -> nb (low = on)
+XNA1 nb C n1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XNA2 n1 cd VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XPA1 nb C VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XPA2 nb cd VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+* ON = not nb: drives 5u x 1u NMOS gate
+XNO ON nb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XPO ON nb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+* ONB = buffered nb: drives 10u x 1u PMOS gate
+XNI nbi nb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XPI nbi nb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XNB ONB nbi VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XPB ONB nbi VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+.ends ketref_tmux_drvtap
+
+* Test-path driver: series gates ON/ONB = C and delayed C (slow on, fast off); middle-node shunts
+* SH/SHB = not C and not delayed C (on only after the series gates are off, off before they turn on).
+.subckt ketref_tmux_drvtst C ON ONB SH SHB VDD VSS
+XD C cd VDD VSS ketref_tmux_dly
+* NAND(C, cd) -> nb (low = series on)
+XNA1 nb C n1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XNA2 n1 cd VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XPA1 nb C VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XPA2 nb cd VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+* pre-drivers nbp = not nb, nbq = nb, then final stages for ~84 um of NMOS gate and ~168 um of PMOS
+* gate (two sense TGs, two force TGs, L = 1 um): ON = not nbq (3 stages), ONB = not nbp (2 stages).
+XNP1 nbp nb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XPP1 nbp nb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XNP2 nbq nbp VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XPP2 nbq nbp VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XNO ON nbq VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+XPO ON nbq VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4 m=1
+XNB ONB nbp VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+XPB ONB nbp VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4 m=1
+* NOR(C, cd) -> SH (high = shunt on); SHB = not SH. Shunt gates are 1u/2u: small stages.
+XNR1 SH C VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XNR2 SH cd VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XPR1 SH C p1 VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XPR2 p1 cd VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XNS SHB SH VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XPS SHB SH VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+.ends ketref_tmux_drvtst
