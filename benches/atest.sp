@@ -2,8 +2,8 @@
 * TAP_EN and TST_EN driven as the controller drives them (benches/atest_ctrl.inc, generated from a run
 * of rtl/ketref_ctrl.sv). The tester forces ATEST_F (ideal) at the selected tap + 20 mV, so a force path
 * that does not conduct shows, and reads ATEST_S into 10 MOhm || 100 pF. tools/post.py atest prints
-* read_err_mv = |(V(ATEST_S) - V(ATEST_F)) - (V(OUTx) - V(INx))| for each buffer at the end of its hold
-* window, and fails the run where |V(INx) - V(ATEST_F)| >= 0.05 mV or the reading has not settled.
+* read_err_mv = |(V(ATEST_S) - V(ATEST_F)) - (V(OUTx) - V(INx))| for each buffer, its worst over the last
+* 1 us of the hold window, and fails the run where |V(INx) - V(ATEST_F)| >= 0.05 mV.
 .include spice/ketref.spice
 .include benches/atest_ctrl.inc
 VDD vdd 0 {vdd}

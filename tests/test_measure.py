@@ -191,6 +191,16 @@ def test_open_sense_path_fails_row_4():
     assert readout_case(sense_open=True)["read_err_mv"] > LIMIT_MV
 
 
+def test_reading_on_its_way_counts_at_its_worst():
+    """A sense path still charging 100 pF: the figure is the worst point, not the mean or the last."""
+    t = np.linspace(0, 8e-6, 4001)
+    v_in = np.full_like(t, 0.62)
+    v_out = v_in + 0.3e-3
+    v_s = v_out - 0.5e-3 * np.exp(-t / 2e-6)
+    fig = measure.readout_figure(t, v_s, v_in.copy(), v_out, v_in, 0, 8e-6)
+    assert fig["read_err_mv"] == pytest.approx(0.5 * np.exp(-7 / 2), rel=0.01)
+
+
 def test_open_force_path_fails_the_run():
     with pytest.raises(WaveformError, match="force path"):
         readout_case(force_open=True)

@@ -115,22 +115,22 @@ def kick_figures(t, v, phases, level, settle_times=(250e-9, 150e-9), win=10e-9, 
     return {"worst_mv": worst, "vota_mv": worst_vota if "vota" in v else None, "rows": rows, "idle": idle}
 
 
-def readout_figure(t, v_s, v_f, v_out, v_in, start, end, span=1e-6, max_force_err=0.05e-3, settle_pp=10e-6):
+def readout_figure(t, v_s, v_f, v_out, v_in, start, end, span=1e-6, max_force_err=0.05e-3):
     """Row 4 for one buffer in its hold window (atest bench).
 
-    read offset = V(ATEST_S) - V(ATEST_F), pin offset = V(OUTx) - V(INx), averaged over the last span
-    of the window; read_err_mv = |read - pin|. The force path must conduct: |V(INx) - V(ATEST_F)| below
-    max_force_err, or the run fails (the tester forces the tap + 20 mV, DR8). A window whose difference
-    still moves by more than settle_pp is refused.
+    read offset = V(ATEST_S) - V(ATEST_F), pin offset = V(OUTx) - V(INx); read_err_mv is the largest
+    |read - pin| over the last span of the window, so a reading still on its way (an open or slow sense
+    path) counts at its worst and can't pass by crossing the right value. The force path must conduct:
+    |V(INx) - V(ATEST_F)| below max_force_err, or the run fails (the tester forces the tap + 20 mV, DR8).
     """
     a, b = end - span, end
-    read = settled(t, v_s - v_f, a, b, settle_pp)
-    pin = settled(t, v_out - v_in, a, b, settle_pp)
-    force = float(np.mean(window(t, v_in - v_f, a, b)))
-    if abs(force) >= max_force_err:
-        raise WaveformError(f"force path does not conduct: V(IN) - V(ATEST_F) = {force * 1e3:.3f} mV")
-    return {"read_err_mv": abs(read - pin) * 1e3, "read_mv": read * 1e3, "pin_mv": pin * 1e3,
-            "force_err_mv": force * 1e3}
+    read = window(t, v_s - v_f, a, b)
+    pin = window(t, v_out - v_in, a, b)
+    force = float(np.max(np.abs(window(t, v_in - v_f, a, b))))
+    if force >= max_force_err:
+        raise WaveformError(f"force path does not conduct: |V(IN) - V(ATEST_F)| = {force * 1e3:.3f} mV")
+    return {"read_err_mv": float(np.max(np.abs(read - pin))) * 1e3, "read_mv": float(read.mean()) * 1e3,
+            "pin_mv": float(pin.mean()) * 1e3, "force_err_mv": force * 1e3}
 
 
 def loop_figures(f, re, im, f_max_dc=10.0):
