@@ -7,9 +7,7 @@
 .include spice/ketref.spice
 .include benches/atest_ctrl.inc
 VDD vdd 0 {vdd}
-VBGS vbgs 0 DC 0.4
-RBG vbgs vbg 10k
-IIB 0 ibias DC 5u
+.include benches/inputs.inc
 XK vdd 0 vbg ibias vrhigh vrmid vrlow atest_f atest_s tap_en_h tap_en_m tap_en_l tst_en_h tst_en_m
 + tst_en_l ketref
 * the tester: force steps to the next buffer's tap + 20 mV while no test path is on: the controller

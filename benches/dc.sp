@@ -5,9 +5,12 @@
 * transient, DR4): bufh's pair (its drains), fold sources and output PMOS; bufm's tail and output PMOS;
 * bufl's and the OTA's PMOS tails; the OTA's cascode and output PMOS.
 .include spice/ketref.spice
-.include benches/common_normal.inc
-* the supply ramps up in 1 us; the bandgap voltage and the bias current are there from the start
+.include benches/normal_mode.inc
+* the supply, the bandgap voltage (through its 10 kOhm) and the bias current ramp up together in 1 us
 VDD vdd 0 PWL(0 0 1u {vdd})
+VBGS vbgs 0 PWL(0 0 1u 0.4)
+RBG vbgs vbg 10k
+IIB 0 ibias PWL(0 0 1u 5u)
 .save v(vrhigh) v(vrmid) v(vrlow) v(xk.vota) i(vdd)
 
 .control

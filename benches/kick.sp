@@ -4,7 +4,8 @@
 * through every transition twice: L -> H -> M -> L -> M -> H -> L, 12 kicks. tools/post.py kick measures
 * every reference after every kick against its idle value, and V(VOTA).
 .include spice/ketref.spice
-.include benches/common_normal.inc
+.include benches/inputs.inc
+.include benches/normal_mode.inc
 VDD vdd 0 {vdd}
 
 .param t0=3u tp=250n tg=2n tr=0.2n tpw={tp-tg-tr}

@@ -3,7 +3,8 @@
 * their thermal noise: at MID, at 1 MHz (above the units' flicker corner), it must read
 * sqrt(4kT x Ru_total / 4) (tools/post.py checks it).
 .include spice/ketref.spice
-.include benches/common_normal.inc
+.include benches/inputs.inc
+.include benches/normal_mode.inc
 VDD vdd 0 DC {vdd}
 VLT lt 0 DC 0.8 AC 1
 XLT lt lt06 lmid lt02 0 ketref_ladder

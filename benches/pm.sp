@@ -4,7 +4,8 @@
 * tools/post.py pm checks the operating point, requires exactly one unity crossing per loop and prints
 * each loop's phase margin and DC loop gain.
 .include spice/ketref.spice
-.include benches/common_normal.inc
+.include benches/inputs.inc
+.include benches/normal_mode.inc
 VDD vdd 0 DC {vdd}
 
 .control

@@ -2,7 +2,8 @@
 * The bandgap voltage and the bias current come from ideal sources here: the figure is ketref's own.
 * tools/post.py psrr checks the operating point first (DR9) and prints the worst rejection.
 .include spice/ketref.spice
-.include benches/common_normal.inc
+.include benches/inputs.inc
+.include benches/normal_mode.inc
 VDD vdd 0 DC {vdd} AC 1
 
 .control

@@ -1,0 +1,14 @@
+* ketref bench fixture, normal mode: the circuit with the controller's reset levels on the switch
+* controls (taps closed, test paths open) and its pads unbonded. Included by the dc, kick, psrr, pm and
+* noise benches; the supply VDD and the inputs (inputs.inc, or the dc bench's ramps) are each bench's.
+* logic high follows the supply
+VTAPH tap_en_h vdd 0
+VTAPM tap_en_m vdd 0
+VTAPL tap_en_l vdd 0
+VTSTH tst_en_h 0 0
+VTSTM tst_en_m 0 0
+VTSTL tst_en_l 0 0
+* an unbonded pad: only its leakage holds it
+RPF atest_f 0 1G
+RPS atest_s 0 1G
+XK vdd 0 vbg ibias vrhigh vrmid vrlow atest_f atest_s tap_en_h tap_en_m tap_en_l tst_en_h tst_en_m tst_en_l ketref
