@@ -17,7 +17,10 @@ Fixed. ``tools/measure.py`` reports ``read_err_mv`` as the absolute difference, 
 ``settle150_mv`` as the largest absolute deviation from idle. The pytest case
 ``test_open_sense_path_fails_row_4`` feeds an open sense path (ATEST_S at 0 V) and requires a figure
 above the limit; ``test_open_force_path_fails_the_run`` requires that a force path that does not
-conduct gives no figure. The model's ``settle_err_pct`` is not built yet: its row in
+conduct gives no figure. A reading still on its way counts at its worst over the last microsecond of
+its hold window. The case stays in the project's configuration as the planted fault
+``tests/faults/open_sense_m.patch`` (VRMID's sense gate never closes), which the signoff run on commit
+f59f0ea catches on the readout row. The model's ``settle_err_pct`` is not built yet: its row in
 ``signoff/pending`` carries the rule that it is the absolute relative difference.
 
 2. The assembled core layout is never checked or extracted
@@ -41,7 +44,11 @@ Building both would short every reference to VSS; building the VSS version leaks
 at fast.
 
 Fixed. ``spice/ketref_tmux.spice`` holds every off T-switch's middle node at its own OUTx in both
-modes, and has no path from a middle node to VSS; the VSS sentence of the plan is not built. The plan
+modes, and has no path from a middle node to VSS; the VSS sentence of the plan is not built. The
+case stays in the project's configuration as the planted fault ``tests/faults/middle_node_to_vss.patch``,
+which builds that sentence for VRHIGH's force T-switch beside its hold at OUTH: the dc bench at typ
+then gives VRHIGH - VRLOW = 348.5 mV (``signoff sim ... dc --corner typ --samples 0`` on the patched
+copy), and the signoff run on commit f59f0ea catches it on row 1. The plan
 itself is a locked document that the project can't edit; this entry is the project's record that the
-sentence is void. The atest and dc runs of the test mux show the leakage this leaves (see
-``docs/review.md``, DR1).
+sentence is void. The dc run at fast with and without the test mux shows the leakage the OUTx hold
+leaves: 0.03 mV on VRHIGH - VRLOW (``docs/review.md``, DR1).

@@ -24,7 +24,7 @@ each buffer's input and reads its output, under a small SystemVerilog controller
 
 ## Results
 
-From `signoff run signoff/ketref.toml` (signoff 1.6c) on commit 9f811c8, 2026-12-24: its
+From `signoff run signoff/ketref.toml` (signoff 1.6c) on commit f59f0ea, 2026-12-24: its
 `build/signoff/ketref/spec/table.md`. Every row is on the schematic: no cell is drawn yet, and the
 specification judges rows 1 to 6 on the extracted layout (see `signoff/pending`). Rows 1 and 2 are
 mean +-3 sigma of 30 fixed-seed mismatch samples at each corner; the others are the worst of the

@@ -2,7 +2,7 @@
 
 One line for each finding of the design review of the plan (DR1 to DR10), with the run or test that
 shows its fix and its result now. "signoff run" is `signoff run signoff/ketref.toml` on commit
-9f811c8 (2026-12-24), all on the schematic (no cell is drawn yet); its logs are under
+f59f0ea (2026-12-24), all on the schematic (no cell is drawn yet); its logs are under
 build/signoff/ketref/. Corners: typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C), fast (ff, 1.32 V, 95 C).
 
 | DR | finding | run or test that shows the fix | result now |
@@ -15,5 +15,5 @@ build/signoff/ketref/. Corners: typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C),
 | DR6 | the kick bench was not the SAR's kick | kick bench: 3 us idle with the cap pre-charged on VRLOW, 12 back-to-back kicks through all six transitions, non-overlapping phases, worst error in the last 10 ns against idle; `tools/measure.py` refuses overlapping phases, missing transitions and a kick whose DAC cap covered under 90% of its step in 20 ns; pytest cases `test_ringing_waveform_does_not_pass`, `test_drifting_waveform_does_not_pass`, `test_short_kick_fails_the_run` | settle_mv 0.0102 / 0.0093 / 0.0303 mV, settle150_mv 0.054 / 0.038 / 0.065 mV (typ / slow / fast); each kick covered 97% or more of its step in 20 ns; the three cases fail as they must (pytest) |
 | DR7 | buffer PM could not be measured on extracted cells | buffer ports VDD VSS INP INN OUT IB; each loop closes in `spice/ketref.spice` through a 0 V source, which the pm bench drives | PM bufh 60.2 / 58.1 / 63.3 deg, bufm 68.9 / 65.0 / 70.8, bufl 72.0 / 67.8 / 74.2, OTA 66.4 / 74.1 / 59.9 (typ / slow / fast; limit 50); on extracted cells: waits for the layout |
 | DR8 | switches at 0.6 V barely conduct at slow; readout could pass with a dead force path | transmission gates with L = 1 um in the mux; atest forces the tap + 20 mV and `tools/measure.py` fails the run at \|V(INx) - V(ATEST_F)\| >= 0.05 mV (pytest `test_open_force_path_fails_the_run`) | atest at slow: read_err_mv 0.080 mV worst; force error 0.24 uV worst at slow, 8.7 uV at fast. Each switch's Ron from its operating point was printed by the mux's scratch block bench (sense path 1.12 kOhm worst at slow), not by a committed bench |
-| DR9 | .ac and .noise benches trusted an unchecked operating point | psrr, pm and noise write their operating point and `tools/post.py` refuses one with a reference over 20 mV off; pm needs exactly one unity crossing per loop; dc refuses more than 50 uV peak-to-peak; planted fault `tests/faults/starve_bufl_bias.patch` | the fault is caught by spec:psrr in the signoff run (faults: 2 of 2 passed); pytest cases for a dead operating point, no crossing, two crossings and a moving dc reference pass |
+| DR9 | .ac and .noise benches trusted an unchecked operating point | psrr, pm and noise write their operating point and `tools/post.py` refuses one with a reference over 20 mV off; pm needs exactly one unity crossing per loop; dc refuses more than 50 uV peak-to-peak; planted fault `tests/faults/starve_bufl_bias.patch` | the fault is caught by spec:psrr in the signoff run (faults: 3 of 3 passed); pytest cases for a dead operating point, no crossing, two crossings and a moving dc reference pass |
 | DR10 | the model would take GBW from another load | model bench | not built yet: the model and its bench come with a later issue (`signoff/pending`, ketref:spec:model) |
