@@ -39,6 +39,13 @@ def dc_figures(t, v, avg_span=2e-6, max_pp=50e-6):
     }
 
 
+def kick_phases(v):
+    """The kick bench's switch drives by reference, from its waveform columns ph_h, ph_m, ph_l, and the
+    logic threshold between their levels."""
+    phases = {"vrhigh": v["ph_h"], "vrmid": v["ph_m"], "vrlow": v["ph_l"]}
+    return phases, 0.5 * max(float(p.max()) for p in phases.values())
+
+
 def kicks_from_phases(t, phases, level):
     """The DAC's kicks: (time, reference, end of connection), and the pre-charge reference.
 

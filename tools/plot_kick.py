@@ -14,6 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
 import waveform  # noqa: E402
 
 NAMES = ["time", "vrhigh", "vrmid", "vrlow", "vota", "dac", "ph_h", "ph_m", "ph_l"]
@@ -22,8 +23,8 @@ NAMES = ["time", "vrhigh", "vrmid", "vrlow", "vota", "dac", "ph_h", "ph_m", "ph_
 def main(src, out):
     v = waveform.read(src, NAMES, min_rows=1000)
     t = v["time"]
-    level = 0.5 * max(v[p].max() for p in ("ph_h", "ph_m", "ph_l"))
-    first = min(e for p in ("ph_h", "ph_m", "ph_l") for e in waveform.rising_edges(t, v[p], level))
+    phases, level = measure.kick_phases(v)
+    first = measure.kicks_from_phases(t, phases, level)[0][0][0]
     idle = (t > first - 1e-6) & (t < first - 5e-9)
     fig, axes = plt.subplots(2, 1, figsize=(8, 5.5), sharex=True)
     for n in ("vrhigh", "vrmid", "vrlow", "vota"):

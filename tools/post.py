@@ -58,8 +58,7 @@ def post_dc(d, args):
 def post_kick(d, args):
     names = ["time", "vrhigh", "vrmid", "vrlow", "vota", "dac", "ph_h", "ph_m", "ph_l"]
     v = waveform.read(d / "kick.wav", names, min_rows=1000)
-    phases = {"vrhigh": v["ph_h"], "vrmid": v["ph_m"], "vrlow": v["ph_l"]}
-    level = 0.5 * max(float(p.max()) for p in phases.values())
+    phases, level = measure.kick_phases(v)
     fig = measure.kick_figures(v["time"], v, phases, level)
     for row in fig["rows"]:
         print(f"# kick {row['t_ns']:8.1f} ns {row['from']:>6} -> {row['ref']:<6} delivered {row['delivered']:.0%}  "
