@@ -23,7 +23,7 @@ help:
 typ:
 	$(SIM) dc --corner typ --samples 0
 	$(SIM) kick --corner typ --samples 0
-	$(PYTHON) tools/plot_kick.py build/signoff/ketref.sim.kick/spec/kick/typ/kick.wav docs/kick_typ.png
+	$(PYTHON) tools/plot_kick.py build/signoff/ketref.sim.kick/spec/kick/typ/kick.wav doc/kick_typ.png
 
 corners:
 	@for c in $(CORNERS); do for b in $(BENCHES); do \

@@ -22,7 +22,7 @@ VLOOP_O mid ota_inn 0
 
 * ladder, 4 x 12.5 kOhm, each unit bridged by Cu = 40 pF so that beta = 1/2 stays flat in frequency and
 * the buffers' kick-back on MID and T06 decays with Ru Cu = 500 ns (DR2)
-Xlad vota t06 mid t02 VSS ketref_ladder
+Xlad vota t06 mid t02 VSS VSS ketref_ladder
 XCu1 vota t06 cap_cmim w=57.7u l=57.7u m=8
 XCu2 t06 mid cap_cmim w=57.7u l=57.7u m=8
 XCu3 mid t02 cap_cmim w=57.7u l=57.7u m=8

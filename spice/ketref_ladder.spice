@@ -1,6 +1,7 @@
 * ketref_ladder: rppd divider from the OTA output to ground, VOTA = 0.8 V at TOP.
 * Four equal units Ru = 12.5 kOhm (typ), 50 kOhm in all: 16 uA at 0.8 V.
-* TOP - T06 - MID - T02 - VSS; MID is the OTA's feedback tap (beta = 1/2).
+* TOP - T06 - MID - T02 - BOT; MID is the OTA's feedback tap (beta = 1/2). BOT, the foot, carries the
+* ladder's 16 uA alone on its own strap to the core's VSS pin (DR15); VSS is the bars' body.
 * VRHIGH - VRLOW = VBG * (Ru1 + Ru2) / (Ru3 + Ru4): the ratio of two unit pairs sets row 1.
 *
 * Each unit is 4 series segments of w = 5u, l = 60u (3.13 kOhm each at typ, 260 Ohm/sq
@@ -14,7 +15,7 @@
 * tied to VSS; all bars in one direction, the bridging Cu caps are drawn outside this cell.
 * Bodies (third node) to VSS.
 
-.subckt ketref_ladder TOP T06 MID T02 VSS
+.subckt ketref_ladder TOP T06 MID T02 BOT VSS
 * unit 1: TOP to T06
 XRA1 TOP  na1  VSS rppd w=5u l=60u b=0 m=1
 XRA2 na1  na2  VSS rppd w=5u l=60u b=0 m=1
@@ -34,5 +35,5 @@ XRC4 nc3  T02  VSS rppd w=5u l=60u b=0 m=1
 XRD1 T02  nd1  VSS rppd w=5u l=60u b=0 m=1
 XRD2 nd1  nd2  VSS rppd w=5u l=60u b=0 m=1
 XRD3 nd2  nd3  VSS rppd w=5u l=60u b=0 m=1
-XRD4 nd3  VSS  VSS rppd w=5u l=60u b=0 m=1
+XRD4 nd3  BOT  VSS rppd w=5u l=60u b=0 m=1
 .ends ketref_ladder

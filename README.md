@@ -49,9 +49,9 @@ three corners (typ: tt, 1.2 V, 27 C; slow: ss, wcs, 1.08 V, -40 C; fast: ff, bcs
 
 The run ends SIGNOFF OPEN: the model, the controller's flow (setup, hold, DRC) and the layout are not
 built yet, and stand in `signoff/pending` with every figure not yet met and its reason. The kick at
-typ (`make typ`, which wrote `docs/kick_typ.png`):
+typ (`make typ`, which wrote `doc/kick_typ.png`):
 
-![kick bench at typ](docs/kick_typ.png)
+![kick bench at typ](doc/kick_typ.png)
 
 ## Set up and run
 
