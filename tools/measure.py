@@ -184,3 +184,40 @@ def op_check(op, vdd_lo=10e-6, vdd_hi=1e-3, tol=0.02):
         bad.append(f"supply current {op['i_vdd'] * 1e6:.1f} uA")
     if bad:
         raise WaveformError("operating point off: " + ", ".join(bad))
+
+
+def output_current_figures(dv_mv, iout_ua, span_mv=100.0):
+    """Peak source and sink current of a buffer with OUT held, its input error swept over +-span_mv
+    (buffer block benches). iout is positive when sourced out of OUT; a positive input error must
+    source and a negative one sink, or the stage is not a follower."""
+    if dv_mv[0] > -span_mv + 1e-6 or dv_mv[-1] < span_mv - 1e-6:
+        raise WaveformError(f"sweep {dv_mv[0]:.1f}..{dv_mv[-1]:.1f} mV does not cover +-{span_mv:.0f} mV")
+    isrc, isnk = float(iout_ua.max()), float(-iout_ua.min())
+    if not (iout_ua[-1] > 0 > iout_ua[0]):
+        raise WaveformError(f"output current {iout_ua[0]:.1f} uA at {dv_mv[0]:.0f} mV and {iout_ua[-1]:.1f} uA at "
+                            f"{dv_mv[-1]:.0f} mV: not a follower")
+    return {"isrc_ua": isrc, "isnk_ua": isnk}
+
+
+def buffer_kick_figures(t, vout, iin, vck, settle_time=250e-9, win=10e-9, idle_span=1e-6, idle_pp=50e-6,
+                        charge_span=20e-9, min_delivered=0.9):
+    """One DAC kick on a buffer alone (buffer block benches): the charge the input draws from its
+    source, the largest |integral of iin| over settle_time after the kick, and the output's error in
+    the last win before settle_time against its idle value. The kick is where the DAC cap's top plate
+    vck leaves its pre-charge; it must cover min_delivered of its way to OUT within charge_span."""
+    pre = float(vck[0])
+    step = float(vout[0]) - pre
+    moved = np.nonzero(np.abs(vck - pre) > 0.1 * abs(step))[0]
+    if abs(step) < 10e-3 or len(moved) == 0:
+        raise WaveformError("the DAC cap never kicked the output")
+    tk = float(t[moved[0]])
+    idle = settled(t, vout, tk - idle_span, tk - 2e-9, idle_pp)
+    delivered = (float(np.interp(tk + charge_span, t, vck)) - pre) / step
+    if delivered < min_delivered:
+        raise WaveformError(f"the kick delivered {delivered:.0%} of its step within {charge_span * 1e9:.0f} ns")
+    mask = (t >= tk) & (t <= tk + settle_time)
+    tq, iq = t[mask], iin[mask]
+    charge = np.concatenate([[0.0], np.cumsum(0.5 * (iq[1:] + iq[:-1]) * np.diff(tq))])
+    err = window(t, vout, tk + settle_time - win, tk + settle_time) - idle
+    return {"qgate_fc": float(np.max(np.abs(charge))) * 1e15, "settle_mv": float(np.max(np.abs(err))) * 1e3,
+            "kick_mv": float(np.min(vout[mask] - idle) if step < 0 else np.max(vout[mask] - idle)) * 1e3}

@@ -5,14 +5,18 @@ yields no figure.
 
     python3 tools/post.py BENCH [--dir DIR] [bench options]
 
-DIR defaults to $SIGNOFF_DIR, else the current folder. Benches: dc, kick, atest, psrr, pm, noise.
+DIR defaults to $SIGNOFF_DIR, else the current folder. Benches: dc, kick, atest, psrr, pm, noise, and the
+block benches buffer (bufh, bufm, bufl), ota, ladder, bias and tmux.
 """
 
 import argparse
+import math
 import os
 import re
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
@@ -144,9 +148,103 @@ def post_noise(d, args):
     emit("noise_uvrms", n["onoise_total"] * 1e6)
 
 
+def post_buffer(d, args):
+    """Block bench of a reference buffer (benches/blocks/bufh.sp, bufm.sp, bufl.sp)."""
+    op = read_values(d / "block.txt")
+    if abs(op["offset_mv"]) > 20:
+        raise WaveformError(f"operating point off: the follower's output is {op['offset_mv']:.1f} mV from its input")
+    emit("offset_mv", op["offset_mv"])
+    emit("iq_ua", op["iq_ua"])
+    for name, load in (("loop", ""), ("loop24", "24")):
+        v = waveform.read(d / f"{name}.wav", ["frequency", "tre", "tim"])
+        fig = measure.loop_figures(v["frequency"], v["tre"], v["tim"])
+        if load:
+            emit("gbw_mhz", fig["ugf_hz"] / 1e6)
+            emit("pm24_deg", fig["pm_deg"])
+        else:
+            emit("dc_gain_db", fig["dc_gain_db"])
+            emit("ugf_mhz", fig["ugf_hz"] / 1e6)
+            emit("pm_deg", fig["pm_deg"])
+    v = waveform.read(d / "psrr.wav", ["frequency", "vre", "vim"])
+    emit("psrr_db", measure.psrr_figure(v["frequency"], v["vre"], v["vim"])["psrr_db"])
+    v = waveform.read(d / "iout.wav", ["v-sweep", "iout_ua", "dv_mv"])
+    for name, value in measure.output_current_figures(v["dv_mv"], v["iout_ua"]).items():
+        emit(name, value)
+    v = waveform.read(d / "kick.wav", ["time", "vout", "iin", "vck"], min_rows=1000)
+    fig = measure.buffer_kick_figures(v["time"], v["vout"], v["iin"], v["vck"])
+    print(f"# kick of {fig['kick_mv']:.1f} mV on the output")
+    emit("qgate_fc", fig["qgate_fc"])
+    emit("settle_mv", fig["settle_mv"])
+
+
+def post_ota(d, args):
+    """Block bench of the OTA in its ladder loop (benches/blocks/ota.sp)."""
+    op = read_values(d / "block.txt")
+    if abs(op["vota_v"] - 0.8) > 0.02:
+        raise WaveformError(f"operating point off: VOTA = {op['vota_v']:.4f} V")
+    emit("offset_mv", op["offset_mv"])
+    emit("iq_ua", op["iq_ua"])
+    v = waveform.read(d / "loop.wav", ["frequency", "tre", "tim"])
+    fig = measure.loop_figures(v["frequency"], v["tre"], v["tim"])
+    emit("a0_db", fig["dc_gain_db"] - 20 * math.log10(op["beta"]))
+    emit("ugf_mhz", fig["ugf_hz"] / 1e6)
+    emit("pm_deg", fig["pm_deg"])
+    v = waveform.read(d / "psrr.wav", ["frequency", "vre", "vim"])
+    emit("psrr_db", measure.psrr_figure(v["frequency"], v["vre"], v["vim"])["psrr_db"])
+
+
+def post_ladder(d, args):
+    """Block bench of the ladder (benches/blocks/ladder.sp): unit resistance, the two ratio errors
+    and the noise at MID, whose density at 10 kHz must be the thermal noise of 25 kOhm || 25 kOhm."""
+    op = read_values(d / "block.txt")
+    ra, rb, rc, rd = (op[f"r{u}_ohm"] for u in "abcd")
+    emit("ru_kohm", (ra + rb + rc + rd) / 4e3)
+    emit("ratio_err_pct", ((ra + rb) / (rc + rd) - 1) * 100)
+    emit("mid_ratio_err_pct", (ra / rb - 1) * 100)
+    kt4 = 4 * 1.380649e-23 * (273.15 + float(os.environ.get("SIGNOFF_TEMP", "27")))
+    r_mid = 1 / (1 / (ra + rb) + 1 / (rc + rd))
+    v = waveform.read(d / "noise.wav", ["frequency", "onoise_spectrum"])
+    ratio = float(np.interp(4.0, np.log10(v["frequency"]), v["onoise_spectrum"])) / (kt4 * r_mid) ** 0.5
+    print(f"# noise density at MID at 10 kHz: {ratio:.2f} of sqrt(4kTR) of {r_mid / 1e3:.2f} kOhm")
+    if not 0.7 <= ratio <= 1.3:
+        raise WaveformError(f"the rppd ladder makes {ratio:.2f} of its thermal noise: .noise can't be trusted")
+    emit("noise_uvrms", op["mid_noise_total"] * 1e6)
+
+
+def post_bias(d, args, nominal_ua=5.0):
+    """Block bench of the bias (benches/blocks/bias.sp): worst output error over the ports' range."""
+    names = ["v-sweep", "iota_ua", "ibl_ua", "ibh_ua", "ibm_ua", "own_ua"]
+    v = waveform.read(d / "bias.wav", names)
+    worst = 0.0
+    for port in names[1:5]:
+        err = (v[port] / nominal_ua - 1) * 100
+        print(f"# {port[:-3].upper()}: {v[port].min():.3f} to {v[port].max():.3f} uA")
+        worst = max(worst, float(np.max(np.abs(err))))
+    emit("iout_err_pct", worst)
+    emit("own_ua", float(v["own_ua"].max()))
+
+
+def post_tmux(d, args):
+    """Block bench of the test mux (benches/blocks/tmux.sp): leakage into each tap and into the on
+    sense path, and the worst on-resistance of the tap switches and of the sense path, each buffer."""
+    op = read_values(d / "block.txt")
+    for name in ("leak_mid_na", "leak_t06_na", "leak_vota_na"):
+        emit(name, abs(op[name]))
+    figures = {
+        "leak_on_na": [abs(op[f"isense0_{b}"]) * 1e9 for b in "hml"],
+        "ron_tap_kohm": [(op[f"dtap1_{b}"] - op[f"dtap0_{b}"]) / 1e-6 / 1e3 for b in "hml"],
+        "ron_sense_kohm": [0.01 / (op[f"isense1_{b}"] - op[f"isense0_{b}"]) / 1e3 for b in "hml"],
+    }
+    for name, values in figures.items():
+        if name.startswith("ron") and min(values) <= 0:
+            raise WaveformError(f"{name}: a switch does not conduct ({values})")
+        print(f"# {name}: " + ", ".join(f"{b.upper()} {x:.4g}" for b, x in zip("hml", values)))
+        emit(name, max(values))
+
+
 def main(argv=None):
     p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    p.add_argument("bench", choices=["dc", "kick", "atest", "psrr", "pm", "noise"])
+    p.add_argument("bench", choices=["dc", "kick", "atest", "psrr", "pm", "noise", "buffer", "ota", "ladder", "bias", "tmux"])
     p.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     p.add_argument("--seq", default="benches/atest_ctrl.inc", help="atest bench: the controller's sequence")
     args = p.parse_args(argv)

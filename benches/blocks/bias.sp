@@ -1,0 +1,30 @@
+* ketref_bias block bench: 5 uA into IBIAS; each output held by a source swept over its port's range
+* (IOTA and IBL, which sink out of a PMOS diode, from VDD - 0.7 to VDD - 0.45 V; IBH and IBM, which
+* source into an NMOS diode, from 0.35 to 0.55 V), all four together by one sweep s = 0..1. Prints the
+* worst deviation of an output from 5 uA, and the supply current of the bias's own master branch.
+* tools/post.py bias measures what it writes.
+VDD vdd 0 DC {vdd}
+IIB 0 ibias DC 5u
+XDUT vdd 0 ibias iota ibh ibm ibl ketref_bias
+VS s 0 DC 0
+BIOTA piota 0 V = {vdd} - 0.7 + 0.25 * v(s)
+BIBL pibl 0 V = {vdd} - 0.7 + 0.25 * v(s)
+BIBH pibh 0 V = 0.35 + 0.2 * v(s)
+BIBM pibm 0 V = 0.35 + 0.2 * v(s)
+VMOTA piota iota DC 0
+VMBL pibl ibl DC 0
+VMBH ibh pibh DC 0
+VMBM ibm pibm DC 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc vs 0 1 0.05
+let iota_ua = i(vmota) * 1e6
+let ibl_ua = i(vmbl) * 1e6
+let ibh_ua = i(vmbh) * 1e6
+let ibm_ua = i(vmbm) * 1e6
+let own_ua = (-i(vdd) - i(vmbh) - i(vmbm)) * 1e6
+wrdata bias.wav iota_ua ibl_ua ibh_ua ibm_ua own_ua
+.endc
+.end

@@ -1,0 +1,10 @@
+* ketref_bufh block bench: offset, quiescent current, loop gain and PM with Cdec, GBW with Cdec + 4 pF,
+* supply rejection, output current against input error, gate charge and settling of a DAC kick.
+* VRHIGH at 0.8 V; the DAC comes from VRLOW (0.4 V), the largest kick that VRHIGH sees.
+.param vin=0.8 vpre=0.4
+XDUT vdd 0 inp inn out ib ketref_bufh
+IIB vdd ib DC 5u
+XHOLD vdd2 0 inp2 hold hold ib2 ketref_bufh
+IIB2 vdd2 ib2 DC 5u
+.include benches/blocks/buffer.inc
+.end

@@ -1,0 +1,10 @@
+* ketref_bufm block bench: offset, quiescent current, loop gain and PM with Cdec, GBW with Cdec + 4 pF,
+* supply rejection, output current against input error, gate charge and settling of a DAC kick.
+* VRMID at 0.6 V; the DAC comes from VRHIGH (0.8 V), a kick of 0.2 V on the 4 pF.
+.param vin=0.6 vpre=0.8
+XDUT vdd 0 inp inn out ib ketref_bufm
+IIB vdd ib DC 5u
+XHOLD vdd2 0 inp2 hold hold ib2 ketref_bufm
+IIB2 vdd2 ib2 DC 5u
+.include benches/blocks/buffer.inc
+.end

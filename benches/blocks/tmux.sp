@@ -1,0 +1,101 @@
+* ketref_tmux block bench: the mux alone, taps and buffer outputs held at their levels by ideal sources
+* (VOTA 0.8, T06 0.6, MID 0.4 V), the buffer inputs INx loaded only by the mux. Normal mode: the leakage
+* the mux draws from each tap (into MID, T06 and VOTA) and each tap switch's on-resistance at its level
+* (1 uA drawn out of INx, against no current). Test mode, each buffer in turn: ATEST_F forced at the tap + 20 mV, ATEST_S
+* held at OUTx and then 10 mV below it (the current into ATEST_S at OUTx is the
+* leakage): the leakage into the on sense path (off branches and clamps)
+* and the sense path's resistance, pad rppd included. tools/post.py tmux measures what it writes.
+VDD vdd 0 DC {vdd}
+VTAPH taph 0 DC 0.8
+VTAPM tapm 0 DC 0.6
+VTAPL tapl 0 DC 0.4
+VOUTH outh 0 DC 0.8
+VOUTM outm 0 DC 0.6
+VOUTL outl 0 DC 0.4
+ITH inh 0 DC 0
+ITM inm 0 DC 0
+ITL inl 0 DC 0
+VEH en_h 0 DC {vdd}
+VEM en_m 0 DC {vdd}
+VEL en_l 0 DC {vdd}
+VSH st_h 0 DC 0
+VSM st_m 0 DC 0
+VSL st_l 0 DC 0
+* the pads: unbonded (1 GOhm) in normal mode, on the tester's ideal sources in test mode
+VATF atfs 0 DC 0
+RATF atfs atest_f 1e9
+VATS atss 0 DC 0
+RATS atss atest_s 1e9
+XDUT vdd 0 taph tapm tapl inh inm inl outh outm outl atest_f atest_s en_h en_m en_l st_h st_m st_l ketref_tmux
+
+.control
+op
+let leak_vota = -i(vtaph) * 1e9
+let leak_t06 = -i(vtapm) * 1e9
+let leak_mid = -i(vtapl) * 1e9
+let d0h = v(taph) - v(inh)
+let d0m = v(tapm) - v(inm)
+let d0l = v(tapl) - v(inl)
+echo "leak_vota_na $&leak_vota" > block.txt
+echo "leak_t06_na $&leak_t06" >> block.txt
+echo "leak_mid_na $&leak_mid" >> block.txt
+echo "dtap0_h $&d0h" >> block.txt
+echo "dtap0_m $&d0m" >> block.txt
+echo "dtap0_l $&d0l" >> block.txt
+alter ith dc = 1u
+alter itm dc = 1u
+alter itl dc = 1u
+op
+let d1h = v(taph) - v(inh)
+let d1m = v(tapm) - v(inm)
+let d1l = v(tapl) - v(inl)
+echo "dtap1_h $&d1h" >> block.txt
+echo "dtap1_m $&d1m" >> block.txt
+echo "dtap1_l $&d1l" >> block.txt
+alter ith dc = 0
+alter itm dc = 0
+alter itl dc = 0
+alter ratf = 1e-3
+alter rats = 1e-3
+* buffer H in test mode
+alter veh dc = 0
+alter vsh dc = $&vdd
+alter vatf dc = 0.82
+alter vats dc = 0.8
+op
+let i0 = i(vats)
+echo "isense0_h $&i0" >> block.txt
+alter vats dc = 0.79
+op
+let i1 = i(vats)
+echo "isense1_h $&i1" >> block.txt
+alter veh dc = $&vdd
+alter vsh dc = 0
+* buffer M
+alter vem dc = 0
+alter vsm dc = $&vdd
+alter vatf dc = 0.62
+alter vats dc = 0.6
+op
+let i0 = i(vats)
+echo "isense0_m $&i0" >> block.txt
+alter vats dc = 0.59
+op
+let i1 = i(vats)
+echo "isense1_m $&i1" >> block.txt
+alter vem dc = $&vdd
+alter vsm dc = 0
+* buffer L
+alter vel dc = 0
+alter vsl dc = $&vdd
+alter vatf dc = 0.42
+alter vats dc = 0.4
+op
+let i0 = i(vats)
+echo "isense0_l $&i0" >> block.txt
+alter vats dc = 0.39
+op
+let i1 = i(vats)
+echo "isense1_l $&i1" >> block.txt
+.endc
+.end
