@@ -10,27 +10,42 @@ SIM     := signoff sim $(CONFIG)
 PYTHON  ?= python3
 CORNERS := typ slow fast
 BENCHES := dc kick atest psrr pm noise
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+DRAWN   := ketref_ladder ketref_bufl ketref_bufm ketref_bufh ketref_core
+# every sign-off configuration: the drawn cells and the core (kind analog), the crossings, the whole
+CONFIGS := $(foreach c,$(DRAWN),signoff/$(c).toml) signoff/ketref_crossings.toml $(CONFIG)
 
-.PHONY: typ corners mc logic test pytest signoff help
+.PHONY: typ corners crossings mc layout drc lvs pex logic test pytest signoff help
 
 help:
 	@echo "make typ      dc and kick benches at typ, references, settling, supply current, kick plot"
 	@echo "make corners  every bench at every corner (nominal)"
-	@echo "make mc       the dc bench's 30 fixed-seed mismatch samples at every corner"
+	@echo "make crossings every block bench and dc, kick, pm, psrr at every crossing: doc/crossings.md"
+	@echo "make mc       200 fixed-seed mismatch samples of the dc bench at slow, fast, fast_low: doc/mc.md"
+	@echo "make layout   the drawn core in KLayout (build/layout/*.gds); drc, lvs, pex check it"
 	@echo "make logic    the controller's self-checking bench"
 	@echo "make test     pytest, then the whole sign-off run (prints signoff/pending)"
 
-typ:
+typ: layout
 	$(SIM) dc --corner typ --samples 0
 	$(SIM) kick --corner typ --samples 0
 	$(PYTHON) tools/plot_kick.py build/signoff/ketref.sim.kick/spec/kick/typ/kick.wav doc/kick_typ.png
 
-corners:
+corners: layout
 	@for c in $(CORNERS); do for b in $(BENCHES); do \
 	  $(SIM) $$b --corner $$c --samples 0 || exit 1; done; done
 
-mc:
-	@for c in $(CORNERS); do $(SIM) dc --corner $$c || exit 1; done
+crossings: layout
+	$(PYTHON) tools/crossings.py
+
+mc: layout
+	$(PYTHON) tools/mc.py --samples 200
+
+layout:
+	$(KLAYOUT) -r layout/ketref_core.py
+
+drc lvs pex: layout
+	@for c in $(DRAWN); do signoff run signoff/$$c.toml --only $@ || exit 1; done
 
 logic:
 	mkdir -p build
@@ -40,9 +55,9 @@ logic:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@echo "--- signoff/pending (what is not met or not built, with its reason)"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	@for c in $(CONFIGS); do echo "--- signoff run $$c"; signoff run $$c || exit 1; done
 
 test: pytest signoff

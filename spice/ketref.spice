@@ -6,6 +6,9 @@
 * inject at INN (DR7) without a copy of this wiring; in the layout each is a strap outside the cell.
 * cap_cmim is ~1.50 fF/um2: a 57.7 um square unit is 5.0 pF.
 
+* the drawn core
+.include ketref_core.spice
+
 .subckt ketref VDD VSS VBG IBIAS VRHIGH VRMID VRLOW ATEST_F ATEST_S
 + TAP_EN_H TAP_EN_M TAP_EN_L TST_EN_H TST_EN_M TST_EN_L
 
@@ -20,9 +23,12 @@ XCf VBG VSS cap_cmim w=57.7u l=57.7u m=2
 Xota VDD VSS VBG ota_inn vota iota ketref_ota
 VLOOP_O mid ota_inn 0
 
-* ladder, 4 x 12.5 kOhm, each unit bridged by Cu = 40 pF so that beta = 1/2 stays flat in frequency and
-* the buffers' kick-back on MID and T06 decays with Ru Cu = 500 ns (DR2)
-Xlad vota t06 mid t02 VSS VSS ketref_ladder
+* the drawn core (spice/ketref_core.spice): the three followers and the ladder, 4 x 12.5 kOhm; the
+* ladder's foot BOT meets VSS here, at the core's VSS pin (DR15)
+Xcore VDD VSS inh innh VRHIGH ibh inm innm VRMID ibm inl innl VRLOW ibl vota t06 mid t02 VSS ketref_core
+
+* each ladder unit bridged by Cu = 40 pF so that beta = 1/2 stays flat in frequency and the buffers'
+* kick-back on MID and T06 decays with Ru Cu = 500 ns (DR2)
 XCu1 vota t06 cap_cmim w=57.7u l=57.7u m=8
 XCu2 t06 mid cap_cmim w=57.7u l=57.7u m=8
 XCu3 mid t02 cap_cmim w=57.7u l=57.7u m=8
@@ -32,16 +38,34 @@ XCu4 t02 VSS cap_cmim w=57.7u l=57.7u m=8
 Xtmux VDD VSS vota t06 mid inh inm inl VRHIGH VRMID VRLOW ATEST_F ATEST_S
 + TAP_EN_H TAP_EN_M TAP_EN_L TST_EN_H TST_EN_M TST_EN_L ketref_tmux
 
-* followers, each closed OUT -> INN here
-Xbufh VDD VSS inh innh VRHIGH ibh ketref_bufh
+* followers, each closed OUT -> INN here (a strap outside the core in the layout)
 VLOOP_H VRHIGH innh 0
-Xbufm VDD VSS inm innm VRMID ibm ketref_bufm
 VLOOP_M VRMID innm 0
-Xbufl VDD VSS inl innl VRLOW ibl ketref_bufl
 VLOOP_L VRLOW innl 0
 
 * Cdec = 20 pF on each reference: the buffers' compensation and the first share of the DAC kick
 XCdh VRHIGH VSS cap_cmim w=57.7u l=57.7u m=4
 XCdm VRMID VSS cap_cmim w=57.7u l=57.7u m=4
 XCdl VRLOW VSS cap_cmim w=57.7u l=57.7u m=4
+
+* wire estimates (plan, "Wire loads"): the nets between blocks, 0.1 fF/um on Metal2 to Metal4, lengths
+* from the floorplan of the core (bufh and bufl side by side, bufm and the ladder beside them, ~300 um
+* by 200 um) with the OTA, bias and mux on its ladder side and the Cdec and Cu arrays around it.
+* The drawn cells' own wiring is in their extraction, not here.
+CWvota vota VSS 30f      ; wire estimate: OTA out to the ladder's TOP and the mux, 300 um
+CWt06 t06 VSS 20f        ; wire estimate: ladder to the mux, 200 um
+CWmid mid VSS 30f        ; wire estimate: ladder to the mux and the OTA's INN, 300 um
+CWinh inh VSS 15f        ; wire estimate: mux to bufh's INP, 150 um
+CWinm inm VSS 15f        ; wire estimate: mux to bufm's INP, 150 um
+CWinl inl VSS 15f        ; wire estimate: mux to bufl's INP, 150 um
+CWouth VRHIGH VSS 30f    ; wire estimate: bufh's OUT to Cdec, the mux and the pin, 300 um
+CWoutm VRMID VSS 30f     ; wire estimate: bufm's OUT to Cdec, the mux and the pin, 300 um
+CWoutl VRLOW VSS 30f     ; wire estimate: bufl's OUT to Cdec, the mux and the pin, 300 um
+CWinnh innh VSS 5f       ; wire estimate: bufh's OUT-to-INN strap outside the core, 50 um
+CWinnm innm VSS 5f       ; wire estimate: bufm's OUT-to-INN strap outside the core, 50 um
+CWinnl innl VSS 5f       ; wire estimate: bufl's OUT-to-INN strap outside the core, 50 um
+CWibh ibh VSS 30f        ; wire estimate: bias to bufh's IB, 300 um
+CWibm ibm VSS 30f        ; wire estimate: bias to bufm's IB, 300 um
+CWibl ibl VSS 30f        ; wire estimate: bias to bufl's IB, 300 um
+CWiota iota VSS 10f      ; wire estimate: bias to the OTA's IB, 100 um
 .ends ketref

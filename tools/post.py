@@ -6,7 +6,7 @@ yields no figure.
     python3 tools/post.py BENCH [--dir DIR] [bench options]
 
 DIR defaults to $SIGNOFF_DIR, else the current folder. Benches: dc, kick, atest, psrr, pm, noise, and the
-block benches buffer (bufh, bufm, bufl), ota, ladder, bias and tmux.
+block benches buffer (bufh, bufm, bufl), ota, ladder, bias and tmux; headroom.
 """
 
 import argparse
@@ -148,6 +148,20 @@ def post_noise(d, args):
     emit("noise_uvrms", n["onoise_total"] * 1e6)
 
 
+def post_headroom(d, args):
+    """Headroom bench (DR4): the least Vds - Vdsat of the '# op' lines of its log; every one must parse."""
+    lines = [ln for ln in (d / "run.log").read_text().splitlines() if ln.startswith("# op ")]
+    if not lines:
+        raise WaveformError("run.log holds no '# op' line")
+    values = []
+    for line in lines:
+        m = re.fullmatch(r"# op (.+): Vds - Vdsat (\S+) V", line.strip())
+        if not m:
+            raise WaveformError(f"unparsed line: {line.strip()}")
+        values.append(float(m.group(2)))
+    emit("min_headroom_v", min(values))
+
+
 def post_buffer(d, args):
     """Block bench of a reference buffer (benches/blocks/bufh.sp, bufm.sp, bufl.sp)."""
     op = read_values(d / "block.txt")
@@ -244,7 +258,7 @@ def post_tmux(d, args):
 
 def main(argv=None):
     p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    p.add_argument("bench", choices=["dc", "kick", "atest", "psrr", "pm", "noise", "buffer", "ota", "ladder", "bias", "tmux"])
+    p.add_argument("bench", choices=["dc", "kick", "atest", "psrr", "pm", "noise", "buffer", "ota", "ladder", "bias", "tmux", "headroom"])
     p.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     p.add_argument("--seq", default="benches/atest_ctrl.inc", help="atest bench: the controller's sequence")
     args = p.parse_args(argv)
