@@ -206,12 +206,12 @@ def buffer_kick_figures(t, vout, iin, vck, settle_time=250e-9, win=10e-9, idle_s
     the last win before settle_time against its idle value. The kick is where the DAC cap's top plate
     vck leaves its pre-charge; it must cover min_delivered of its way to OUT within charge_span."""
     pre = float(vck[0])
-    step = float(vout[0]) - pre
-    moved = np.nonzero(np.abs(vck - pre) > 0.1 * abs(step))[0]
-    if abs(step) < 10e-3 or len(moved) == 0:
+    moved = np.nonzero(np.abs(vck - pre) > 0.01 * abs(float(vout[0]) - pre))[0]
+    if abs(float(vout[0]) - pre) < 10e-3 or len(moved) == 0:
         raise WaveformError("the DAC cap never kicked the output")
     tk = float(t[moved[0]])
     idle = settled(t, vout, tk - idle_span, tk - 2e-9, idle_pp)
+    step = float(np.interp(tk + charge_span, t, vout)) - pre
     delivered = (float(np.interp(tk + charge_span, t, vck)) - pre) / step
     if delivered < min_delivered:
         raise WaveformError(f"the kick delivered {delivered:.0%} of its step within {charge_span * 1e9:.0f} ns")
@@ -220,4 +220,4 @@ def buffer_kick_figures(t, vout, iin, vck, settle_time=250e-9, win=10e-9, idle_s
     charge = np.concatenate([[0.0], np.cumsum(0.5 * (iq[1:] + iq[:-1]) * np.diff(tq))])
     err = window(t, vout, tk + settle_time - win, tk + settle_time) - idle
     return {"qgate_fc": float(np.max(np.abs(charge))) * 1e15, "settle_mv": float(np.max(np.abs(err))) * 1e3,
-            "kick_mv": float(np.min(vout[mask] - idle) if step < 0 else np.max(vout[mask] - idle)) * 1e3}
+            "kick_mv": float(np.min(vout[mask] - idle) if pre < idle else np.max(vout[mask] - idle)) * 1e3}

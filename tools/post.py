@@ -155,7 +155,7 @@ def post_headroom(d, args):
         raise WaveformError("run.log holds no '# op' line")
     values = []
     for line in lines:
-        m = re.fullmatch(r"# op (.+): Vds - Vdsat (\S+) V", line.strip())
+        m = re.fullmatch(r"# op (.+): Vds - Vdsat ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?) V", line.strip())
         if not m:
             raise WaveformError(f"unparsed line: {line.strip()}")
         values.append(float(m.group(2)))
