@@ -37,6 +37,9 @@ RING_GAP = 3.0                    # ring to the outer bars' poly: SalBlock, pSD,
 # Via arrays: each strap end carries the unit's 16 uA through 3 x 2 cuts, so that the vias' resistance
 # and its spread, counted six times a unit, stay far below the 0.1 % ratio budget (one cut would not).
 CUTS = (3, 2)
+FOOT_W = 6.0                      # TOP's and BOT's pad and Metal3 lead: 1 um clear of the next bar's drop
+FOOT_PAD = 3.0                    # their Metal1 pad's depth below the end stripe (no track passes under bars 1 and 13)
+FOOT_CUTS = (13, 6)               # cuts a level under that pad: the vias' share of the foot's 20 uV, high-end resistance too
 
 # Series straps. A unit's bars k = 1..4 run: seg1 bottom (the unit's first node), seg1 top - seg2 top,
 # seg2 bottom - seg3 bottom, seg3 top - seg4 top, seg4 bottom (its last node). Track order from the
@@ -110,10 +113,14 @@ def draw(ly):
 
     # TOP and BOT: the first bar of A and the last bar of D, each on a lead of the same length down to
     # the lead track (a few ohms against 25 kOhm a half).
+    # Each rises to Metal3 at once, through a Metal1 pad under the bar's end stripe and a 13 x 6
+    # via array, and runs down on a wide Metal3 lead: the foot's path to the VSS pin must
+    # drop under 20 uV at 16 uA (DR15), and TOP's lead is its twin, so the halves keep equal leads.
     for p, i in (("TOP", bars["A"][0]), ("BOT", bars["D"][3])):
-        rect(top, "Metal1", xc(i) - DROP_W / 2, STRIPE_BOT[0], xc(i) + DROP_W / 2, y_lead - 0.4)
-        via_array(top, xc(i), y_lead, "Metal1", "Metal3", 2, 2)
-        x_port[p], y_from[p] = xc(i), y_lead
+        pad = (xc(i) - FOOT_W / 2, STRIPE_BOT[0] - FOOT_PAD, xc(i) + FOOT_W / 2, STRIPE_BOT[1])
+        rect(top, "Metal1", *pad)
+        via_array(top, xc(i), (pad[1] + pad[3]) / 2, "Metal1", "Metal3", *FOOT_CUTS)
+        x_port[p], y_from[p] = xc(i), (pad[1] + pad[3]) / 2
 
     # Guard ring on VSS around the array and its tracks (draw.ring: the box is its outer edge).
     xr0 = -RING_GAP - RING_W
@@ -139,17 +146,18 @@ def draw(ly):
     leads = [(p, x_port[p], y_from[p]) for p in ("TOP", "T06", "MID", "T02", "BOT")]
     leads += [("VSS", x, y_ring) for x in x_vss]
     for p, x, y0 in leads:
-        rect(top, "Metal3", x - LEAD_W / 2, y_edge, x + LEAD_W / 2, y0 + 0.35)
+        w = FOOT_W if p in ("TOP", "BOT") else LEAD_W
+        rect(top, "Metal3", x - w / 2, y_edge, x + w / 2, y0 + (FOOT_PAD / 2 if w == FOOT_W else 0.35))
         label(top, "Metal3", x - LEAD_W / 2, y_edge, x + LEAD_W / 2, y_edge + LEAD_W, p)
 
     # Origin at the cell's lower-left corner.
     bb = top.dbbox()
     top.transform(pya.DTrans(-bb.left, -bb.bottom))
     # For the core: the size, the ports along the bottom edge, and BOT's own lead in the cell in
-    # squares (Metal1 drop, then Metal3 to the edge; a 2 x 2 via array between them).
+    # squares (the Metal1 pad under the bar's end, FOOT_CUTS a via level, then Metal3 to the edge).
     ports = " ".join(f"{p}@{x - bb.left:.2f}" for p, x, _ in sorted(leads, key=lambda t: t[1]))
-    m1_sq = (STRIPE_BOT[0] - (y_lead - 0.4)) / DROP_W
-    m3_sq = (y_lead + 0.35 - y_edge) / LEAD_W
+    m3_sq = (y_from["BOT"] + FOOT_PAD / 2 - y_edge) / FOOT_W
     print(f"ketref_ladder: {bb.width():.2f} x {bb.height():.2f} um; Metal3 ports on the bottom edge "
-          f"at x (um): {ports}; BOT lead in the cell: Metal1 {m1_sq:.1f} sq, Metal3 {m3_sq:.1f} sq")
+          f"at x (um): {ports}; BOT lead in the cell: Metal1 {FOOT_PAD / FOOT_W:.2f} sq, "
+          f"{FOOT_CUTS[0] * FOOT_CUTS[1]} cuts a via level, Metal3 {m3_sq:.1f} sq")
     return top
