@@ -7,7 +7,7 @@
 .include benches/normal_mode.inc
 VDD vdd 0 DC {vdd}
 VLT lt 0 DC 0.8 AC 1
-XLT lt lt06 lmid lt02 0 ketref_ladder
+XLT lt lt06 lmid lt02 0 0 ketref_ladder
 CLT lmid 0 1p
 
 .control
