@@ -29,6 +29,7 @@ CROSSINGS = [
 ]
 BENCHES = ["bias", "ota", "ladder", "bufh", "bufm", "bufl", "tmux", "dc", "kick", "pm", "psrr", "headroom"]
 SCHEMATIC_ONLY = {"headroom"}
+NO_SUPPLY = {"ladder"}          # passive: a crossing that moves only the supply is its locked corner
 # figure -> (least, greatest, source): the specification's rows and the plan's block figures
 LIMITS = {
     "dc.vdiff_mv": (398, 402, "row 1, nominal share: systematic <= 2 mV"),
@@ -54,6 +55,9 @@ def run(bench):
     """One bench at every crossing, one after the other (a bench's runs share its folder)."""
     out = {}
     for name, config, corner, at, _ in CROSSINGS:
+        if bench in NO_SUPPLY and any(a.startswith("vdd=") for a in at):
+            out[name] = ({}, f"no supply: as at {corner}")
+            continue
         cmd = ["signoff", "sim", config, bench, "--corner", corner, *at, "--samples", "0"]
         if bench in SCHEMATIC_ONLY:
             cmd.append("--schematic")
@@ -105,6 +109,9 @@ def main():
         lines += ["", f"## {bench}", "", "| crossing | " + " | ".join(keys) + " |", "|---" * (len(keys) + 1) + "|"]
         for name, _, _, _, _ in CROSSINGS:
             figs, error = results[bench][name]
+            if error and error.startswith("no supply"):
+                lines.append(f"| {name} | {error} |" + " |" * (len(keys) - 1))
+                continue
             if error:
                 lines.append(f"| {name} | no figure: {error.replace('|', '/')} |" + " |" * (len(keys) - 1))
                 all_misses.append(f"{name}: {bench} gave no figure")
