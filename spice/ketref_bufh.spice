@@ -3,28 +3,35 @@
 * ketref.spice), so a bench can break it at INN.
 *
 * Topology: folded (design review DR4). The NMOS pair's drains A1/A2 sit on PMOS current sources
-* near VDD (Vsd ~0.2 V), so the pair keeps ~0.4 V of Vds at slow; PMOS common-gate devices fold the
-* signal down into the same NMOS LCMFB loads and output stage as ketref_bufl: loads' gates at the
-* midpoint CM of two rppd halves between D1 and D2, D1 drives the sink M8, D2 drives M6 whose
-* current the PMOS mirror M7:M5 (1:3) returns as the source. gm_eff = gm1*R/4*(gm8 + 3*gm6).
-* The output PMOS has only 0.28 V at 1.08 V (0.8 V out), so it is not cascoded: it is a long device
-* (L = 2 um) for gain and runs in weak inversion (Vdsat ~0.1 V); the NMOS side is cascoded.
+* near VDD; PMOS common-gate devices fold the signal down into the same NMOS LCMFB loads and output
+* stage as ketref_bufl: loads' gates at the midpoint CM of two rppd halves between D1 and D2, D1
+* drives the sink M8, D2 drives M6 whose current the PMOS mirror M7:M5 (1:3) returns as the source.
+* gm_eff = gm1*R/4*(gm8 + 3*gm6). At 1.08 V the pair's drains have only ~0.45 V between the pair's
+* source (0.8 V - Vgs, 0.64 V at ff, 95 C) and VDD for two Vdsat, so A1/A2 are held at VDD - I x R
+* (an rppd drop, design note "bufh: the pair in triode at fast, 1.08 V"), not by a diode's overdrive.
+* The output PMOS has only 0.28 V at 1.08 V (0.8 V out), so it is not cascoded: it is a long, wide
+* device (L = 2 um) for gain in weak inversion; the NMOS side is cascoded, its sources X8/X6 also
+* held at I x R above VSS.
 * NMOS ratios are built from L = 1 um units (see ketref_bufl: the kit's NMOS Vth depends on L).
-* Quiescent at typ: sources 2 x 17 (tail 17, fold 2 x 9) + output 8 + M6/M7 3 + bias 15 uA, plus
-* the 5 uA IB diode.
+* Quiescent at typ: tail 15 (two sources 2 x 15, fold 2 x 7.5), output 8, M6/M7 2.7, bias 15 uA,
+* plus the 5 uA IB diode: ~61 uA from VDD.
 *
 .subckt ketref_bufh VDD VSS INP INN OUT IB
-* --- bias: IB is an NMOS diode to VSS; ketref_bias sources 5 uA into it
+* --- bias: IB is an NMOS diode to VSS; ketref_bias sources 5 uA into it. Every NMOS current
+*     source below is a unit of this diode (5u/2u at 5 uA)
 XMNB  IB   IB   VSS  VSS sg13_lv_nmos w=5u l=2u ng=1        ; 5 uA reference diode
-XMNT  TS   IB   VSS  VSS sg13_lv_nmos w=16u l=2u ng=4       ; tail 3.2x = 16 uA
+XMNT  TS   IB   VSS  VSS sg13_lv_nmos w=5u l=2u ng=1 m=3    ; tail, 3 units = 15 uA
 * --- input pair, weak inversion: 60 um2 each for sigma(Vos) 0.71 mV from A_VT = 3.9 mV*um
 XMN1  A1   INP  TS   VSS sg13_lv_nmos w=60u l=1u ng=4
 XMN2  A2   INN  TS   VSS sg13_lv_nmos w=60u l=1u ng=4
-* --- fold: PMOS sources (15 uA each, 288 um2, Vdsat ~0.2 V at slow; ~0.25 mV referred to the input)
-XMPS1 A1   VBS  VDD  VDD sg13_lv_pmos w=48u l=6u ng=4
-XMPS2 A2   VBS  VDD  VDD sg13_lv_pmos w=48u l=6u ng=4
-XMPF1 D1   VBF  A1   VDD sg13_lv_pmos w=16u l=0.5u ng=2     ; common-gate fold device, ~10 uA quiescent
-XMPF2 D2   VBF  A2   VDD sg13_lv_pmos w=16u l=0.5u ng=2
+* --- fold: PMOS sources, 3 units of the VBS diode (15 uA: 7.5 uA pair + 7.5 uA fold). At 1.08 V
+*     the pair's drains A1/A2 have a window of ~0.45 V between the pair's source (0.8 V - Vgs,
+*     0.64 V at ff, 95 C) and VDD, to share between the pair's and the sources' Vdsat: L = 2 um
+*     keeps the sources' Vdsat <= 0.2 V at 95 C (96 um2 each; gm about gm1, ~0.2 mV at the input)
+XMPS1 A1   VBS  VDD  VDD sg13_lv_pmos w=16u l=2u ng=2 m=3
+XMPS2 A2   VBS  VDD  VDD sg13_lv_pmos w=16u l=2u ng=2 m=3
+XMPF1 D1   VBF  A1   VDD sg13_lv_pmos w=16u l=0.5u ng=2     ; common-gate fold device, 7.5 uA
+XMPF2 D2   VBF  A2   VDD sg13_lv_pmos w=16u l=0.5u ng=2     ; (same density as the VBF diode MPBF)
 * --- LCMFB loads: 6 x (24u/1u) in series per side = 24u/6u composite, 144 um2
 XMN1A D1   CM   N1A  VSS sg13_lv_nmos w=24u l=1u ng=2       ; top segment (saturated)
 XMN1B N1A  CM   N1B  VSS sg13_lv_nmos w=24u l=1u ng=2       ; lower segments in the linear region
@@ -38,20 +45,25 @@ XMN2C N2B  CM   N2C  VSS sg13_lv_nmos w=24u l=1u ng=2
 XMN2D N2C  CM   N2D  VSS sg13_lv_nmos w=24u l=1u ng=2
 XMN2E N2D  CM   N2E  VSS sg13_lv_nmos w=24u l=1u ng=2
 XMN2F N2E  CM   VSS  VSS sg13_lv_nmos w=24u l=1u ng=2
-XR1   D1   CM   VSS rppd w=1u l=200u b=0 m=1                ; R/2 = 52 kOhm: gm1*R/4 ~4.5 (hand estimate) with the small output current
-XR2   D2   CM   VSS rppd w=1u l=200u b=0 m=1
+XR1   D1   CM   VSS rppd w=1u l=185u b=0 m=1                ; R/2 = 48 kOhm: DC loop gain >= 56 dB at 1.08 V, 95 C against PM >= 52 deg at ff, -40 C
+XR2   D2   CM   VSS rppd w=1u l=185u b=0 m=1
 * --- output: sink M8 (3 units) driven by D1; M6 (1 unit) driven by D2 feeds the PMOS mirror
 XMN8  X8   D1   VSS  VSS sg13_lv_nmos w=1.8u l=1u ng=1 m=3  ; 3 units: 8 uA quiescent, small gate for the D pole
 XMN8C OUT  VBN  X8   VSS sg13_lv_nmos w=10.8u l=0.5u ng=2 m=3 ; cascode, wide for the peak sink
 XMN6  X6   D2   VSS  VSS sg13_lv_nmos w=1.8u l=1u ng=1      ; 1 unit: M8/M6 = 3 = M5/M7
 XMN6C G7   VBN  X6   VSS sg13_lv_nmos w=10.8u l=0.5u ng=2 m=1 ; same density as M8C: X6 = X8
-XMP7  G7   G7   VDD  VDD sg13_lv_pmos w=5u l=2u ng=1        ; plain diode: no room for a cascode on the M5 side
-XMP5  OUT  G7   VDD  VDD sg13_lv_pmos w=5u l=2u ng=1 m=3    ; source, 3 units, L = 2 um for gain (0.28 V at slow)
-* --- bias (5 uA each)
+XMP7  G7   G7   VDD  VDD sg13_lv_pmos w=8u l=2u ng=1        ; plain diode, one M5 unit: no room for a cascode on the M5 side
+XMP5  OUT  G7   VDD  VDD sg13_lv_pmos w=8u l=2u ng=1 m=3    ; source, 3 units; 8u (not 5u) lowers Vdsat to 0.18 V at 95 C: gm/gds at 0.28 V of Vsd sets the loop gain
+* --- bias (5 uA each). A1/A2 and X8/X6 are set by an rppd drop, not by a diode's overdrive,
+*     which moved 0.3 V over the corners (design note "bufh: the pair in triode at fast, 1.08 V"):
+*     A1 = VDD - 5 uA x RBF (the VBF diode matches the fold devices' density), X8 = 5 uA x RBN
+*     (the VBN diode matches the cascodes' density)
+XMPBS VBS  VBS  VDD  VDD sg13_lv_pmos w=16u l=2u ng=2       ; VBS diode, 1 unit of the sources
 XMNBS VBS  IB   VSS  VSS sg13_lv_nmos w=5u l=2u ng=1        ; 5 uA out of the VBS diode
-XMPBS VBS  VBS  VDD  VDD sg13_lv_pmos w=16u l=6u ng=1       ; VBS: the sources mirror it 3x (15 uA)
+XRBF  VDD  SBF  VSS rppd w=1u l=200u b=0 m=1                ; 52 kOhm: A1/A2 at VDD - 0.26 V
+XMPBF VBF  VBF  SBF  VDD sg13_lv_pmos w=8u l=0.5u ng=1      ; VBF diode, half a fold device at 5 uA
 XMNBF VBF  IB   VSS  VSS sg13_lv_nmos w=5u l=2u ng=1        ; 5 uA out of the VBF diode
-XMPBF VBF  VBF  VDD  VDD sg13_lv_pmos w=1u l=3u ng=1        ; VBF: A1/A2 ~VDD-0.3 V, sources keep ~90 mV over Vdsat at slow
-XMPBN VBN  VBS  VDD  VDD sg13_lv_pmos w=16u l=6u ng=1       ; 5 uA into the VBN diode
-XMNBN VBN  VBN  VSS  VSS sg13_lv_nmos w=1u l=6u ng=1        ; VBN ~0.63 V: X8 ~0.32 V
+XMPBN VBN  VBS  VDD  VDD sg13_lv_pmos w=16u l=2u ng=2       ; 5 uA into the VBN diode
+XMNBN VBN  VBN  SBN  VSS sg13_lv_nmos w=10.8u l=0.5u ng=2   ; VBN diode, one cascode unit
+XRBN  SBN  VSS  VSS rppd w=1u l=200u b=0 m=1                ; 52 kOhm: X8/X6 at 0.26 V
 .ends ketref_bufh

@@ -10,3 +10,6 @@ are now sources +145 mV, fold devices +220 mV, pair +160 mV; at fast the pair ke
 tightest device there). Once saturated, the sources delivered the full ratio, the output current
 rose and PM at slow fell to 51 deg with 20 pF; the source ratio was cut to 3x (15 uA each), giving
 PM 60.1 / 55.5 / 65.2 deg at typ / slow / fast with 20 pF.
+
+**Later.** The 48u/6u sources and the narrow VBF diode left the pair in triode at ff, 95 C,
+1.08 V; both were replaced, see "bufh: the pair in triode at fast, 1.08 V".
