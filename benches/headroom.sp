@@ -1,6 +1,6 @@
 * ketref headroom bench (DR4): Vds - Vdsat of the plan's tight devices at the operating point, in
 * normal mode: bufh's pair (its drains), fold sources and output PMOS; bufm's tail and output PMOS;
-* bufl's and the OTA's PMOS tails; the OTA's cascode and output PMOS. It probes devices by their
+* bufl's and the OTA's PMOS tails; the OTA's folding sink, cascode and output PMOS. It probes devices by their
 * schematic names, so it runs on the schematic (make crossings: signoff sim ... --schematic); no row
 * uses it. Lines "# op ..." in its log.
 .include spice/ketref.spice
@@ -27,6 +27,8 @@ let hr6 = abs(@n.xk.xota.xmp5.nsg13_lv_pmos[vds]) - abs(@n.xk.xota.xmp5.nsg13_lv
 echo "# op OTA tail: Vds - Vdsat $&hr6 V"
 let hr7 = abs(@n.xk.xota.xm3c.nsg13_lv_nmos[vds]) - abs(@n.xk.xota.xm3c.nsg13_lv_nmos[vdss])
 echo "# op OTA cascode M3C: Vds - Vdsat $&hr7 V"
+let hr9 = abs(@n.xk.xota.xmn3.nsg13_lv_nmos[vds]) - abs(@n.xk.xota.xmn3.nsg13_lv_nmos[vdss])
+echo "# op OTA sink MN3: Vds - Vdsat $&hr9 V"
 let hr8 = abs(@n.xk.xota.xmp7.nsg13_lv_pmos[vds]) - abs(@n.xk.xota.xmp7.nsg13_lv_pmos[vdss])
 echo "# op OTA output PMOS: Vds - Vdsat $&hr8 V"
 .endc
