@@ -36,6 +36,8 @@ LIMITS = {
     "dc.vmid_err_mv": (-1, 1, "row 2, nominal share: systematic <= 1 mV"),
     "kick.settle_mv": (None, 0.2, "row 3"),
     "kick.settle150_mv": (None, 0.2, "stretch row"),
+    "kick.unkicked_mv": (None, 0.03, "plan, DR2: a reference the kick did not touch"),
+    "kick.vota_err_mv": (None, 0.03, "plan, DR2: VOTA after a kick"),
     "psrr.psrr_db": (40, None, "row 5"),
     "pm.pm_deg": (50, None, "row 6"),
     "pm.bufh_dc_gain_db": (56, None, "plan"), "pm.bufm_dc_gain_db": (56, None, "plan"),

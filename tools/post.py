@@ -67,6 +67,8 @@ def post_kick(d, args):
     for row in fig["rows"]:
         print(f"# kick {row['t_ns']:8.1f} ns {row['from']:>6} -> {row['ref']:<6} delivered {row['delivered']:.0%}  "
               + "  ".join(f"{k}={row[k]:.4f}" for k in row if k.endswith("_mv")))
+    # DR2's budget: a reference that the kick did not touch, 250 ns later
+    emit("unkicked_mv", max(row[f"{r}_250ns_mv"] for row in fig["rows"] for r in measure.REFS if r != row["ref"]))
     emit("vota_err_mv", fig["vota_mv"][250e-9])
     emit("vota_err150_mv", fig["vota_mv"][150e-9])
     emit("settle_mv", fig["worst_mv"][250e-9])
