@@ -206,9 +206,9 @@ def core(ly, drawn):
     w = Wires(top)
     bufh, bufm, bufl, lad = (drawn.get(n) for n in ("ketref_bufh", "ketref_bufm", "ketref_bufl",
                                                     "ketref_ladder"))
-    if bufm is None or bufl is None or lad is None:
-        raise RuntimeError("the core needs bufm, bufl and the ladder")
-    left = [c for c in (bufm, bufh) if c is not None]
+    if bufh is None or bufm is None or bufl is None or lad is None:
+        raise RuntimeError("the core needs bufh, bufm, bufl and the ladder")
+    left = [bufm, bufh]
     x_mid = max(c.dbbox().width() for c in left)          # the left column's right edge
     xr = x_mid + GAP                                       # the right column's left edge
     row2 = max(bufm.dbbox().height(), lad.dbbox().height()) + ROW_GAP
@@ -219,17 +219,14 @@ def core(ly, drawn):
     # bottom row: bufm right-aligned in the left column, the ladder left-aligned in the right one, both
     # on the core's bottom edge; top row: bufh and bufl on one VDD line, bufl mirrored so that its ports
     # face the core's right edge.
-    y_vdd = row2 + max(vdd_c(c) for c in (bufh, bufl) if c is not None)
+    y_vdd = row2 + max(vdd_c(c) for c in (bufh, bufl))
     P = {"ketref_bufm": Placed(top, bufm, pya.DTrans(x_mid - bufm.dbbox().width(), 0.0)),
          "ketref_ladder": Placed(top, lad, pya.DTrans(xr, 0.0)),
          "ketref_bufl": Placed(top, bufl, pya.DTrans(pya.DTrans.M90, xr + bufl.dbbox().width(),
-                                                     y_vdd - vdd_c(bufl)))}
-    if bufh is not None:
-        P["ketref_bufh"] = Placed(top, bufh, pya.DTrans(x_mid - bufh.dbbox().width(), y_vdd - vdd_c(bufh)))
-    else:
-        print("ketref_core: no ketref_bufh yet, its place (left of bufl) stays empty")
+                                                     y_vdd - vdd_c(bufl))),
+         "ketref_bufh": Placed(top, bufh, pya.DTrans(x_mid - bufh.dbbox().width(), y_vdd - vdd_c(bufh)))}
     m, lp, lb = P["ketref_bufm"], P["ketref_ladder"], P["ketref_bufl"]
-    h = P.get("ketref_bufh")
+    h = P["ketref_bufh"]
     leaves = list(P.values())
     x0 = min(p.box.left for p in leaves)
     x1 = max(p.box.right for p in leaves)
@@ -259,17 +256,16 @@ def core(ly, drawn):
     w.add("VSS", "Metal4", xl, y_gap - SW / 2, spine.right, y_gap + SW / 2)
     # up the left column: bufm's VSS rail to the row gap, and on to bufh's VSS rail
     rm = m.rail("VSS")
-    y_top = h.rail("VSS").top if h else y_gap + SW / 2
+    y_top = h.rail("VSS").top
     w.add("VSS", "Metal4", xl, rm.bottom, xl + SW, y_top)
     via_array(top, pya.DBox(xl, rm.bottom, xl + SW, rm.top), "Metal3", "Metal4")
-    if h:
-        rh = h.rail("VSS")
-        via_array(top, pya.DBox(xl, rh.bottom, xl + SW, rh.top), "Metal3", "Metal4")
+    rh = h.rail("VSS")
+    via_array(top, pya.DBox(xl, rh.bottom, xl + SW, rh.top), "Metal3", "Metal4")
 
     # --- VDD on Metal5
     # on the top row's VDD rails (one line), from the left column's strap to bufl's far end, with a via
     # stack every ~20 um along each rail
-    top_row = [p for p in (h, lb) if p is not None]
+    top_row = [h, lb]
     y_hi = max(p.rail("VDD").top for p in top_row)
     vdd = pya.DBox(x0, y_hi - VDD_W, x1, y_hi)
     w.add("VDD", "Metal5", vdd.left, vdd.bottom, vdd.right, vdd.top)
@@ -296,9 +292,7 @@ def core(ly, drawn):
     # --- ports: each buffer's on a Metal3 strap from its pin to the core's nearer side edge, the
     # ladder's over its own leads on the bottom edge (the ladder sits on it)
     for name, sfx in SUFFIX.items():
-        p = P.get(name)
-        if p is None:
-            continue
+        p = P[name]
         for port in BUF_PORTS:
             metal, b = p.pin(port)
             if b.center().x < p.box.center().x:
@@ -318,7 +312,7 @@ def core(ly, drawn):
     print(f"ketref_core: {bb.width():.2f} x {bb.height():.2f} um ({bb.width() * bb.height() / 1e6:.4f} mm2); "
           + ", ".join(f"{p.name} at ({p.box.left:.2f}, {p.box.bottom:.2f})" for p in leaves))
     report_foot(lad, bot, spine)
-    report_supplies(spine, y_gap, xl, rm, vdd, xv, rv, x_pin, bool(h))
+    report_supplies(spine, y_gap, xl, rm, vdd, xv, rv, x_pin)
     return top
 
 
@@ -349,7 +343,7 @@ def report_foot(lad, bot, spine):
               + ("under" if uv < FOOT_MAX_UV else "NOT under") + f" {FOOT_MAX_UV:.0f} uV")
 
 
-def report_supplies(spine, y_gap, xl, rm, vdd, xv, rv, x_pin, has_h):
+def report_supplies(spine, y_gap, xl, rm, vdd, xv, rv, x_pin):
     """Print the supply straps' squares and their drops at the plan's currents (typical Metal4/5)."""
     _, rs = kit_resistance()
     r4, r5 = rs["typ"]["Metal4"], rs["typ"]["Metal5"]
@@ -363,8 +357,7 @@ def report_supplies(spine, y_gap, xl, rm, vdd, xv, rv, x_pin, has_h):
     d_vdd = (s_top * 2 * I_BUF + s_up * I_BUF) * r5
     print(f"supplies: VSS spine {s_sp:.1f} sq (3 buffers), across {s_gap:.1f} sq (bufm, bufh), up from bufm "
           f"{s_left:.1f} sq: {d_vss * 1e6:.0f} uV from the pin to bufm's rail at {I_BUF * 1e6:.0f} uA a buffer; "
-          f"VDD {s_top:.1f} sq along the top, {s_up:.1f} sq down to bufm: {d_vdd * 1e6:.0f} uV"
-          + ("" if has_h else " (bufh not drawn yet: its current counted)"))
+          f"VDD {s_top:.1f} sq along the top, {s_up:.1f} sq down to bufm: {d_vdd * 1e6:.0f} uV")
 
 
 def main():
@@ -377,13 +370,7 @@ def main():
     ly.dbu = 0.001
     drawn = {}
     for name in names:
-        try:
-            module = __import__(name)
-        except ModuleNotFoundError:
-            if name == "ketref_bufh":
-                print("ketref_bufh: no layout/ketref_bufh.py yet, not drawn")
-                continue
-            raise
+        module = __import__(name)
         drawn[name] = module.draw(ly)
         write(ly, drawn[name], os.path.join(out, f"{name}.gds"))
     if "cells" in globals():
