@@ -44,7 +44,11 @@ VLOOP_M VRMID innm 0
 VLOOP_L VRLOW innl 0
 
 * Cdec = 20 pF on each reference: the buffers' compensation and the first share of the DAC kick
-XCdh VRHIGH VSS cap_cmim w=57.7u l=57.7u m=4
+XCdh VRHIGH_c VSS cap_cmim w=57.7u l=57.7u m=4
+* VRHIGH's Cdec has a series rppd (5u x 6u, about 0.35 kOhm): its zero near 20 MHz gives bufh back the
+* phase margin that its extraction and the cold fast corner take (49 deg at ff, 1.32 V, -40 C without
+* it); the DAC's 4 pF still lands on VRHIGH itself and reaches Cdec within ~1.5 ns
+XRdh VRHIGH VRHIGH_c VSS rppd w=5u l=6u b=0 m=1
 XCdm VRMID VSS cap_cmim w=57.7u l=57.7u m=4
 XCdl VRLOW VSS cap_cmim w=57.7u l=57.7u m=4
 
