@@ -12,10 +12,11 @@ CORNERS := typ slow fast
 BENCHES := dc kick atest psrr pm noise
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 DRAWN   := ketref_ladder ketref_bufl ketref_bufm ketref_bufh ketref_core
-# every sign-off configuration: the drawn cells and the core (kind analog), the crossings, the whole
-CONFIGS := $(foreach c,$(DRAWN),signoff/$(c).toml) signoff/ketref_crossings.toml $(CONFIG)
+# every sign-off configuration with rows: the drawn cells and the core (kind analog), the whole circuit;
+# signoff/ketref_crossings.toml holds the own-corner crossings for make crossings and no row yet
+CONFIGS := $(foreach c,$(DRAWN),signoff/$(c).toml) $(CONFIG)
 
-.PHONY: typ corners crossings mc layout drc lvs pex logic test pytest signoff help
+.PHONY: typ corners crossings mc layout rules drc lvs pex logic test pytest signoff help
 
 help:
 	@echo "make typ      dc and kick benches at typ, references, settling, supply current, kick plot"
@@ -24,7 +25,8 @@ help:
 	@echo "make mc       200 fixed-seed mismatch samples of the dc bench at slow, fast, fast_low: doc/mc.md"
 	@echo "make layout   the drawn core in KLayout (build/layout/*.gds); drc, lvs, pex check it"
 	@echo "make logic    the controller's self-checking bench"
-	@echo "make test     pytest, then the whole sign-off run (prints signoff/pending)"
+	@echo "make rules    the project's LU.b and wide-metal check of the core's GDS"
+	@echo "make test     pytest, the rule check, then every sign-off configuration (prints signoff/pending)"
 
 typ: layout
 	$(SIM) dc --corner typ --samples 0
@@ -44,6 +46,14 @@ mc: layout
 layout:
 	$(KLAYOUT) -r layout/ketref_core.py
 
+# the project's own LU.b and wide-metal check of the core (layout/rules.py); it stands in for the
+# signoff rows lu_b and wide_metal of signoff/ketref_core.toml, which signoff can't run (signoff/pending)
+rules: layout
+	mkdir -p build
+	$(PYTHON) layout/rules.py build/layout/ketref_core.gds ketref_core | tee build/rules.log
+	grep -qx 'lu_b_violations = 0' build/rules.log
+	grep -qx 'wide_metal_violations = 0' build/rules.log
+
 drc lvs pex: layout
 	@for c in $(DRAWN); do signoff run signoff/$$c.toml --only $@ || exit 1; done
 
@@ -60,4 +70,4 @@ signoff: layout
 	@cat signoff/pending
 	@for c in $(CONFIGS); do echo "--- signoff run $$c"; signoff run $$c || exit 1; done
 
-test: pytest signoff
+test: pytest rules signoff

@@ -2,7 +2,7 @@
 * vin, vpre and the DUT with its 5 uA bias). tools/post.py buffer measures what it writes.
 *
 * XDUT: the follower as in ketref.spice, closed OUT -> INN through VLOOP (the ac break, as the pm
-* bench), Cdec = 20 pF cap_cmim. The DAC's 4 pF cap_cmim twice: XCl (its bottom plate grounded through
+* bench), with its Cdec as ketref.spice has it (each deck's own lines). The DAC's 4 pF cap_cmim twice: XCl (its bottom plate grounded through
 * RL, opened for the runs with Cdec alone) for the GBW with Cdec + 4 pF, and XCk, pre-charged to vpre
 * and switched onto OUT at tk for the kick (ideal switches: no charge of their own in the gate charge).
 * XHOLD: a second copy with OUT held at vin, its INP swept vin -+ 100 mV: the class-AB output current
@@ -10,7 +10,6 @@
 VDD vdd 0 DC {vdd} AC 0
 VIN inp 0 DC {vin}
 VLOOP out inn DC 0 AC 0
-XCd out 0 cap_cmim w=57.7u l=57.7u m=4
 XCl out cl cap_cmim w=51.6u l=51.6u m=1
 RL cl 0 1e12
 .param tk=2u

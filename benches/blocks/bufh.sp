@@ -6,5 +6,8 @@ XDUT vdd 0 inp inn out ib ketref_bufh
 IIB vdd ib DC 5u
 XHOLD vdd2 0 inp2 hold hold ib2 ketref_bufh
 IIB2 vdd2 ib2 DC 5u
+* Cdec with its series rppd, as in ketref.spice
+XCd cd 0 cap_cmim w=57.7u l=57.7u m=4
+XRd out cd 0 rppd w=5u l=6u b=0 m=1
 .include benches/blocks/buffer.inc
 .end

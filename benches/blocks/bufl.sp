@@ -7,5 +7,6 @@ XDUT vdd 0 inp inn out ib ketref_bufl
 IIB ib 0 DC 5u
 XHOLD vdd2 0 inp2 hold hold ib2 ketref_bufl
 IIB2 ib2 0 DC 5u
+XCd out 0 cap_cmim w=57.7u l=57.7u m=4
 .include benches/blocks/buffer.inc
 .end

@@ -6,5 +6,6 @@ XDUT vdd 0 inp inn out ib ketref_bufm
 IIB vdd ib DC 5u
 XHOLD vdd2 0 inp2 hold hold ib2 ketref_bufm
 IIB2 vdd2 ib2 DC 5u
+XCd out 0 cap_cmim w=57.7u l=57.7u m=4
 .include benches/blocks/buffer.inc
 .end

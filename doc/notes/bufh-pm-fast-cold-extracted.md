@@ -11,3 +11,8 @@ the DC loop gain at fast_low (56.3 dB) below the plan's 56 dB.
 near 20 MHz. Same command: bufh 71.2 deg at fast_cold, 75.5 deg at typ, 79.0 deg at slow_hot. The kick
 gains too (`signoff sim ... kick --samples 0`): settle150_mv at slow_hot 0.784 -> 0.139 mV, at fast_low
 0.474 -> 0.318 mV, at typ 0.136 -> 0.081 mV; settle_mv at fast_low 0.116 -> 0.101 mV.
+**Cost.** The DAC's charge now lands on VRHIGH's own node before it reaches Cdec, so bufh's input pair
+sees a larger, ~1.5 ns error: the charge its input draws from VOTA per kick rose from 1.9 to 21.5 fC
+(block bench bufh, whose Cdec now has the same series rppd, `signoff sim ... bufh --corner slow --at
+temp=95 --samples 0`). In the whole circuit the kick bench's worst unkicked reference at typ moved from
+0.044 to 0.047 mV and V(VOTA) from 0.043 to 0.048 mV; both were over DR2's 30 uV before (signoff/pending).
