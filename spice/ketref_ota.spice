@@ -6,25 +6,28 @@
 * Topology: the PMOS pair folds into NMOS sinks whose drains F1/F2 the NMOS cascodes hold at
 * ~0.25 V, so no NMOS works below 0.2 V of Vds at ff, 95 C (design note "the NMOS cascode mirror
 * leaves saturation at fast"). The cascodes lift the signal to a plain PMOS mirror (MP3:MP4);
-* its output O1 drives the PMOS second stage M7, made of the mirror's own units so that O1 rests
+* its output O1 drives the PMOS second stage M7, at the mirror's W/L density so that O1 rests
 * at the mirror's gate G1 (the mirror's drains balanced). The cascode gate VBC comes from a diode
 * of the cascodes' density standing on an rppd, so F1/F2 sit a fixed I x R above VSS at every
 * corner. Cc runs from OUT into F2, the cascode's source (design note "OTA: supply rejection of
 * the PMOS second stage"): O1 carries no capacitor to OUT, so it follows VDD and M7 rejects it.
 *
 * Bodies: NMOS to VSS, PMOS to VDD except the input pair (own well on its source TL).
-* IB: PMOS diode to VDD; ketref_bias sinks 5 uA out of it. PMOS bias and mirror devices are units
-* of w=20u l=4u ng=2 at 2.5 uA; NMOS sinks are units of w=8u l=8u at 2.5 uA.
-* Currents at typ (own): IB 5, tail 10, sink diode 10, VBC 2.5, mirror 2 x 5 (the sinks' 20 uA
-* are the tail's 10 plus the mirror's 10), M7 16 uA = the ladder's current: 38 uA besides the
-* ladder (plan 30 uA: the mirror's 5 uA per side sets the cascode's gm, which damps the pole pair
-* of the cascode compensation; with 2.5 uA the loop's gain margin was 5 dB and VOTA rang).
+* IB: PMOS diode to VDD; ketref_bias sinks 5 uA out of it. PMOS bias devices are units of
+* w=20u l=4u ng=2 at 2.5 uA; NMOS sinks are units of w=8u l=8u at 2.5 uA.
+* Currents at typ (own): IB 5, tail 10, sink diode 2.5, VBC 2.5, mirror 2 x 7.5 (the sinks' 25 uA
+* are the tail's 10 plus the mirror's 15), M7 16 uA = the ladder's current: 35 uA besides the
+* ladder (plan 30 uA). The pole pair of the cascode compensation sits near
+* sqrt(gm_c gm7 / (C_O1 C_L)): the cascodes' 7.5 uA per side (gm_c) and a short M7 (little gate
+* capacitance on O1) keep it near 12 MHz, 16 dB of gain margin; with 5 uA and M7 at l = 4u it sat
+* at 3.8 MHz with 8.5 dB and VOTA rang for 250 ns after every DAC kick (design note "OTA: VOTA
+* rings after a DAC kick").
 *
 .subckt ketref_ota VDD VSS INP INN OUT IB
 * --- PMOS bias units (bodies VDD) ---
 XMPB IB  IB  VDD VDD sg13_lv_pmos w=20u l=4u ng=2 m=2     ; IB diode, 2 units = 5 uA
 XMP5 TL  IB  VDD VDD sg13_lv_pmos w=20u l=4u ng=2 m=4     ; tail, 4 units = 10 uA; Vsd 0.23 V at 1.08 V, -40 C, 0.4 V in
-XMPN VBN IB  VDD VDD sg13_lv_pmos w=20u l=4u ng=2 m=4     ; 10 uA into the sink diode
+XMPN VBN IB  VDD VDD sg13_lv_pmos w=20u l=4u ng=2 m=1     ; 2.5 uA into the sink diode (1:5 to the sinks)
 XMPC VBC IB  VDD VDD sg13_lv_pmos w=20u l=4u ng=2 m=1     ; 2.5 uA into the cascode gate diode
 
 * --- input pair: weak inversion for gm/Id; W L = 512 um^2 each for sigma(Vt) ~ 0.1 mV and low
@@ -33,30 +36,37 @@ XMPC VBC IB  VDD VDD sg13_lv_pmos w=20u l=4u ng=2 m=1     ; 2.5 uA into the casc
 XM1  F1  INN TL  TL  sg13_lv_pmos w=128u l=4u ng=8
 XM2  F2  INP TL  TL  sg13_lv_pmos w=128u l=4u ng=8
 
-* --- NMOS sinks, 4 units each = 10 uA (5 uA of the pair + 5 uA into the cascode branch);
+* --- NMOS sinks, 5 units each = 12.5 uA (5 uA of the pair + 7.5 uA into the cascode branch);
 *     W/L = 1 keeps their gm below the pair's (noise and offset referred to the input scale with
 *     gm3/gm1) while Vdsat stays <= 0.19 V at ff, 95 C; 256 um^2 each ---
-XMNB VBN VBN VSS VSS sg13_lv_nmos w=8u l=8u ng=1 m=4      ; sink diode, 4 units
-XMN3 F1  VBN VSS VSS sg13_lv_nmos w=8u l=8u ng=1 m=4      ; sink, 4 units
-XMN4 F2  VBN VSS VSS sg13_lv_nmos w=8u l=8u ng=1 m=4      ; sink, 4 units
+XMNB VBN VBN VSS VSS sg13_lv_nmos w=8u l=8u ng=1 m=1      ; sink diode, 1 unit: its noise is common to both sinks
+XMN3 F1  VBN VSS VSS sg13_lv_nmos w=8u l=8u ng=1 m=5      ; sink, 5 units
+XMN4 F2  VBN VSS VSS sg13_lv_nmos w=8u l=8u ng=1 m=5      ; sink, 5 units
 
-* --- NMOS cascodes at 5 uA, weak inversion (low Vgs, Vdsat ~0.14 V); the gate diode MNC has
-*     their size and stands on RNC: F1/F2 = 2.5 uA x 104 kOhm + (Vgs(MNC) - Vgs(M3C)) ~0.25 V ---
-XM3C  G1  VBC F1  VSS sg13_lv_nmos w=10u l=1u ng=2
-XM4C  O1  VBC F2  VSS sg13_lv_nmos w=10u l=1u ng=2
-XMNC  VBC VBC SNC VSS sg13_lv_nmos w=10u l=1u ng=2         ; cascode gate diode
+* --- NMOS cascodes at 7.5 uA, weak inversion (low Vgs, Vdsat ~0.14 V): their gm_c is the
+*     compensation's feedback path (Cc into F2 sees 1/gm_c). Width 1.5x the gate diode's for
+*     1.5x its current (twice its density, as before); l = 2u for gm_c ro_c (0.6 dB of A0 at
+*     fast_low over l = 1u); MNC has their L and stands on RNC:
+*     F1/F2 = 2.5 uA x 104 kOhm + (Vgs(MNC) - Vgs(M3C)) ~0.25 V ---
+XM3C  G1  VBC F1  VSS sg13_lv_nmos w=30u l=2u ng=3
+XM4C  O1  VBC F2  VSS sg13_lv_nmos w=30u l=2u ng=3
+XMNC  VBC VBC SNC VSS sg13_lv_nmos w=20u l=2u ng=2         ; cascode gate diode
 XRNC  SNC VSS VSS rppd w=1u l=400u b=0 m=1                 ; 104 kOhm: the cascodes' sources at ~0.25 V
 XCBC  VSS VBC VSS VSS sg13_lv_nmos w=20u l=20u ng=1        ; ~5 pF gate capacitor: filters MPC's and RNC's noise on VBC (it reaches OUT through Cc on F2 alone)
 
-* --- PMOS mirror, 2 units each (5 uA). Long L for the output resistance that sets the first
-*     stage's gain (the NMOS side is cascoded). Not cascoded: with ~0.35 V of Vsg at ff, 95 C a
-*     mirror device and a PMOS cascode cannot both stay in saturation ---
-XMP3 G1  G1  VDD VDD sg13_lv_pmos w=20u l=4u ng=2 m=2
-XMP4 O1  G1  VDD VDD sg13_lv_pmos w=20u l=4u ng=2 m=2
+* --- PMOS mirror, 7.5 uA each, W/L 15 (the density of M7). L = 10u for the output resistance that
+*     sets the first stage's gain (the NMOS side is cascoded): at 7.5 uA its gds is 1.5x that of the
+*     5 uA branch, and l = 4u left A0 3.2 dB lower at fast_low. Its gate capacitance puts the
+*     mirror pole lower: PM 64 deg at fast_cold (block bench; the plan asks 60). Not cascoded: with
+*     ~0.35 V of Vsg at ff, 95 C a mirror device and a PMOS cascode cannot both stay in saturation ---
+XMP3 G1  G1  VDD VDD sg13_lv_pmos w=50u l=10u ng=5 m=3
+XMP4 O1  G1  VDD VDD sg13_lv_pmos w=50u l=10u ng=5 m=3
 
-* --- second stage: six mirror units (15 uA, the ladder's 16 uA at 0.8 V), so O1 rests at G1;
-*     Vsd 0.28 V at 1.08 V, weak inversion (Vdsat <= 0.17 V) ---
-XMP7 OUT O1  VDD VDD sg13_lv_pmos w=20u l=4u ng=2 m=6
+* --- second stage: six 5u/1u units, W/L 30 at 16 uA (the ladder's current at 0.8 V), near the
+*     mirror's density (W/L 15 at 7.5 uA), so O1 rests near G1; Vsd 0.28 V at 1.08 V, weak inversion. L = 1u, not the
+*     mirror's 4u: its gate area (30 um2, not 480) is most of O1's capacitance, which sets the pole
+*     pair of the cascode compensation; its offset and noise are divided by the first stage's gain ---
+XMP7 OUT O1  VDD VDD sg13_lv_pmos w=5u l=1u ng=1 m=6
 
 * --- compensation through the cascode: Cc = 7.5 pF (cap_cmim 50u x 100u) from OUT into F2 ---
 XCC  F2  OUT cap_cmim w=50u l=100u m=1
