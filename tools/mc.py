@@ -17,7 +17,8 @@ import numpy as np
 CONFIG = "signoff/ketref.toml"
 CASES = [("slow", "slow", []), ("fast", "fast", []), ("fast_low", "fast", ["--at", "vdd=1.08"])]
 ROWS = [("vdiff_mv", "1. VRHIGH - VRLOW", 390.0, 410.0), ("vmid_err_mv", "2. VRMID - mid", -6.0, 6.0)]
-RUN = Path("build/signoff/ketref.sim.dc/spec/dc")
+OUT = "build/signoff/ketref.mc"
+RUN = Path(OUT) / "spec" / "dc"
 
 
 def figures(post_log):
@@ -29,7 +30,7 @@ def figures(post_log):
 
 
 def run_case(corner, at, samples):
-    cmd = ["signoff", "sim", CONFIG, "dc", "--corner", corner, *at, "--samples", str(samples)]
+    cmd = ["signoff", "sim", CONFIG, "dc", "--corner", corner, *at, "--samples", str(samples), "--out", OUT]
     print("+", " ".join(cmd), flush=True)
     proc = subprocess.run(cmd, capture_output=True, text=True)
     print(proc.stdout, proc.stderr, sep="", end="", flush=True)

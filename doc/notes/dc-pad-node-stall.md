@@ -11,3 +11,7 @@ failed on it.
 **Fix.** The fixture gives each unbonded pad its own capacitance, 0.2 pF (an 80 um pad's metal over
 the substrate). The same run then gives all 30 samples: row 1 396.35 to 403.91 mV, row 2 -3.35 to
 3.07 mV (mean +-3 sigma). The DC figures do not depend on it.
+**Still open.** `make mc` (200 samples) lost sample 130 at slow the same way ("trouble with node
+atest_f" at 0.577 us), with the 0.2 pF in place: the pad capacitance made the stall rarer, not
+impossible. The 30 samples of the sign-off rows all run. Next: find which device on ATEST_F (the hv
+clamps or the force path's off gates) loses its operating point during the ramp.
