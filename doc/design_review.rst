@@ -6,7 +6,7 @@ filed on their own after it, DR11 to DR15 of the second round), for each crossin
 or missed a row (X1 to X5), and for the faults that building the layout found in the tools (T1, T2).
 Severity: high, a binding row fails or can't be judged; medium, a plan figure or a stretch row, or a
 check that would pass a fault; low, margin only. "signoff run" is ``signoff run signoff/ketref.toml``
-on commit @RUNCOMMIT@ (2026-12-25), with bufh, bufm, bufl and the ladder extracted from their drawn
+on commit 54a0e8d (2026-12-25), with bufh, bufm, bufl and the ladder extracted from their drawn
 cells; "crossings" is ``make crossings`` (doc/crossings.md); "mc" is ``make mc`` (doc/mc.md). Corners:
 typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs), fast (ff, 1.32 V, 95 C, bcs); crossings: fast_low
 (fast at 1.08 V), slow_hot (slow at 95 C), fast_cold (fast at -40 C).
@@ -27,7 +27,7 @@ typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs), fast (ff, 1.32 V, 95 C, bc
      - Every off middle node is held at its own OUTx, in both modes, with no path to VSS
        (spice/ketref_tmux.spice); force-side gates small; tap gate areas small.
      - Block bench ``tmux`` (rows mux_leak_mid, mux_leak_t06, mux_leak_on of the signoff run): at fast
-       @DR1@. atest at fast in the signoff run.
+       leakage into MID 0.95 nA, into T06 0.91 nA, into the on sense path 14.4 nA (plan 4, 8 and 30 nA), the worst of all ten crossings (doc/crossings.md). atest at fast in the signoff run.
    * - DR2
      - The buffers' gate charge on MID and T06 returns on VOTA and so on VRHIGH, after a kick on
        another reference.
@@ -35,25 +35,25 @@ typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs), fast (ff, 1.32 V, 95 C, bc
      - Ru = 12.5 kOhm, Cu = 40 pF, fixed tails in bufl and bufm (gate charge <= 5 fC); budget 30 uV on
        every reference a kick did not touch and on VOTA.
      - kick bench, its figures unkicked_mv and vota_err_mv (crossings); block benches' qgate_fc (rows
-       bufm_qgate, bufl_qgate): @DR2@
+       bufm_qgate, bufl_qgate): unkicked_mv 0.0095 to 0.0163 mV and vota_err_mv 0.0085 to 0.0163 mV over the ten crossings (budget 0.030, met since the OTA change of doc/notes/ota-kick-ringing.md; 0.075 and 0.100 mV at fast_low before it); qgate 3.04 fC bufm, 3.54 fC bufl at slow (plan 5 fC). bufh draws 21 fC from VOTA since its Cdec got a series rppd (X3), inside the same budget.
    * - DR3
      - Single-stage buffers lack DC loop gain with fast mirror poles: a follower error of mV in row 1.
      - high
      - Cascoded output branches where headroom allows; plan >= 56 dB at every corner.
      - Rows bufh_gain, bufm_gain, bufl_gain of the signoff run (block benches, extracted) and the pm
-       bench at every crossing: @DR3@
+       bench at every crossing: worst 62.4 dB bufh, 66.2 dB bufm, 63.4 dB bufl at fast; bufh 56.4 dB at fast_low and 58.1 dB at slow_hot (plan 56 dB, met everywhere).
    * - DR4
      - bufh's NMOS pair has no drain headroom at slow with PMOS diode loads.
      - high
      - bufh folded; since the crossings work its pair drains and cascode sources are set by rppd
        drops (doc/notes/bufh-pair-triode-fast-low.md).
-     - headroom bench (``make crossings``, on the schematic): @DR4@
+     - headroom bench (``make crossings``, on the schematic): the least Vds - Vdsat of the tight devices is +0.031 V (bufh pair at fast_low); every crossing positive, +0.075 V at slow.
    * - DR5
      - Row 2's shares filled 99% of its limit, judged on 30 samples.
      - high
      - Shares cut (bufm 0.9 mV, bufh and bufl 1.0 mV, systematic 1.0 mV); design to 1.21 sigma.
      - Rows vdiff and vmid (30 samples at typ, slow, fast, and at fast_low as rows vdiff_fast_low and
-       vmid_fast_low) in the signoff run; 200 samples at slow, fast and fast_low in doc/mc.md: @DR5@
+       vmid_fast_low) in the signoff run; 200 samples at slow, fast and fast_low in doc/mc.md: 30 samples, mean +-3 sigma: row 1 396.03 to 403.67 mV, row 2 -4.24 to 3.19 mV (worst corner fast, CI run of 54a0e8d); 200 samples: met at fast and fast_low, and at slow over 199 samples (sample 130 stalled at power-up, so doc/mc.md marks slow missed; signoff/pending).
    * - DR6
      - The kick bench was not the SAR's kick (isolated kicks, one sample, uncharged first kick,
        overlapping phases, a weak switch).
@@ -67,14 +67,14 @@ typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs), fast (ff, 1.32 V, 95 C, bc
      - The buffers' phase margin could not be measured on extracted cells.
      - high
      - Buffer ports VDD VSS INP INN OUT IB; the loop closes outside the cell and outside the core.
-     - pm bench on the extracted leaves (row 6 of the signoff run): @DR7@; each drawn buffer's own
+     - pm bench on the extracted leaves (row 6 of the signoff run): row 6 worst 60.7 deg at slow (the OTA and the three buffers); the drawn buffers alone: bufh 75.3, bufm 62.9, bufl 63.7 deg worst; each drawn buffer's own
        configuration runs its block bench's PM on its extraction (SIGNOFF PASS).
    * - DR8
      - Switches at 0.6 V barely conduct at slow; a dead force path could read right.
      - high
      - Transmission gates with L = 1 um sized at slow; the bench forces the tap + 20 mV and fails at
        \|V(INx) - V(ATEST_F)\| >= 0.05 mV.
-     - Block bench ``tmux``: sense path @DR8@ (row mux_sense, plan 1.5 kOhm); atest at slow (row 4);
+     - Block bench ``tmux``: sense path 1.03 kOhm at slow, 1.18 kOhm at slow_hot (row mux_sense, plan 1.5 kOhm); atest at slow (row 4);
        pytest test_open_force_path_fails_the_run (pass).
    * - DR9
      - The .ac and .noise benches trusted an operating point nobody checked.
@@ -87,7 +87,7 @@ typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs), fast (ff, 1.32 V, 95 C, bc
      - The model would take its GBW with another load than the kick's.
      - medium
      - The block benches print GBW with Cdec + 4 pF (gbw_mhz) beside the PM with Cdec alone.
-     - Rows bufh_gbw, bufm_gbw, bufl_gbw of the signoff run: @DR10@. The model itself is the next
+     - Rows bufh_gbw, bufm_gbw, bufl_gbw of the signoff run: worst 6.07 MHz bufh, 6.71 MHz bufm, 7.69 MHz bufl at fast (floor 4.9 MHz); bufh 4.65 MHz at slow_hot (X5). The model itself is the next
        issue's (signoff/pending: ketref:spec:model).
    * - case 1
      - A signed read error passes row 4 with an open sense path.
@@ -102,7 +102,7 @@ typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs), fast (ff, 1.32 V, 95 C, bc
      - The core has its schematic spice/ketref_core.spice and its own configuration
        signoff/ketref_core.toml (DRC, LVS, extraction, a row on the core's bench).
      - ``signoff run signoff/ketref_core.toml``: DRC clean, LVS matched (108 devices, 19 ports),
-       core_vdiff @CORE@; planted fault tests/faults/core_foot_to_vss.patch caught by LVS.
+       core_vdiff 399.75 to 399.86 mV at typ, slow, fast (CI run of 54a0e8d); planted fault tests/faults/core_foot_to_vss.patch caught by LVS.
    * - case 3
      - Two opposite levels for an off T-switch's middle node in the plan.
      - high
@@ -127,14 +127,14 @@ typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs), fast (ff, 1.32 V, 95 C, bc
      - Block benches print PM with Cdec alone, quiescent current and supply rejection; ``make
        crossings`` runs every block bench and dc, kick, pm, psrr and headroom at all ten crossings
        and records the commit.
-     - doc/crossings.md, on commit @XCOMMIT@ (after the last netlist change).
+     - doc/crossings.md, on commit fa411e6 (its working tree differed only in docs and the output folder of tools/mc.py) (after the last netlist change).
    * - DR14
      - A kept crossing as a project corner would run every locked row there.
      - medium
      - fast_low, fast_cold and slow_hot cases are rows on the locked corner with ``at``;
        signoff/ketref_crossings.toml holds the own corners (no case broke there, so no row).
      - Rows vdiff_fast_low, vmid_fast_low, settle_fast_low, psrr_fast_low, pm_fast_low, pm_fast_cold,
-       settle150_slow_hot (stretch) of the signoff run: @DR14@
+       settle150_slow_hot (stretch) of the signoff run: row 1 395.91 to 403.45 mV and row 2 -4.08 to 3.22 mV at fast_low (30 samples), settle 0.016 mV, psrr 58.3 dB, PM 66.5 deg at fast_low, PM 56.4 deg at fast_cold, settle150 0.145 mV at slow_hot: all met
    * - DR15
      - The ladder's foot on the buffers' VSS moves row 1 one for one (1.2 mV for 5 Ohm).
      - high
@@ -149,30 +149,30 @@ typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs), fast (ff, 1.32 V, 95 C, bc
      - high
      - bufh's pair drains and cascode sources set by rppd drops; sources re-sized
        (doc/notes/bufh-pair-triode-fast-low.md).
-     - Rows settle_fast_low, psrr_fast_low, pm_fast_low of the signoff run and crossings: @X1@
+     - Rows settle_fast_low, psrr_fast_low, pm_fast_low of the signoff run and crossings: settle_mv 0.016 mV, psrr 58.3 dB, PM 66.5 deg at fast_low; bufh loop gain 56.4 dB there (crossings)
    * - X2
      - fast_low and fast: the OTA's NMOS cascode mirror leaves saturation, A0 55 dB against 70.
      - medium
      - Folded-cascode first stage, PMOS second stage compensated through the cascode
        (doc/notes/ota-fast-cascode.md, ota-pmos-stage-psrr.md).
-     - Row ota_a0 of the signoff run: @X2@; three attempts in doc/attempts/ota-a0-fast-low-*.md;
+     - Row ota_a0 of the signoff run: 68.9 dB at fast, 67.4 dB at fast_low, 71.7 dB at typ (plan 70); three attempts in doc/attempts/ota-a0-fast-low-*.md;
        in signoff/pending.
    * - X3
      - fast_cold: bufh's phase margin 49.0 deg once extracted (row 6).
      - high
      - A series rppd (about 0.35 kOhm) with VRHIGH's Cdec (doc/notes/bufh-pm-fast-cold-extracted.md).
-     - Row pm_fast_cold of the signoff run: @X3@
+     - Row pm_fast_cold of the signoff run: 56.4 deg worst of all loops at fast_cold (bufh 71.2 deg, doc/notes/bufh-pm-fast-cold-extracted.md)
    * - X4
      - slow_hot: the 150 ns stretch settling, 0.251 mV in the review's run.
      - medium
-     - The Cdec series rppd of X3 helps; not closed.
-     - Row settle150_slow_hot (stretch) of the signoff run: @X4@
+     - The Cdec series rppd of X3 and the OTA change of DR2.
+     - Row settle150_slow_hot (stretch) of the signoff run: 0.145 mV, met (the OTA change of DR2 also helped); settle150 0.078 mV worst of the locked corners
    * - X5
      - slow_hot: bufh's unity gain with Cdec + 4 pF under the specification's 4.9 MHz settling
        floor (weak-inversion gm at ss and 95 C).
      - low
      - None yet: row 3 holds there with margin; in signoff/pending.
-     - crossings, bufh.gbw_mhz at slow_hot: @X5@
+     - crossings, bufh.gbw_mhz at slow_hot: 4.65 MHz (floor 4.9 MHz); row 3 there 0.016 mV
    * - T1
      - The kit's KLayout deck never flags the wide-metal spacing rules (each wide line shields its own
        copy), so the sign-off DRC passes a 0.23 um gap between wide Metal2 lines.
