@@ -155,7 +155,7 @@ typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs), fast (ff, 1.32 V, 95 C, bc
      - medium
      - Folded-cascode first stage, PMOS second stage compensated through the cascode
        (doc/notes/ota-fast-cascode.md, ota-pmos-stage-psrr.md).
-     - Row ota_a0 of the signoff run: 68.9 dB at fast, 67.4 dB at fast_low, 71.7 dB at typ (plan 70); three attempts in doc/attempts/ota-a0-fast-low-*.md;
+     - Row ota_a0 of the signoff run: 68.9 dB at fast, 67.4 dB at fast_low, 71.7 dB at typ (plan 70); three attempts in doc/attempts/ota-a0-fast-low-1.md to -3.md;
        in signoff/pending.
    * - X3
      - fast_cold: bufh's phase margin 49.0 deg once extracted (row 6).
