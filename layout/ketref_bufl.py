@@ -3,7 +3,7 @@
 # rppd chain in a ptap ring over the VSS rail, and between them a channel of Metal3 tracks, one per
 # net; every terminal rises on a straight Metal2 strap to its net's track. Ports: the signals on
 # Metal3 at the left edge, VDD and VSS on the Metal3 rails along the top and bottom edges.
-from draw import WIRE, Wires, channel, label, rchain, rect, ring, row, via
+from draw import Wires, buffer_frame, channel, rchain, row
 
 P = "VDD"
 N = "VSS"
@@ -75,23 +75,5 @@ def draw(ly):
     pends, xp = row(cell, w, "pmos", x0, yp, PMOS, "down", P, vdd_y)
     width = max(xn, xp) + 1.5
     channel(w, nends + pends, TRACKS, ych, 0.6, PORTS + [N, P], 0.0, width)
-    # rings: ptap around the NMOS, its bottom bar under the VSS rail; ntap around the PMOS in one NWell
-    ring(cell, "ptap1", 1.0, 0.5, width - 1.0, yn + 2.5)
-    ring(cell, "ntap1", 1.0, yp - 2.5, width - 1.0, vdd_y + 0.5)
-    rect(cell, "NWell", 0.6, yp - 2.9, width - 0.6, vdd_y + 0.9)
-    # rails, and the channel's VSS and VDD tracks strapped to them at both edges
-    label(cell, "Metal3", 0.0, vss_y - 1.0, width, vss_y + 1.0, N)
-    label(cell, "Metal3", 0.0, vdd_y - 1.0, width, vdd_y + 1.0, P)
-    for x in (0.4, width - 0.4):
-        w.vstrap(N, x, ty[N], vss_y, "Metal3", "Metal3")
-        w.vstrap(P, x, ty[P], vdd_y, "Metal3", "Metal3")
-    # the rings' rows up to the rails, wherever no strap lands (a via beside a strap makes a notch)
-    for net, y in ((N, vss_y), (P, vdd_y)):
-        taken = [(b[0] + b[2]) / 2 for n, lay, b in w.items if lay == "Metal2" and b[1] <= y <= b[3]]
-        for x in [1.5 + 2.0 * i for i in range(int((width - 3.0) / 2.0) + 1)]:
-            if all(abs(x - t) > 0.8 for t in taken):
-                via(cell, x, y, "Metal1", "Metal3")
-    for net in PORTS:
-        label(cell, "Metal3", 0.0, ty[net] - WIRE / 2, 1.0, ty[net] + WIRE / 2, net)
-    w.check()
+    buffer_frame(cell, w, ty, PORTS, yn, yp, vss_y, vdd_y, width, N, P)
     return cell
