@@ -61,8 +61,10 @@ def main():
              "| corner | row | samples | failed | mean | sigma | mean - 3 sigma | mean + 3 sigma | limit | verdict |",
              "|---|---|---|---|---|---|---|---|---|---|"]
     ok = True
+    cmds = []
     for name, corner, at in CASES:
         cmd, values, failed = run_case(corner, at, args.samples)
+        cmds.append(cmd)
         for fig, label, lo, hi in ROWS:
             x = np.array(values[fig])
             if len(x) < 2:
@@ -76,8 +78,7 @@ def main():
                          f"{m - 3 * s:.3f} mV | {m + 3 * s:.3f} mV | {lo:g} to {hi:g} mV | {'met' if met else 'missed'} |")
         if failed:
             lines.append(f"| {name} | failed samples | | {', '.join(map(str, failed))} | | | | | | |")
-    lines += ["", "Commands:", ""] + [f"    signoff sim {CONFIG} dc --corner {c} {' '.join(a)} --samples {args.samples}".replace("  ", " ")
-                                      for _, c, a in CASES]
+    lines += ["", "Commands:", ""] + [f"    {c}" for c in cmds]
     Path(args.out).write_text("\n".join(lines) + "\n")
     print(f"wrote {args.out}")
     return 0 if ok else 1
