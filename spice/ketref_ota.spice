@@ -15,11 +15,11 @@
 * Bodies: NMOS to VSS, PMOS to VDD except the input pair (own well on its source TL).
 * IB: PMOS diode to VDD; ketref_bias sinks 5 uA out of it. PMOS bias devices are units of
 * w=20u l=4u ng=2 at 2.5 uA; NMOS sinks are units of w=8u l=8u at 2.5 uA.
-* Currents at typ (own): IB 5, tail 10, sink diode 2.5, VBC 2.5, mirror 2 x 7.5 (the sinks' 25 uA
-* are the tail's 10 plus the mirror's 15), M7 16 uA = the ladder's current: 35 uA besides the
-* ladder (plan 30 uA). The pole pair of the cascode compensation sits near
-* sqrt(gm_c gm7 / (C_O1 C_L)): the cascodes' 7.5 uA per side (gm_c) and a short M7 (little gate
-* capacitance on O1) keep it near 12 MHz, 16 dB of gain margin; with 5 uA and M7 at l = 4u it sat
+* Currents at typ (own, from an operating point): IB 5, tail 10, sink diode 1.15, VBC 0.65, mirror
+* 2 x 5.6 (the sinks' 2 x 10.6 uA are the tail's 10 plus the mirror's 11.2), M7 16 uA = the ladder's
+* current: 28.0 uA besides the ladder (plan 30 uA). The pole pair of the cascode compensation sits
+* near sqrt(gm_c gm7 / (C_O1 C_L)): the cascodes' 5.6 uA per side (gm_c) and a short M7 (little gate
+* capacitance on O1) keep it well above the unity gain; with 5 uA and M7 at l = 4u it sat
 * at 3.8 MHz with 8.5 dB and VOTA rang for 250 ns after every DAC kick (design note "OTA: VOTA
 * rings after a DAC kick").
 *
@@ -27,8 +27,8 @@
 * --- PMOS bias units (bodies VDD) ---
 XMPB IB  IB  VDD VDD sg13_lv_pmos w=20u l=4u ng=2 m=2     ; IB diode, 2 units = 5 uA
 XMP5 TL  IB  VDD VDD sg13_lv_pmos w=20u l=4u ng=2 m=4     ; tail, 4 units = 10 uA; Vsd 0.23 V at 1.08 V, -40 C, 0.4 V in
-XMPN VBN IB  VDD VDD sg13_lv_pmos w=20u l=4u ng=2 m=1     ; 2.5 uA into the sink diode (1:5 to the sinks)
-XMPC VBC IB  VDD VDD sg13_lv_pmos w=20u l=4u ng=2 m=1     ; 2.5 uA into the cascode gate diode
+XMPN VBN IB  VDD VDD sg13_lv_pmos w=9u l=4u ng=1 m=1      ; 1.15 uA into the sink diode (1:9 to the sinks); sets the OTA's current (doc/notes/ota-current-budget.md)
+XMPC VBC IB  VDD VDD sg13_lv_pmos w=5u l=4u ng=1 m=1      ; 0.65 uA into the cascode gate diode
 
 * --- input pair: weak inversion for gm/Id; W L = 512 um^2 each for sigma(Vt) ~ 0.1 mV and low
 *     1/f noise. Own n-well tied to TL (body = source): the gate-to-well capacitance then does not
@@ -36,34 +36,34 @@ XMPC VBC IB  VDD VDD sg13_lv_pmos w=20u l=4u ng=2 m=1     ; 2.5 uA into the casc
 XM1  F1  INN TL  TL  sg13_lv_pmos w=128u l=4u ng=8
 XM2  F2  INP TL  TL  sg13_lv_pmos w=128u l=4u ng=8
 
-* --- NMOS sinks, 5 units each = 12.5 uA (5 uA of the pair + 7.5 uA into the cascode branch);
+* --- NMOS sinks, 9 units each = 10.6 uA at typ (5 uA of the pair + 5.6 uA into the cascode branch);
 *     W/L = 1 keeps their gm below the pair's (noise and offset referred to the input scale with
-*     gm3/gm1) while Vdsat stays <= 0.19 V at ff, 95 C; 256 um^2 each ---
+*     gm3/gm1) while Vdsat stays <= 0.19 V at ff, 95 C; 576 um^2 each ---
 XMNB VBN VBN VSS VSS sg13_lv_nmos w=8u l=8u ng=1 m=1      ; sink diode, 1 unit: its noise is common to both sinks
-XMN3 F1  VBN VSS VSS sg13_lv_nmos w=8u l=8u ng=1 m=5      ; sink, 5 units
-XMN4 F2  VBN VSS VSS sg13_lv_nmos w=8u l=8u ng=1 m=5      ; sink, 5 units
+XMN3 F1  VBN VSS VSS sg13_lv_nmos w=8u l=8u ng=1 m=9      ; sink, 9 units
+XMN4 F2  VBN VSS VSS sg13_lv_nmos w=8u l=8u ng=1 m=9      ; sink, 9 units
 
-* --- NMOS cascodes at 7.5 uA, weak inversion (low Vgs, Vdsat ~0.14 V): their gm_c is the
-*     compensation's feedback path (Cc into F2 sees 1/gm_c). Width 1.5x the gate diode's for
-*     1.5x its current (twice its density, as before); l = 2u for gm_c ro_c (0.6 dB of A0 at
-*     fast_low over l = 1u); MNC has their L and stands on RNC:
-*     F1/F2 = 2.5 uA x 104 kOhm + (Vgs(MNC) - Vgs(M3C)) ~0.25 V ---
+* --- NMOS cascodes at 5.6 uA, weak inversion (low Vgs, Vdsat ~0.12 V): their gm_c is the
+*     compensation's feedback path (Cc into F2 sees 1/gm_c); 5 uA with M7 at l = 4u rang after a
+*     kick (doc/notes/ota-kick-ringing.md). l = 2u for gm_c ro_c (0.6 dB of A0 at fast_low over
+*     l = 1u); MNC has their L at their density and stands on RNC:
+*     F1/F2 = 0.65 uA x 415 kOhm + (Vgs(MNC) - Vgs(M3C)) ~0.30 V at typ ---
 XM3C  G1  VBC F1  VSS sg13_lv_nmos w=30u l=2u ng=3
 XM4C  O1  VBC F2  VSS sg13_lv_nmos w=30u l=2u ng=3
-XMNC  VBC VBC SNC VSS sg13_lv_nmos w=20u l=2u ng=2         ; cascode gate diode
-XRNC  SNC VSS VSS rppd w=1u l=400u b=0 m=1                 ; 104 kOhm: the cascodes' sources at ~0.25 V
+XMNC  VBC VBC SNC VSS sg13_lv_nmos w=3u l=2u ng=1          ; cascode gate diode, the cascodes' density
+XRNC  SNC VSS VSS rppd w=1u l=1600u b=0 m=1                ; ~415 kOhm: the cascodes' sources at ~0.30 V
 XCBC  VSS VBC VSS VSS sg13_lv_nmos w=20u l=20u ng=1        ; ~5 pF gate capacitor: filters MPC's and RNC's noise on VBC (it reaches OUT through Cc on F2 alone)
 
-* --- PMOS mirror, 7.5 uA each, W/L 15 (the density of M7). L = 10u for the output resistance that
-*     sets the first stage's gain (the NMOS side is cascoded): at 7.5 uA its gds is 1.5x that of the
-*     5 uA branch, and l = 4u left A0 3.2 dB lower at fast_low. Its gate capacitance puts the
+* --- PMOS mirror, 5.6 uA each, W/L 15. L = 10u for the output resistance that
+*     sets the first stage's gain (the NMOS side is cascoded): l = 4u left A0 3.2 dB lower at
+*     fast_low. Its gate capacitance puts the
 *     mirror pole lower: PM 64 deg at fast_cold (block bench; the plan asks 60). Not cascoded: with
 *     ~0.35 V of Vsg at ff, 95 C a mirror device and a PMOS cascode cannot both stay in saturation ---
 XMP3 G1  G1  VDD VDD sg13_lv_pmos w=50u l=10u ng=5 m=3
 XMP4 O1  G1  VDD VDD sg13_lv_pmos w=50u l=10u ng=5 m=3
 
 * --- second stage: six 5u/1u units, W/L 30 at 16 uA (the ladder's current at 0.8 V), near the
-*     mirror's density (W/L 15 at 7.5 uA), so O1 rests near G1; Vsd 0.28 V at 1.08 V, weak inversion. L = 1u, not the
+*     mirror's density (W/L 15 at 5.6 uA), so O1 rests near G1; Vsd 0.28 V at 1.08 V, weak inversion. L = 1u, not the
 *     mirror's 4u: its gate area (30 um2, not 480) is most of O1's capacitance, which sets the pole
 *     pair of the cascode compensation; its offset and noise are divided by the first stage's gain ---
 XMP7 OUT O1  VDD VDD sg13_lv_pmos w=5u l=1u ng=1 m=6
