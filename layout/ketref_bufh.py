@@ -75,10 +75,10 @@ def series(top, bottom, n, tag):
     return [(nodes[i], nodes[i + 1]) if i % 2 == 0 else (nodes[i + 1], nodes[i]) for i in range(n)]
 
 
-# R1 (D1-CM) and R2 (D2-CM), 185u each as eight 23.125u bars: R1 on bars 1-4 and 13-16 (joined on
+# R1 (D1-CM) and R2 (D2-CM), 215u each as eight 26.875u bars: R1 on bars 1-4 and 13-16 (joined on
 # the channel's track RA), R2 on bars 5-12, one centroid; D1 and D2 at the right, toward M8:M6 and
 # the loads; the two end bars are dummies on VSS.
-RL = 185.0 / 8
+RL = 215.0 / 8
 RBARS = ([(N, N)] + series("CM", "RA", 4, "a") + series("CM", "D2", 8, "b") + series("RA", "D1", 4, "c")
          + [(N, N)])
 # RBF (VDD-SBF) and RBN (SBN-VSS), 200u each as eight 25u bars, at the row's right end
@@ -101,8 +101,8 @@ def draw(ly):
     cell = ly.create_cell("ketref_bufh")
     w = Wires(cell)
     x0 = 2.5                                  # inside the rings and the edge straps
-    # NMOS: ring bar under the VSS rail (y 0 to 2), actives' tops at yn, rppd bars up to 25u below it
-    vss_y, yn = 1.0, 29.0
+    # NMOS: ring bar under the VSS rail (y 0 to 2), actives' tops at yn, rppd bars up to 27u below it
+    vss_y, yn = 1.0, 31.0
     # each rppd chain starts 1.2 um after a device (the row's gap) and ends 1.5 um before the next
     # one; the last bar 1 um inside the ring: its pSD must keep 0.31 from the ring's (pSD.b)
     nends, x = row(cell, w, "nmos", x0, yn, NMOS_IN, "up", N, vss_y)

@@ -45,8 +45,8 @@ XMN2C N2B  CM   N2C  VSS sg13_lv_nmos w=24u l=1u ng=2
 XMN2D N2C  CM   N2D  VSS sg13_lv_nmos w=24u l=1u ng=2
 XMN2E N2D  CM   N2E  VSS sg13_lv_nmos w=24u l=1u ng=2
 XMN2F N2E  CM   VSS  VSS sg13_lv_nmos w=24u l=1u ng=2
-XR1   D1   CM   VSS rppd w=1u l=185u b=0 m=1                ; R/2 = 48 kOhm: DC loop gain >= 56 dB at 1.08 V, 95 C against PM >= 52 deg at ff, -40 C
-XR2   D2   CM   VSS rppd w=1u l=185u b=0 m=1
+XR1   D1   CM   VSS rppd w=1u l=215u b=0 m=1                ; R/2 = 56 kOhm: GBW with Cdec + 4 pF >= 4.9 MHz at slow_hot (5.26 MHz extracted) against PM at fast_cold (71.8 deg)
+XR2   D2   CM   VSS rppd w=1u l=215u b=0 m=1
 * --- output: sink M8 (3 units) driven by D1; M6 (1 unit) driven by D2 feeds the PMOS mirror
 XMN8  X8   D1   VSS  VSS sg13_lv_nmos w=1.8u l=1u ng=1 m=3  ; 3 units: 8 uA quiescent, small gate for the D pole
 XMN8C OUT  VBN  X8   VSS sg13_lv_nmos w=10.8u l=0.5u ng=2 m=3 ; cascode, wide for the peak sink
