@@ -15,9 +15,9 @@
 * Bodies: NMOS to VSS, PMOS to VDD except the input pair (own well on its source TL).
 * IB: PMOS diode to VDD; ketref_bias sinks 5 uA out of it. PMOS bias devices are units of
 * w=20u l=4u ng=2 at 2.5 uA; NMOS sinks are units of w=8u l=8u at 2.5 uA.
-* Currents at typ (own, from an operating point): IB 5, tail 10, sink diode 1.15, VBC 0.65, mirror
-* 2 x 5.6 (the sinks' 2 x 10.6 uA are the tail's 10 plus the mirror's 11.2), M7 16 uA = the ladder's
-* current: 28.0 uA besides the ladder (plan 30 uA). The pole pair of the cascode compensation sits
+* Currents at typ (own): IB 5, tail 10, sink diode 1.15, VBC 1.25, mirror 2 x 5.6 (the sinks'
+* 2 x 10.6 uA are the tail's 10 plus the mirror's 11.2), M7 16 uA = the ladder's current: 28.4 uA
+* besides the ladder (plan 30 uA). The pole pair of the cascode compensation sits
 * near sqrt(gm_c gm7 / (C_O1 C_L)): the cascodes' 5.6 uA per side (gm_c) and a short M7 (little gate
 * capacitance on O1) keep it well above the unity gain; with 5 uA and M7 at l = 4u it sat
 * at 3.8 MHz with 8.5 dB and VOTA rang for 250 ns after every DAC kick (design note "OTA: VOTA
@@ -28,7 +28,7 @@
 XMPB IB  IB  VDD VDD sg13_lv_pmos w=20u l=4u ng=2 m=2     ; IB diode, 2 units = 5 uA
 XMP5 TL  IB  VDD VDD sg13_lv_pmos w=20u l=4u ng=2 m=4     ; tail, 4 units = 10 uA; Vsd 0.23 V at 1.08 V, -40 C, 0.4 V in
 XMPN VBN IB  VDD VDD sg13_lv_pmos w=9u l=4u ng=1 m=1      ; 1.15 uA into the sink diode (1:9 to the sinks); sets the OTA's current (doc/notes/ota-current-budget.md)
-XMPC VBC IB  VDD VDD sg13_lv_pmos w=5u l=4u ng=1 m=1      ; 0.65 uA into the cascode gate diode
+XMPC VBC IB  VDD VDD sg13_lv_pmos w=10u l=4u ng=1 m=1     ; 1.25 uA into the cascode gate diode: at 0.65 uA XCBC's slow charge left the dc bench unsettled at 16 us
 
 * --- input pair: weak inversion for gm/Id; W L = 512 um^2 each for sigma(Vt) ~ 0.1 mV and low
 *     1/f noise. Own n-well tied to TL (body = source): the gate-to-well capacitance then does not
@@ -47,11 +47,11 @@ XMN4 F2  VBN VSS VSS sg13_lv_nmos w=8u l=8u ng=1 m=9      ; sink, 9 units
 *     compensation's feedback path (Cc into F2 sees 1/gm_c); 5 uA with M7 at l = 4u rang after a
 *     kick (doc/notes/ota-kick-ringing.md). l = 2u for gm_c ro_c (0.6 dB of A0 at fast_low over
 *     l = 1u); MNC has their L at their density and stands on RNC:
-*     F1/F2 = 0.65 uA x 415 kOhm + (Vgs(MNC) - Vgs(M3C)) ~0.30 V at typ ---
+*     F1/F2 = 1.25 uA x 208 kOhm + (Vgs(MNC) - Vgs(M3C)) ~0.3 V at typ ---
 XM3C  G1  VBC F1  VSS sg13_lv_nmos w=30u l=2u ng=3
 XM4C  O1  VBC F2  VSS sg13_lv_nmos w=30u l=2u ng=3
-XMNC  VBC VBC SNC VSS sg13_lv_nmos w=3u l=2u ng=1          ; cascode gate diode, the cascodes' density
-XRNC  SNC VSS VSS rppd w=1u l=1600u b=0 m=1                ; ~415 kOhm: the cascodes' sources at ~0.30 V
+XMNC  VBC VBC SNC VSS sg13_lv_nmos w=6u l=2u ng=1          ; cascode gate diode, the cascodes' density
+XRNC  SNC VSS VSS rppd w=1u l=800u b=0 m=1                 ; ~208 kOhm: the cascodes' sources at ~0.3 V
 XCBC  VSS VBC VSS VSS sg13_lv_nmos w=20u l=20u ng=1        ; ~5 pF gate capacitor: filters MPC's and RNC's noise on VBC (it reaches OUT through Cc on F2 alone)
 
 * --- PMOS mirror, 5.6 uA each, W/L 15. L = 10u for the output resistance that
