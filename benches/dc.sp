@@ -1,6 +1,4 @@
-* ketref dc bench: the whole circuit in normal mode, DAC idle, powered up by a transient.
-* Rows 1, 2 and 7: VRHIGH - VRLOW, VRMID - mid and the supply current, averaged over the last 2 us;
-* the measurement refuses a reference that moves more than 50 uV peak-to-peak there (DR9).
+* ketref dc bench (rows 1, 2, 7): the whole circuit in normal mode, DAC idle, powered up by a transient
 .include spice/ketref.spice
 .include benches/normal_mode.inc
 * the supply, the bandgap voltage (through its 10 kOhm) and the bias current ramp up together in 1 us

@@ -1,8 +1,4 @@
-* ketref headroom bench (DR4): Vds - Vdsat of the plan's tight devices at the operating point, in
-* normal mode: bufh's pair (its drains), fold sources and output PMOS; bufm's tail and output PMOS;
-* bufl's and the OTA's PMOS tails; the OTA's folding sink, cascode and output PMOS. It probes devices by their
-* schematic names, so it runs on the schematic (make crossings: signoff sim ... --schematic); no row
-* uses it. Lines "# op ..." in its log.
+* ketref headroom bench (DR4): Vds - Vdsat of the plan's tight devices at the operating point, schematic only
 .include spice/ketref.spice
 .include benches/inputs.inc
 .include benches/normal_mode.inc

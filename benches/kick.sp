@@ -1,8 +1,4 @@
-* ketref kick bench: the SAR DAC's kick (rows 3 and the 150 ns stretch; DR2, DR6).
-* A 4 pF cap_cmim, pre-charged on VRLOW through 3 us of idle, is switched by sg13_lv transmission gates
-* onto VRHIGH, VRMID and VRLOW in turn, back to back at 4 MHz with non-overlapping phases (2 ns apart),
-* through every transition twice: L -> H -> M -> L -> M -> H -> L, 12 kicks. tools/post.py kick measures
-* every reference after every kick against its idle value, and V(VOTA).
+* ketref kick bench (row 3, 150 ns stretch; DR2, DR6): 12 back-to-back 4 pF DAC kicks through every transition
 .include spice/ketref.spice
 .include benches/inputs.inc
 .include benches/normal_mode.inc

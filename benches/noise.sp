@@ -1,7 +1,4 @@
-* ketref noise bench (stretch row): .noise of v(VRHIGH, VRLOW), 10 Hz to 1 MHz, integrated, in normal
-* mode (no KLU). A ladder of its own, driven at TOP by an ideal source, shows that the rppd units make
-* their thermal noise: at MID, at 1 MHz (above the units' flicker corner), it must read
-* sqrt(4kT x Ru_total / 4) (tools/post.py checks it).
+* ketref noise bench (stretch row): .noise of v(VRHIGH, VRLOW), 10 Hz to 1 MHz, and the ladder's thermal noise check
 .include spice/ketref.spice
 .include benches/inputs.inc
 .include benches/normal_mode.inc
@@ -19,6 +16,10 @@ alter @vbgs[acmag] = 1
 noise v(vrhigh, vrlow) vbgs dec 20 10 1meg
 let total = onoise_total
 echo "onoise_total $&total" >> noise.txt
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.wav onoise_spectrum
 noise v(lmid) vlt lin 1 1meg 1meg
 setplot noise3
 let lad = onoise_spectrum

@@ -1,6 +1,4 @@
-* ketref bench fixture, normal mode: the circuit with the controller's reset levels on the switch
-* controls (taps closed, test paths open) and its pads unbonded. Included by the dc, kick, psrr, pm and
-* noise benches; the supply VDD and the inputs (inputs.inc, or the dc bench's ramps) are each bench's.
+* ketref bench fixture, normal mode: the controller's reset levels on the switch controls, pads unbonded.
 * logic high follows the supply
 VTAPH tap_en_h vdd 0
 VTAPM tap_en_m vdd 0

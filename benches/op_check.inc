@@ -1,5 +1,4 @@
-* Writes the operating point that tools/post.py checks before an .ac or .noise figure stands (DR9):
-* the three references and the supply current. Included inside .control, after 'op'.
+* Writes the operating point (references, supply current) that tools/post.py checks before an .ac or .noise figure (DR9).
 let op_vrhigh = v(vrhigh)
 let op_vrmid = v(vrmid)
 let op_vrlow = v(vrlow)

@@ -1,8 +1,4 @@
-* ketref pm bench (row 6; DR3, DR7, DR9): each loop broken at its inverting input by the 0 V source that
-* closes it in ketref.spice, driven with 1 V ac one loop at a time: the three followers, each loaded by
-* its Cdec alone (no DAC), and the OTA in its ladder loop. Loop gain T = -V(return) / V(INN).
-* tools/post.py pm checks the operating point, requires exactly one unity crossing per loop and prints
-* each loop's phase margin and DC loop gain.
+* ketref pm bench (row 6; DR3, DR7, DR9): loop gain of each follower with Cdec alone and of the OTA, broken at INN
 .include spice/ketref.spice
 .include benches/inputs.inc
 .include benches/normal_mode.inc

@@ -1,6 +1,4 @@
-* ketref psrr bench (row 5): VRHIGH - VRLOW against a 1 V ac on VDD, 1 Hz to 100 kHz, normal mode.
-* The bandgap voltage and the bias current come from ideal sources here: the figure is ketref's own.
-* tools/post.py psrr checks the operating point first (DR9) and prints the worst rejection.
+* ketref psrr bench (row 5): VRHIGH - VRLOW against a 1 V ac on VDD, 1 Hz to 100 kHz, normal mode
 .include spice/ketref.spice
 .include benches/inputs.inc
 .include benches/normal_mode.inc

@@ -1,6 +1,4 @@
-# The few drawing primitives the cell scripts share: a kit PCell placed at (x, y), a rectangle on a
-# named layer, a via stack, a port label, tie rows and rings, a MOS with its gate strapped, and a
-# record of every wire by net that refuses two nets touching on one layer.
+# The few drawing primitives the cell scripts share: placed PCells, rectangles, vias, labels, tie rings, wires by net.
 import pya
 
 # Layer (number, datatype) from the kit's sg13g2.lyp.

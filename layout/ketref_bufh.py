@@ -1,9 +1,4 @@
-# ketref_bufh: the VRHIGH buffer (spice/ketref_bufh.spice) from the kit's PCells, drawn as ketref_bufl
-# and ketref_bufm: one NWell of PMOS (fold sources and their bias, fold devices, output mirror) in an
-# ntap ring under the VDD rail, one row of NMOS (bias, input pair, LCMFB loads, output sink) and the
-# rppd chains in a ptap ring over the VSS rail, and between them a channel of Metal3 tracks, one per
-# net; every terminal rises on a straight Metal2 strap to its net's track. Ports: the signals on
-# Metal3 at the left edge, VDD and VSS on the Metal3 rails along the top and bottom edges.
+# ketref_bufh drawn from the kit's PCells (spice/ketref_bufh.spice): PMOS row, Metal3 track channel, NMOS row.
 from draw import Wires, buffer_frame, channel, rchain, row
 
 P = "VDD"

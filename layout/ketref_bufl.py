@@ -1,8 +1,4 @@
-# ketref_bufl: the VRLOW buffer (spice/ketref_bufl.spice) from the kit's PCells. One NWell of PMOS
-# (bias, input pair, output source) in an ntap ring under the VDD rail, one row of NMOS and the LCMFB
-# rppd chain in a ptap ring over the VSS rail, and between them a channel of Metal3 tracks, one per
-# net; every terminal rises on a straight Metal2 strap to its net's track. Ports: the signals on
-# Metal3 at the left edge, VDD and VSS on the Metal3 rails along the top and bottom edges.
+# ketref_bufl drawn from the kit's PCells (spice/ketref_bufl.spice): PMOS row, Metal3 track channel, NMOS row.
 from draw import Wires, buffer_frame, channel, rchain, row
 
 P = "VDD"

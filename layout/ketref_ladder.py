@@ -1,17 +1,4 @@
-# ketref_ladder drawn: the schematic spice/ketref_ladder.spice as it is (TOP T06 MID T02 BOT VSS).
-# Called by layout/ketref_core.py: draw(ly) makes and returns the cell "ketref_ladder" in ly.
-#
-#   16 rppd bars (w = 5u, l = 60u, b = 0) side by side, all in one direction, interdigitated in common
-#   centroid A B C D D C B A A B C D D C B A (A = TOP-T06, B = T06-MID, C = MID-T02, D = T02-BOT), one dummy bar of the
-#   same size at each end with both ends on VSS, inside a ptap guard ring on VSS.
-#   Each unit's four bars are joined in series by straight straps: Metal1 drops from the bars'
-#   end contacts, via arrays, Metal2 tracks above and below the array. Every port leaves on Metal3 at
-#   the cell's bottom edge, labelled there; BOT leaves on its own strap (DR15: the core runs it to
-#   its VSS pin).
-#
-# Only the kit's PCells (rppd, ptap1, via_stack) and straight rectangles: no router. The rectangles,
-# PCells, labels and ring are layout/draw.py's; the via arrays are drawn here with the kit's via_stack
-# PCell (draw.via is one cut: see CUTS).
+# ketref_ladder drawn from the kit's PCells (spice/ketref_ladder.spice): 16 rppd bars in common centroid; draw(ly) makes it.
 import pya
 
 from draw import label, pcell, rect, ring

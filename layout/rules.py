@@ -1,35 +1,5 @@
 #!/usr/bin/env python3
-"""ketref's own measure of two of the kit's layout rules on a GDS, flattened.
-
-    python3 layout/rules.py GDS [CELL] [--rules lu_b,wide_metal]
-
-CELL defaults to the layout's only top cell. It prints one figure a line, "name = number", and exits
-0 once it has judged; a figure above zero is a violation. When it can't judge (no file, no such cell,
-several top cells and none named, or none of the layers a rule needs: no Activ at all for LU.b, no
-metal at all for the wide-metal rules) it prints no figure, says why on stderr and exits 2.
-
-The rules, in the words of the kit's rule table (SG13G2 Layout Rules, sections 5.16, 5.17, 5.25 and
-7.2), measured as the kit's KLayout deck measures them:
-
-  LU.b   Max. space from any portion of N+Activ inside PWell to an pSD-PWell tie: 20 um.
-         N+Activ = Activ not under pSD nor nSD:block; PWell = not NWell, not PWellBlock, not the DigiSub
-         rim; a tie = Activ under pSD in PWell. The deck grows the ties by 0.5 um forty times with
-         octagonal corners and flags every N+Activ area that touches none of them.
-  M1.e   Min. space of Metal1 lines if at least one line is wider than 0.3 um and the parallel run is
-         more than 1.0 um: 0.22 um.
-  M1.f   The same for a line wider than 10.0 um over a run of more than 10.0 um: 0.60 um.
-  Mn.e   Min. space of Metal(n) lines (Metal2 to Metal5) if at least one line is wider than 0.39 um and
-         the parallel run is more than 1.0 um: 0.24 um.
-  Mn.f   The same for a line wider than 10.0 um over a run of more than 10.0 um: 0.60 um.
-  TM2.bR Min. space of TopMetal2 lines if at least one line is wider than 5.0 um and the parallel run
-         is more than 50.0 um: 5.00 um (not checked within IND regions; a recommended rule).
-  For each, the deck keeps the lines wider than w by shrinking the layer by w/2 and growing it back,
-  then checks the space from every line to those (Euclidean) where the edges' projection on each
-  other is at least the run plus 1 nm. As the deck codes it (lines.sep(wide)), every wide line is
-  shielded by its own copy in the first layer and nothing is ever flagged (KLayout 0.30): here the
-  layer's own space check over that run is kept where one of the two edges runs along a wide line
-  for at least the run, which is the rule as worded.
-"""
+"""ketref's own LU.b and wide-metal check of a GDS: python3 layout/rules.py GDS [CELL] [--rules lu_b,wide_metal]"""
 import argparse
 import os
 import sys

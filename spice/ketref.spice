@@ -1,10 +1,4 @@
 * ketref: the whole reference generator, wiring the blocks (not a listed cell; the benches include it).
-*
-* VBG (0.4 V through the bench's 10 kOhm) -> OTA (gain 2 through the ladder) -> VOTA = 0.8 V;
-* ladder taps VOTA, T06 = 0.6 V, MID = 0.4 V -> tap switches -> three followers -> VRHIGH, VRMID, VRLOW.
-* Each follower's loop and the OTA's loop close here through a 0 V source, so that the pm bench can
-* inject at INN (DR7) without a copy of this wiring; in the layout each is a strap outside the cell.
-* cap_cmim is ~1.50 fF/um2: a 57.7 um square unit is 5.0 pF.
 
 * the drawn core
 .include ketref_core.spice

@@ -1,17 +1,4 @@
-* ketref_bias: one bench current in, four 5 uA references out.
-* IBIAS: 5 uA from the bench into an NMOS diode to VSS.
-* IOTA, IBL: NMOS mirror outputs, each SINKS 5 uA out of its block's PMOS diode (port sits
-*            0.45 to 0.7 V below VDD).
-* IBH, IBM:  PMOS mirror outputs, each SOURCES 5 uA into its block's NMOS diode (port sits
-*            0.35 to 0.55 V above VSS), from an internal PMOS master diode fed by MN3.
-* Own current: the 5 uA master branch only (budget ~15 uA); the four outputs are extra.
-*
-* No cascodes: the long devices below keep each output within -2.2 % .. +2.7 % of the
-* 5 uA over the ports' whole range at typ, slow and fast (the output conductance of
-* sg13_lv_nmos is what limits), which the blocks' bias needs (measured in the notes and
-* the report). Matching: sigma(dI/I) = 0.5 to 0.6 % per output (30 mismatch samples, typ).
-* Bodies: NMOS to VSS, PMOS to VDD. Layout: the NMOS four side by side with the diode in
-* the middle, the PMOS three likewise, dummies at the row ends.
+* ketref_bias: one bench current in (IBIAS), four 5 uA references out (IOTA and IBL sink, IBH and IBM source).
 
 .subckt ketref_bias VDD VSS IBIAS IOTA IBH IBM IBL
 * --- NMOS: W/L = 1/4 in strong inversion, so the diode rests at Vgs ~0.55 V (typ), in the

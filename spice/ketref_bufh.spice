@@ -1,21 +1,4 @@
-* ketref_bufh -- VRHIGH buffer (0.8 V in/out), single stage, class AB, load-compensated by Cdec.
-* Ports: VDD VSS INP INN OUT IB. The follower loop is closed outside the cell (OUT tied to INN in
-* ketref.spice), so a bench can break it at INN.
-*
-* Topology: folded (design review DR4). The NMOS pair's drains A1/A2 sit on PMOS current sources
-* near VDD; PMOS common-gate devices fold the signal down into the same NMOS LCMFB loads and output
-* stage as ketref_bufl: loads' gates at the midpoint CM of two rppd halves between D1 and D2, D1
-* drives the sink M8, D2 drives M6 whose current the PMOS mirror M7:M5 (1:3) returns as the source.
-* gm_eff = gm1*R/4*(gm8 + 3*gm6). At 1.08 V the pair's drains have only ~0.45 V between the pair's
-* source (0.8 V - Vgs, 0.64 V at ff, 95 C) and VDD for two Vdsat, so A1/A2 are held at VDD - I x R
-* (an rppd drop, design note "bufh: the pair in triode at fast, 1.08 V"), not by a diode's overdrive.
-* The output PMOS has only 0.28 V at 1.08 V (0.8 V out), so it is not cascoded: it is a long, wide
-* device (L = 2 um) for gain in weak inversion; the NMOS side is cascoded, its sources X8/X6 also
-* held at I x R above VSS.
-* NMOS ratios are built from L = 1 um units (see ketref_bufl: the kit's NMOS Vth depends on L).
-* Quiescent at typ: tail 15 (two sources 2 x 15, fold 2 x 7.5), output 8, M6/M7 2.7, bias 15 uA,
-* plus the 5 uA IB diode: ~61 uA from VDD.
-*
+* ketref_bufh: the VRHIGH buffer (0.8 V), folded NMOS-input single-stage class-AB follower, compensated by its Cdec.
 .subckt ketref_bufh VDD VSS INP INN OUT IB
 * --- bias: IB is an NMOS diode to VSS; ketref_bias sources 5 uA into it. Every NMOS current
 *     source below is a unit of this diode (5u/2u at 5 uA)

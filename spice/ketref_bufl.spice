@@ -1,22 +1,4 @@
-* ketref_bufl -- VRLOW buffer (0.4 V in/out), single stage, class AB, load-compensated by Cdec.
-* Ports: VDD VSS INP INN OUT IB. The follower loop is closed outside the cell (OUT tied to INN in
-* ketref.spice), so a bench can break it at INN.
-*
-* Topology. PMOS input pair on a fixed tail (no current-swinging tail: the kick-back charge onto
-* the ladder tap stays small). The pair drains D1/D2 sit on NMOS loads with local common-mode
-* feedback (LCMFB): the loads' gates are held at the midpoint CM of two rppd halves between D1 and
-* D2, so the loads set the common mode (diode-like) while a differential signal sees R/2 per side.
-* The gain gm1*R/4 (~2.5) at D1/D2 and the large swing there (up to +-(Itail/2)*(R/2)) drive the two
-* output devices well past their quiescent current: D1 drives the sink M8 directly, D2 drives M6,
-* whose current a PMOS mirror M7:M5 (1:3) returns as the source. Both output devices give gm, so
-* gm_eff = gm1*R/4*(gm8 + 3*gm6). Both output branches are cascoded (room at 0.4 V: NMOS side
-* 0.15 + 0.25 V, PMOS side 0.6 V at 1.08 V), which sets the DC loop gain above 60 dB.
-* NMOS Vth depends strongly on L in this kit (a 0.5 um device against a 4 um one moves by 7x over
-* the corners), so every NMOS ratio is built from L = 1 um unit devices: the loads are six 1 um
-* devices in series (a 6 um composite with the 1 um threshold), and M8/M6 are 1 um units of the
-* same threshold. The quiescent current then tracks within ~10% over the corners.
-* Quiescent at typ: tail 20 + output 14 + M6/M7 branch 5 + cascode bias 10 uA, plus the 5 uA IB diode.
-*
+* ketref_bufl: the VRLOW buffer (0.4 V), PMOS-input single-stage class-AB follower, compensated by its Cdec.
 .subckt ketref_bufl VDD VSS INP INN OUT IB
 * --- bias: IB is a PMOS diode to VDD; ketref_bias sinks 5 uA out of it
 XMPB  IB   IB   VDD  VDD sg13_lv_pmos w=10u l=1u ng=1       ; 5 uA reference diode

@@ -1,18 +1,4 @@
-* ketref_bufm -- VRMID buffer (0.6 V in/out), single stage, class AB, load-compensated by Cdec.
-* Ports: VDD VSS INP INN OUT IB. The follower loop is closed outside the cell (OUT tied to INN in
-* ketref.spice), so a bench can break it at INN.
-*
-* Topology: ketref_bufl mirrored P for N. NMOS input pair in weak inversion on a fixed tail (no
-* current-swinging tail, so the gate charge per kick stays small). The pair drains D1/D2 sit on
-* PMOS loads with local common-mode feedback: their gates are held at the midpoint CM of two rppd
-* halves between D1 and D2. D1 drives the source M5 directly; D2 drives M6, whose current an NMOS
-* mirror M7:M8 (1:3) returns as the sink. gm_eff = gm1*R/4*(gm5 + 3*gm6), both devices give gm; the
-* swing of D1/D2 (up to (Itail/2)*(R/2) = 0.3 V) drives them well past their quiescent current.
-* Both output branches are cascoded (0.6 V leaves 0.48 V for the PMOS side at 1.08 V).
-* Headroom: with 0.6 V in, TS sits at 0.6 V - Vgs(weak inversion) = 0.27 V at slow, the tail keeps
-* it (>= 100 mV); the loads' Vsg leaves D1/D2 near 0.5 V at slow, so the pair keeps ~0.2 V.
-* Quiescent at typ: tail 20 + output 19 + M6/M7 branch 6 + cascode bias 10 uA, plus the 5 uA IB diode.
-*
+* ketref_bufm: the VRMID buffer (0.6 V), NMOS-input (weak inversion) single-stage class-AB follower, compensated by its Cdec.
 .subckt ketref_bufm VDD VSS INP INN OUT IB
 * --- bias: IB is an NMOS diode to VSS; ketref_bias sources 5 uA into it
 XMNB  IB   IB   VSS  VSS sg13_lv_nmos w=5u l=2u ng=1        ; 5 uA reference diode

@@ -1,8 +1,4 @@
 * ketref_core: the drawn core, the three reference buffers and the ladder (layout/ketref_core.py).
-* Ports for every net that leaves it: the supplies; each buffer's INP, INN, OUT and IB; the ladder's
-* TOP, T06, MID, T02 and its foot BOT, which runs on its own strap to beside the core's VSS pin and
-* meets VSS only outside the core (DR15). The followers' OUT-to-INN straps, Cdec, Cu and Cf are outside
-* the core, in spice/ketref.spice.
 .include ketref_bufh.spice
 .include ketref_bufm.spice
 .include ketref_bufl.spice

@@ -1,28 +1,4 @@
-* ketref_ota: two-stage OTA, PMOS input, folded-cascode first stage, PMOS second stage,
-* compensated through the cascode.
-* Closed in the top as a gain-of-2 stage: INP = VBG (0.4 V through 10 kOhm), INN = ladder MID,
-* OUT = VOTA = 0.8 V into the ladder (50 kOhm to VSS, ~10 pF through the bridging Cu).
-*
-* Topology: the PMOS pair folds into NMOS sinks whose drains F1/F2 the NMOS cascodes hold at
-* ~0.25 V, so no NMOS works below 0.2 V of Vds at ff, 95 C (design note "the NMOS cascode mirror
-* leaves saturation at fast"). The cascodes lift the signal to a plain PMOS mirror (MP3:MP4);
-* its output O1 drives the PMOS second stage M7, at the mirror's W/L density so that O1 rests
-* at the mirror's gate G1 (the mirror's drains balanced). The cascode gate VBC comes from a diode
-* of the cascodes' density standing on an rppd, so F1/F2 sit a fixed I x R above VSS at every
-* corner. Cc runs from OUT into F2, the cascode's source (design note "OTA: supply rejection of
-* the PMOS second stage"): O1 carries no capacitor to OUT, so it follows VDD and M7 rejects it.
-*
-* Bodies: NMOS to VSS, PMOS to VDD except the input pair (own well on its source TL).
-* IB: PMOS diode to VDD; ketref_bias sinks 5 uA out of it. PMOS bias devices are units of
-* w=20u l=4u ng=2 at 2.5 uA; NMOS sinks are units of w=8u l=8u at 2.5 uA.
-* Currents at typ (own): IB 5, tail 10, sink diode 1.15, VBC 1.25, mirror 2 x 5.6 (the sinks'
-* 2 x 10.6 uA are the tail's 10 plus the mirror's 11.2), M7 16 uA = the ladder's current: 28.4 uA
-* besides the ladder (plan 30 uA). The pole pair of the cascode compensation sits
-* near sqrt(gm_c gm7 / (C_O1 C_L)): the cascodes' 5.6 uA per side (gm_c) and a short M7 (little gate
-* capacitance on O1) keep it well above the unity gain; with 5 uA and M7 at l = 4u it sat
-* at 3.8 MHz with 8.5 dB and VOTA rang for 250 ns after every DAC kick (design note "OTA: VOTA
-* rings after a DAC kick").
-*
+* ketref_ota: two-stage OTA, PMOS input, folded-cascode first stage, PMOS second stage compensated through the cascode.
 .subckt ketref_ota VDD VSS INP INN OUT IB
 * --- PMOS bias units (bodies VDD) ---
 XMPB IB  IB  VDD VDD sg13_lv_pmos w=20u l=4u ng=2 m=2     ; IB diode, 2 units = 5 uA

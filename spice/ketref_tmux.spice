@@ -1,21 +1,4 @@
-* ketref_tmux -- analog test mux of ketref (IHP SG13G2, sg13_lv switches, sg13_hv pad clamps)
-*
-* Normal mode (TAP_EN_x = 1, TST_EN_x = 0): each ladder tap TAPx reaches its buffer input INx through a
-* transmission gate; every T-switch is off and its middle node is held at its own buffer's output OUTx.
-* Test mode for buffer x (TAP_EN_x = 0, TST_EN_x = 1): ATEST_F forces INx through two series gates and
-* OUTx is read on ATEST_S through two series gates. The middle node of an off T-switch sits at OUTx in
-* every mode (design review DR1), so an off gate sees Vds ~ 0 (the buffer offset) or a gate drive of
-* -0.4 V or less: the off gates leak next to nothing into the ladder taps or the on path. What reaches
-* the taps is mostly the gate (tunnelling) current of the on tap gates' NMOS, kept small by its area.
-*
-* Control inputs are 0 / VDD logic levels straight from ketref_ctrl's flops. Each is turned into
-* complementary gate drives by a driver that turns a path off within a gate delay and on only after a
-* ~5 ns RC delay, so no two paths conduct together (RST_N included). No static current: CMOS logic and
-* switches only.
-*
-* Every switch passing 0.4 to 0.8 V is a transmission gate with L = 1 um (DR8: long-channel thresholds);
-* at slow (ss, 1.08 V, -40 C) a 10u/10u gate is ~2 kOhm at 0.6 V and ~3.6 kOhm at 0.7 V (worst level),
-* NMOS carries the low levels, PMOS the high ones; PMOS is drawn twice as wide as NMOS for 0.6 to 0.8 V.
+* ketref_tmux: analog test mux: tap switches, guarded T-switches to ATEST_F and ATEST_S, switch drivers, pad clamps.
 
 .subckt ketref_tmux VDD VSS TAPH TAPM TAPL INH INM INL OUTH OUTM OUTL ATEST_F ATEST_S
 + TAP_EN_H TAP_EN_M TAP_EN_L TST_EN_H TST_EN_M TST_EN_L

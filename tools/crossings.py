@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""make crossings: every block bench and the whole-circuit dc, kick, pm and psrr benches (and the
-schematic headroom print) at every crossing of the plan's table, through signoff sim, and
-doc/crossings.md from them, with the commit that made them and each figure that misses a limit.
-
-    python3 tools/crossings.py [--jobs 4] [--out doc/crossings.md]
-"""
+"""make crossings: the block benches and dc, kick, pm, psrr, headroom at every crossing, into doc/crossings.md."""
 
 import argparse
 import re

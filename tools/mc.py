@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""make mc: the dc bench's fixed-seed mismatch samples at slow, fast and fast_low, through signoff sim,
-and doc/mc.md from them: mean, sigma and mean +-3 sigma of rows 1 and 2 at each corner, with every
-sample that gave no figure counted as a failure.
-
-    python3 tools/mc.py [--samples 200] [--out doc/mc.md]
-"""
+"""make mc: fixed-seed mismatch samples of the dc bench into doc/mc.md: python3 tools/mc.py [--samples 200] [--out doc/mc.md]"""
 
 import argparse
 import re

@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Plot of the kick bench's waveforms: each reference's deviation from its idle value through the
-burst of DAC kicks, with the 0.2 mV band of row 3.
-
-    python3 tools/plot_kick.py KICK_WAV OUT_PNG
-"""
+"""Each reference's deviation from idle through the kick bench's burst, with row 3's band: python3 tools/plot_kick.py KICK_WAV OUT_PNG"""
 
 import sys
 from pathlib import Path

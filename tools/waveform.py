@@ -1,11 +1,4 @@
-"""Reading the waveforms that the benches write with ngspice's wrdata.
-
-The benches set wr_singlescale and wr_vecnames, so a file is one header line of vector names and then
-rows of numbers, the first column the scale (time or frequency). Anything else is refused: a file that
-is missing, empty, short, has a non-numeric or non-finite entry, a row of the wrong length, names other
-than the ones asked for, or a scale that does not rise. A refused waveform raises WaveformError, and
-the bench's run prints no figure.
-"""
+"""Reading the waveforms that the benches write with wrdata, refusing anything short, garbled or out of order."""
 
 import math
 from pathlib import Path

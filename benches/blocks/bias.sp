@@ -1,8 +1,4 @@
-* ketref_bias block bench: 5 uA into IBIAS; each output held by a source swept over its port's range
-* (IOTA and IBL, which sink out of a PMOS diode, from VDD - 0.7 to VDD - 0.45 V; IBH and IBM, which
-* source into an NMOS diode, from 0.35 to 0.55 V), all four together by one sweep s = 0..1. Prints the
-* worst deviation of an output from 5 uA, and the supply current of the bias's own master branch.
-* tools/post.py bias measures what it writes.
+* ketref_bias block bench: each output's current over its port's range, and the master branch's supply current
 VDD vdd 0 DC {vdd}
 IIB 0 ibias DC 5u
 XDUT vdd 0 ibias iota ibh ibm ibl ketref_bias

@@ -1,12 +1,4 @@
-* Block bench fixture of one reference buffer (included by bufh.sp, bufm.sp and bufl.sp, which set
-* vin, vpre and the DUT with its 5 uA bias). tools/post.py buffer measures what it writes.
-*
-* XDUT: the follower as in ketref.spice, closed OUT -> INN through VLOOP (the ac break, as the pm
-* bench), with its Cdec as ketref.spice has it (each deck's own lines). The DAC's 4 pF cap_cmim twice: XCl (its bottom plate grounded through
-* RL, opened for the runs with Cdec alone) for the GBW with Cdec + 4 pF, and XCk, pre-charged to vpre
-* and switched onto OUT at tk for the kick (ideal switches: no charge of their own in the gate charge).
-* XHOLD: a second copy with OUT held at vin, its INP swept vin -+ 100 mV: the class-AB output current
-* against input error. It has its own supply and bias, so the first copy's supply current is its own.
+* Block bench fixture of one reference buffer, included by bufh.sp, bufm.sp and bufl.sp (tools/post.py buffer).
 VDD vdd 0 DC {vdd} AC 0
 VIN inp 0 DC {vin}
 VLOOP out inn DC 0 AC 0

@@ -1,6 +1,4 @@
-* ketref_bufh block bench: offset, quiescent current, loop gain and PM with Cdec, GBW with Cdec + 4 pF,
-* supply rejection, output current against input error, gate charge and settling of a DAC kick.
-* VRHIGH at 0.8 V; the DAC comes from VRLOW (0.4 V), the largest kick that VRHIGH sees.
+* ketref_bufh block bench at 0.8 V, the DAC from VRLOW (0.4 V): the buffer's plan figures (benches/blocks/buffer.inc)
 .param vin=0.8 vpre=0.4
 XDUT vdd 0 inp inn out ib ketref_bufh
 IIB vdd ib DC 5u

@@ -1,7 +1,4 @@
-* ketref_bufl block bench: offset, quiescent current, loop gain and PM with Cdec, GBW with Cdec + 4 pF,
-* supply rejection, output current against input error, gate charge and settling of a DAC kick.
-* VRLOW at 0.4 V; the DAC comes from VRHIGH (0.8 V), the largest kick that VRLOW sees. IB is a PMOS
-* diode: the 5 uA is drawn out of it.
+* ketref_bufl block bench at 0.4 V, the DAC from VRHIGH (0.8 V): the buffer's plan figures (benches/blocks/buffer.inc)
 .param vin=0.4 vpre=0.8
 XDUT vdd 0 inp inn out ib ketref_bufl
 IIB ib 0 DC 5u

@@ -1,6 +1,4 @@
-* ketref_bufm block bench: offset, quiescent current, loop gain and PM with Cdec, GBW with Cdec + 4 pF,
-* supply rejection, output current against input error, gate charge and settling of a DAC kick.
-* VRMID at 0.6 V; the DAC comes from VRHIGH (0.8 V), a kick of 0.2 V on the 4 pF.
+* ketref_bufm block bench at 0.6 V, the DAC from VRHIGH (0.8 V): the buffer's plan figures (benches/blocks/buffer.inc)
 .param vin=0.6 vpre=0.8
 XDUT vdd 0 inp inn out ib ketref_bufm
 IIB vdd ib DC 5u

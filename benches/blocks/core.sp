@@ -1,7 +1,4 @@
-* ketref_core block bench: the drawn core alone, its ladder's TOP held at 0.8 V by an ideal source and
-* BOT at VSS (as at the core's VSS pin), each buffer fed from its ladder tap as in normal mode (the mux's
-* tap switches left out), each follower closed OUT -> INN by a strap as in spice/ketref.spice, each fed
-* its 5 uA bias. VRHIGH - VRLOW and VRMID - mid on the core's own wiring, and its supply current.
+* ketref_core block bench: the drawn core alone, ladder TOP held at 0.8 V, rows 1 and 2 and its supply current
 VDD vdd 0 DC {vdd}
 VTOP top 0 DC 0.8
 IIBH vdd ibh DC 5u

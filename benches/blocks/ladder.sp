@@ -1,8 +1,4 @@
-* ketref_ladder block bench: TOP held at 0.8 V by an ideal source, the foot BOT at 0 V through a 0 V
-* source. Each unit's resistance, the ratio errors that set rows 1 and 2 (unit pair A+B against C+D for
-* VRHIGH - VRLOW, unit A against B for VRMID), and the noise at MID (TOP held, the bridging Cu in place)
-* from 10 Hz to 1 MHz, with its density at 10 kHz (above the 1/f corner, below the Cu pole) against the
-* thermal noise of 25 kOhm || 25 kOhm (known trap: rppd). tools/post.py ladder measures what it writes.
+* ketref_ladder block bench: each unit's resistance, the ratio errors of rows 1 and 2, the noise at MID
 VTOP top 0 DC 0.8 AC 0
 Xlad top t06 mid t02 bot 0 ketref_ladder
 VBOT bot 0 DC 0

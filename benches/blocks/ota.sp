@@ -1,8 +1,4 @@
-* ketref_ota block bench: the OTA in its ladder loop as in ketref.spice (gain 2, the bench's 10 kOhm and
-* Cf at INP, the ladder with its bridging Cu as load). Offset V(MID) - V(VBG); open-loop gain A0 =
-* loop gain / beta, with beta = V(MID)/V(VOTA) at the operating point; loop unity gain and PM; its own
-* supply current (less the ladder's 16 uA, which it passes on); input-referred supply rejection
-* V(MID)/V(VDD). tools/post.py ota measures what it writes.
+* ketref_ota block bench in its ladder loop: offset, A0, loop unity gain and PM, own current, supply rejection
 VDD vdd 0 DC {vdd} AC 0
 VBGS vbgs 0 DC 0.4
 RBG vbgs vbg 10k

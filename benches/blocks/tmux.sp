@@ -1,10 +1,4 @@
-* ketref_tmux block bench: the mux alone, taps and buffer outputs held at their levels by ideal sources
-* (VOTA 0.8, T06 0.6, MID 0.4 V), the buffer inputs INx loaded only by the mux. Normal mode: the leakage
-* the mux draws from each tap (into MID, T06 and VOTA) and each tap switch's on-resistance at its level
-* (1 uA drawn out of INx, against no current). Test mode, each buffer in turn: ATEST_F forced at the tap + 20 mV, ATEST_S
-* held at OUTx and then 10 mV below it (the current into ATEST_S at OUTx is the
-* leakage): the leakage into the on sense path (off branches and clamps)
-* and the sense path's resistance, pad rppd included. tools/post.py tmux measures what it writes.
+* ketref_tmux block bench: leakage into the taps and the on sense path, on-resistance of the tap and sense paths
 VDD vdd 0 DC {vdd}
 VTAPH taph 0 DC 0.8
 VTAPM tapm 0 DC 0.6
