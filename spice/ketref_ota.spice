@@ -18,6 +18,7 @@ XM2  F2  INP TL  TL  sg13_lv_pmos w=128u l=4u ng=8
 XMNB VBN VBN VSS VSS sg13_lv_nmos w=8u l=8u ng=1 m=1      ; sink diode, 1 unit: its noise is common to both sinks
 XMN3 F1  VBN VSS VSS sg13_lv_nmos w=8u l=8u ng=1 m=9      ; sink, 9 units
 XMN4 F2  VBN VSS VSS sg13_lv_nmos w=8u l=8u ng=1 m=9      ; sink, 9 units
+XCBN VBN VSS cap_cmim w=50u l=70u m=1                      ; ~5.25 pF: filters MPN's and MNB's noise on VBN; XCX alone let it through (MPN 25 -> 32 uVrms, noise bench at typ)
 
 * --- NMOS cascodes at 5.6 uA, weak inversion (low Vgs, Vdsat ~0.12 V): their gm_c is the
 *     compensation's feedback path (Cc into F2 sees 1/gm_c); 5 uA with M7 at l = 4u rang after a
@@ -46,4 +47,9 @@ XMP7 OUT O1  VDD VDD sg13_lv_pmos w=5u l=1u ng=1 m=6
 
 * --- compensation through the cascode: Cc = 7.5 pF (cap_cmim 50u x 100u) from OUT into F2 ---
 XCC  F2  OUT cap_cmim w=50u l=100u m=1
+* --- F1's twin of Cc: O1 and G1 follow VDD, so F1 and F2 move with VDD by 1/(gm_c ro_c) of the cascodes
+*     (Vds ~0.32 V at 1.08 V, hot); through Cc alone that motion was a differential error (psrr 50.4 dB
+*     at slow_hot). XCX draws 0.7 of that current from F1 and the mirror cancels it; at Cc's full value the
+*     F1 pole cost the OTA loop 4 deg of PM (59.98 at fast_cold) ---
+XCX  F1  VSS cap_cmim w=50u l=70u m=1
 .ends ketref_ota
