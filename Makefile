@@ -16,7 +16,7 @@ DRAWN   := ketref_ladder ketref_bufl ketref_bufm ketref_bufh ketref_core
 # signoff/ketref_crossings.toml holds the own-corner crossings for make crossings and no row yet
 CONFIGS := $(foreach c,$(DRAWN),signoff/$(c).toml) $(CONFIG)
 
-.PHONY: typ corners crossings mc layout rules drc lvs pex logic test pytest signoff help
+.PHONY: typ corners crossings mc layout rules drc lvs pex model logic flow datasheet test pytest signoff help
 
 help:
 	@echo "make typ      dc and kick benches at typ, references, settling, supply current, kick plot"
@@ -24,7 +24,10 @@ help:
 	@echo "make crossings every block bench and dc, kick, pm, psrr at every crossing: doc/crossings.md"
 	@echo "make mc       200 fixed-seed mismatch samples of the dc bench at slow, fast, fast_low: doc/mc.md"
 	@echo "make layout   the drawn core in KLayout (build/layout/*.gds); drc, lvs, pex check it"
-	@echo "make logic    the controller's self-checking bench"
+	@echo "make model    the real-number model against the transistors at typ, slow and fast"
+	@echo "make logic    the controller's self-checking bench and its reset test"
+	@echo "make flow     the controller through ORFS on ihp-sg13g2, then the kit's KLayout DRC"
+	@echo "make datasheet doc/datasheet.md and its curves from a named signoff run (RUN=...)"
 	@echo "make rules    the project's LU.b and wide-metal check of the core's GDS"
 	@echo "make test     pytest, the rule check, then every sign-off configuration (prints signoff/pending)"
 
@@ -57,6 +60,23 @@ rules: layout
 drc lvs pex: layout
 	@for c in $(DRAWN); do signoff run signoff/$$c.toml --only $@ || exit 1; done
 
+# the real-number model against the transistors at each corner (the command bench model)
+model: layout
+	@rc=0; for c in $(CORNERS); do $(SIM) model --corner $$c --samples 0 --out build/model/$$c || rc=1; done; exit $$rc
+
+# the controller's layout: ORFS on ihp-sg13g2 at slow and fast, then the kit's KLayout DRC (the bench flow)
+flow:
+	mkdir -p build
+	bash flow/run.sh | tee build/flow.log
+	awk '/^(setup|hold)_slack_ns = / { n++; if ($$3 < 0) bad = 1 } /^drc_violations = / { n++; if ($$3 > 0) bad = 1 } \
+	  END { exit (n != 3 || bad) }' build/flow.log
+
+# doc/datasheet.md and its curves from a named signoff run (RUN, default the last signoff run)
+RUN ?= build/signoff/ketref
+datasheet: layout
+	$(PYTHON) tools/datasheet.py --run $(RUN)
+
+# the controller's bench around the model and its reset test (the bench logic)
 logic:
 	mkdir -p build
 	bash tb/run_logic.sh | tee build/logic.log

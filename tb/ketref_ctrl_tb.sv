@@ -1,12 +1,4 @@
-// ketref_ctrl_tb -- self-checking bench of the test-mode controller.
-//
-// Covers: each selection (H, M, L); garbled words (two bits, three bits, none set); a word longer than
-// three bits (last three count); leaving test mode; switching straight from one buffer to another;
-// RST_N asserted in every state of the sequencer (mid-shift, apply edge, after each step, idle in test
-// mode); TEN dropped in the middle of a word. On every TCK edge and on every output change it checks
-// break-before-make: no TST_EN bit high while its tap is closed, never two TST_EN high (so never a test
-// path on while another buffer's is), TAP_EN and TST_EN never change on the same edge, and no X.
-// Ends with exactly one line "failures = N" (and the number of checks before it).
+// ketref_ctrl_tb: self-checking bench of the test-mode controller, alone and driving the real-number model
 `timescale 1ns / 1ps
 
 module ketref_ctrl_tb;
@@ -15,6 +7,13 @@ module ketref_ctrl_tb;
   logic [2:0] TAP_EN, TST_EN;
 
   ketref_ctrl dut (.RST_N, .TEN, .TCK, .TDI, .TAP_EN, .TST_EN);
+
+  // the chip around it: the real-number model's mux driven by the controller, the tester on ATEST_F/S
+  real VDD = 1.2, VSS = 0.0, VBG = 0.4, IBIAS = 5.0e-6, ATEST_F = 0.0;
+  wire real VRHIGH, VRMID, VRLOW, ATEST_S;
+  ketref_model model (.VDD, .VSS, .VBG, .IBIAS, .VRHIGH, .VRMID, .VRLOW, .ATEST_F, .ATEST_S,
+                      .TAP_EN_H(TAP_EN[2]), .TAP_EN_M(TAP_EN[1]), .TAP_EN_L(TAP_EN[0]),
+                      .TST_EN_H(TST_EN[2]), .TST_EN_M(TST_EN[1]), .TST_EN_L(TST_EN[0]));
 
   int checks   = 0;
   int failures = 0;
@@ -145,6 +144,64 @@ module ketref_ctrl_tb;
     check_state({name, ": still normal after reset released"});
   endtask
 
+  // ---- around the model: each selection reads its buffer back, normal mode restores the references ----
+  localparam realtime T_SETTLE = 5000.0;  // ns: Cdec / gm is 17 ns, the tester's 100 pF on the sense path 0.1 us
+  real vr_norm [0:2];
+  real vr_now [0:2];
+
+  task automatic read_refs();
+    vr_now[0] = VRHIGH;
+    vr_now[1] = VRMID;
+    vr_now[2] = VRLOW;
+  endtask
+
+  function automatic real absr(input real v);
+    return v < 0.0 ? -v : v;
+  endfunction
+
+  // k: 0 H, 1 M, 2 L. The tester forces the tap + 20 mV (so a force path that does not conduct shows) and
+  // loads ATEST_S with i = V / R_TESTER. As the model gives them, the read ATEST_S - ATEST_F departs from
+  // the buffer's offset VOS by two terms: the drop i R_SENSE on the sense path (ATEST_S against VRx), and
+  // the input error i / g that the follower needs to source i (VRx against ATEST_F + VOS), g being the
+  // slope of its class-AB table at rest. Bounds: the drop plus 5 % and 1 uV; the error with g taken as
+  // the chord over +-12.5 mV, plus 50 % for the table's bend at rest, and 1 uV.
+  task automatic model_readback(input int k, input string name);
+    real tap, vos, rs, i, g, drop, err_s, err_b, tol_s, tol_b;
+    logic [2:0] sel;
+    sel = 3'b100 >> k;
+    tap = (k == 0) ? 0.8 : (k == 1) ? 0.6 : 0.4;
+    vos = (k == 0) ? model.VOS_H : (k == 1) ? model.VOS_M : model.VOS_L;
+    rs  = (k == 0) ? model.R_SENSE_H : (k == 1) ? model.R_SENSE_M : model.R_SENSE_L;
+    g = (model.curve[k * model.NPT + model.NPT / 2 + 1] - model.curve[k * model.NPT + model.NPT / 2 - 1])
+        / (2.0 * model.DV_STEP);
+    ATEST_F = tap + 0.020;             // stepped while no test path is on
+    run_word({5'b0, sel}, 3, {name, ": select"});
+    #(T_SETTLE);
+    read_refs();
+    i = ATEST_F / model.R_TESTER;
+    err_s = ATEST_S - vr_now[k];
+    tol_s = 1.05 * i * rs + 1.0e-6;
+    err_b = vr_now[k] - ATEST_F - vos;
+    tol_b = 1.5 * i / g + 1.0e-6;
+    $display("# model %s: read %.4f mV, offset %.4f mV; sense drop %.4f mV (bound %.4f), buffer error %.4f mV (bound %.4f)",
+             name, (ATEST_S - ATEST_F) * 1e3, vos * 1e3, err_s * 1e3, tol_s * 1e3, err_b * 1e3, tol_b * 1e3);
+    check(g > 0.0, $sformatf("%s: the model's class-AB table rises at rest", name));
+    check(absr(err_s) <= tol_s, $sformatf("%s: ATEST_S reads the selected buffer's output", name));
+    check(absr(err_b) <= tol_b, $sformatf("%s: the selected buffer follows ATEST_F with its offset", name));
+    for (int j = 0; j < 3; j++)
+      if (j != k)
+        check(absr(vr_now[j] - vr_norm[j]) <= 10.0e-6, $sformatf("%s: reference %0d not selected stays", name, j));
+  endtask
+
+  task automatic model_normal(input string name);
+    #(T_SETTLE);
+    read_refs();
+    // settled within a twentieth of row 4's 0.2 mV
+    for (int j = 0; j < 3; j++)
+      check(absr(vr_now[j] - vr_norm[j]) <= 10.0e-6,
+            $sformatf("%s: reference %0d back to its normal value (%.4f mV off)", name, j, (vr_now[j] - vr_norm[j]) * 1e3));
+  endtask
+
   initial begin
     $timeformat(-9, 1, " ns", 10);
     TCK = 1'b0; TEN = 1'b0; TDI = 1'b0; RST_N = 1'b1;
@@ -223,12 +280,30 @@ module ketref_ctrl_tb;
     run_word(8'b001, 3, "select L at the end");
     run_word(8'b000, 3, "leave at the end");
 
-    $display("checks = %0d", checks);
-    $display("failures = %0d", failures);
+    // around the model: normal values first, then each buffer read back and normal mode restored
+    #(T_SETTLE);
+    read_refs();
+    for (int j = 0; j < 3; j++) vr_norm[j] = vr_now[j];
+    check(absr(vr_norm[0] - 0.8) < 5e-3 && absr(vr_norm[1] - 0.6) < 5e-3 && absr(vr_norm[2] - 0.4) < 5e-3,
+          $sformatf("model: references in normal mode near 0.8, 0.6, 0.4 V (%.4f %.4f %.4f)", vr_norm[0], vr_norm[1], vr_norm[2]));
+    model_readback(0, "H");
+    run_word(8'b000, 3, "model leave H");
+    model_normal("model after H");
+    model_readback(1, "M");
+    model_readback(2, "M to L");
+    run_word(8'b000, 3, "model leave L");
+    model_normal("model after L");
+    model_readback(0, "H again");
+    RST_N = 1'b0;
+    #20 RST_N = 1'b1;
+    exp_tap = 3'b111; exp_tst = 3'b000;
+    model_normal("model after RST_N in test mode");
+
+    $display("result: %0d checks, %0d failed", checks, failures);
     $finish(0);
   end
 
-  // a hung bench is a failure too: run_logic.sh sees no "failures =" line
+  // a hung bench is a failure too: run_logic.sh sees no "result:" line
   initial begin
     #1ms;
     $display("TIMEOUT: bench did not finish");

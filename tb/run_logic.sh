@@ -1,19 +1,30 @@
-#!/bin/sh
-# Compile and run the controller's self-checking bench (Icarus Verilog, -g2012) from the project root.
-# Prints the bench's output; exits non-zero if the compile or the run fails, or if no "failures =" line
-# came out (a crash or a hang is never a pass). A count of failed checks is a figure, judged by the
-# sign-off row logic (max 0) and by `make logic`: the script itself exits 0 once it printed one.
+#!/bin/bash
+# Compile and run the controller's benches (Icarus, -g2012); prints "failures = N", the sum of their failed checks.
+# Exits non-zero when a compile or a run fails or a bench printed no result line (a crash or hang is no pass).
 set -u
 cd "$(dirname "$0")/.." || exit 2
-build=build/logic
+build=${SIGNOFF_DIR:-build/logic}
 mkdir -p "$build" || exit 2
-# the bench comes first so its `timescale also covers the RTL, which carries none (synthesis source)
-iverilog -g2012 -Wall -o "$build/ketref_ctrl_tb.vvp" tb/ketref_ctrl_tb.sv rtl/ketref_ctrl.sv \
-  || { echo "run_logic: compile failed" >&2; exit 1; }
-vvp -n "$build/ketref_ctrl_tb.vvp" > "$build/ketref_ctrl_tb.log" 2>&1
-rc=$?
-cat "$build/ketref_ctrl_tb.log"
-[ "$rc" -eq 0 ] || { echo "run_logic: simulation exited with $rc" >&2; exit 1; }
-n=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$build/ketref_ctrl_tb.log")
-[ -n "$n" ] || { echo "run_logic: no 'failures =' line" >&2; exit 1; }
-exit 0
+
+total=0
+run() {  # run NAME SOURCES...: compile, run, add its failed checks to the total
+  local name=$1; shift
+  iverilog -g2012 -Wall -o "$build/$name.vvp" "$@" > "$build/$name.compile.log" 2>&1
+  local rc=$?
+  cat "$build/$name.compile.log"
+  [ "$rc" -eq 0 ] || { echo "run_logic: $name: compile failed" >&2; exit 1; }
+  timeout 600 vvp -n "$build/$name.vvp" > "$build/$name.log" 2>&1
+  rc=$?
+  cat "$build/$name.log"
+  [ "$rc" -eq 0 ] || { echo "run_logic: $name: simulation exited with $rc" >&2; exit 1; }
+  local line n
+  line=$(grep -E '^result: [0-9]+ checks, [0-9]+ failed$' "$build/$name.log")
+  [ "$(printf '%s\n' "$line" | grep -c .)" -eq 1 ] || { echo "run_logic: $name: no single result line" >&2; exit 1; }
+  n=$(printf '%s\n' "$line" | sed -E 's/^result: [0-9]+ checks, ([0-9]+) failed$/\1/')
+  echo "# $name: $n failed"
+  total=$((total + n))
+}
+
+run ketref_ctrl_tb tb/ketref_ctrl_tb.sv rtl/ketref_ctrl.sv rtl/ketref_model.sv
+run ketref_ctrl_reset_tb tb/ketref_ctrl_reset_tb.sv rtl/ketref_ctrl.sv
+echo "failures = $total"

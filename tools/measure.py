@@ -221,3 +221,67 @@ def buffer_kick_figures(t, vout, iin, vck, settle_time=250e-9, win=10e-9, idle_s
     err = window(t, vout, tk + settle_time - win, tk + settle_time) - idle
     return {"qgate_fc": float(np.max(np.abs(charge))) * 1e15, "settle_mv": float(np.max(np.abs(err))) * 1e3,
             "kick_mv": float(np.min(vout[mask] - idle) if pre < idle else np.max(vout[mask] - idle)) * 1e3}
+
+
+def settling_times(t, v, phases, level, band=0.2e-3, idle_span=1e-6, idle_pp=50e-6, switch_margin=1e-9,
+                   min_kicks=12):
+    """The kicked reference's settling time after each kick of a burst (model bench).
+
+    For a kick onto reference r at tk, the time from tk until r last leaves idle +- band before its
+    switch opens (switch_margin before the phase's falling edge), interpolated between samples; it must
+    then stay within band to that end. The idle value is the reference's own before the burst, as the
+    kick bench takes it. Refused (WaveformError): a time axis that does not rise or is not finite, a
+    kick whose slot the waveform cuts short, a kick that never leaves the band or never settles into it.
+    Returns one row per kick: {"t_kick", "ref", "from", "settle_s"}.
+    """
+    t = np.asarray(t, dtype=float)
+    if len(t) < 2 or not np.all(np.isfinite(t)) or not np.all(np.diff(t) > 0):
+        raise WaveformError("the time axis does not rise on every sample")
+    kicks, first_ref = kicks_from_phases(t, phases, level)
+    if len(kicks) < min_kicks:
+        raise WaveformError(f"{len(kicks)} kicks, at least {min_kicks} needed")
+    t0 = min([kicks[0][0]] + falling_edges(t, phases[first_ref], level)[:1]) - 1e-9
+    idle = {r: settled(t, v[r], t0 - idle_span, t0, idle_pp) for r in REFS}
+    rows = []
+    prev = first_ref
+    for tk, r, end_conn in kicks:
+        if not any(f > tk for f in falling_edges(t, phases[r], level)):
+            raise WaveformError(f"kick at {tk * 1e9:.1f} ns onto {r}: the waveform ends before its switch opens")
+        end = end_conn - switch_margin
+        mask = (t >= tk) & (t <= end)
+        if mask.sum() < 3:
+            raise WaveformError(f"kick at {tk * 1e9:.1f} ns: {mask.sum()} samples in its slot")
+        ts, dev = t[mask], np.abs(v[r][mask] - idle[r])
+        if not np.all(np.isfinite(dev)):
+            raise WaveformError(f"kick at {tk * 1e9:.1f} ns onto {r}: not a number in the waveform")
+        out = np.nonzero(dev > band)[0]
+        if len(out) == 0:
+            raise WaveformError(f"kick at {tk * 1e9:.1f} ns onto {r} never left idle +- {band * 1e3:.2g} mV")
+        i = out[-1]
+        if i == len(ts) - 1:
+            raise WaveformError(f"kick at {tk * 1e9:.1f} ns onto {r} is not within {band * 1e3:.2g} mV of idle "
+                                f"when its switch opens")
+        # the crossing of the band between the last sample outside and the next one
+        t_cross = ts[i] + (dev[i] - band) / (dev[i] - dev[i + 1]) * (ts[i + 1] - ts[i])
+        rows.append({"t_kick": tk, "ref": r, "from": prev, "settle_s": t_cross - tk})
+        prev = r
+    return rows
+
+
+def settle_error_pct(model_rows, ref_rows, max_skew=1e-9):
+    """The worst over the kicks of |t_model - t_ref| / t_ref x 100 (model bench), kick by kick.
+
+    Both lists come from settling_times on the same burst: the same number of kicks, onto the same
+    references, at the same times within max_skew, or no figure. Returns (worst, per-kick list).
+    """
+    if not ref_rows or len(model_rows) != len(ref_rows):
+        raise WaveformError(f"{len(model_rows)} model kicks against {len(ref_rows)} reference kicks")
+    errs = []
+    for m, r in zip(model_rows, ref_rows):
+        if m["ref"] != r["ref"] or abs(m["t_kick"] - r["t_kick"]) > max_skew:
+            raise WaveformError(f"kick at {r['t_kick'] * 1e9:.1f} ns onto {r['ref']} has no match in the model "
+                                f"({m['ref']} at {m['t_kick'] * 1e9:.1f} ns)")
+        if not r["settle_s"] > 0:
+            raise WaveformError(f"kick at {r['t_kick'] * 1e9:.1f} ns: reference settling time {r['settle_s']}")
+        errs.append(abs(m["settle_s"] - r["settle_s"]) / r["settle_s"] * 100)
+    return max(errs), errs

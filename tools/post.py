@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""After-run measurement of a ketref bench: reads what the deck wrote in its run folder and prints
-figures as 'name = number'. A waveform it can't measure prints 'error: ...' and exits 1, so the run
-yields no figure.
-
-    python3 tools/post.py BENCH [--dir DIR] [bench options]
-
-DIR defaults to $SIGNOFF_DIR, else the current folder. Benches: dc, kick, atest, psrr, pm, noise, and the
-block benches buffer (bufh, bufm, bufl), ota, ladder, bias and tmux; headroom.
-"""
+"""After-run measurement of a ketref bench, 'name = number' lines: python3 tools/post.py BENCH [--dir DIR] [bench options]"""
 
 import argparse
 import math
@@ -96,18 +88,55 @@ def inc_params(path):
     return params
 
 
+# the atest sequence (benches/atest.sp): the controller's (TAP_EN, TST_EN) in each hold window, bit 2 = H
+ATEST_STATES = (("h", "011", "100"), ("m", "101", "010"), ("l", "110", "001"), ("none", "111", "000"))
+ATEST_LINES = ("tap_en_h", "tap_en_m", "tap_en_l", "tst_en_h", "tst_en_m", "tst_en_l")
+ATEST_HOLD_MIN = 5e-6   # s: TCK low this long is a hold window (its cycles are 100 ns)
+
+
+def hold_windows(v):
+    """The atest hold windows, found in the run's own waveform: TCK low for ATEST_HOLD_MIN or more, the
+    controller's outputs steady through each, in the states the sequence selects (H, M, L, none)."""
+    t, tck = v["time"], v["tck"]
+    level = 0.5 * float(np.max(tck))
+    if level < 0.4:
+        raise WaveformError(f"TCK never rises (its maximum is {2 * level:.3f} V)")
+    low = tck < level
+    runs, start = [], None
+    for i, is_low in enumerate(low):
+        if is_low and start is None:
+            start = i
+        elif not is_low and start is not None:
+            runs.append((start, i - 1))
+            start = None
+    if start is not None:
+        runs.append((start, len(t) - 1))
+    holds = [(i, j) for i, j in runs if t[j] - t[i] >= ATEST_HOLD_MIN]
+    if len(holds) != len(ATEST_STATES):
+        raise WaveformError(f"{len(holds)} hold windows in the waveform, expected {len(ATEST_STATES)}")
+    windows = {}
+    for (i, j), (key, tap, tst) in zip(holds, ATEST_STATES):
+        bits = ""
+        for line in ATEST_LINES:
+            high = v[line][i:j + 1] > level
+            if high.any() and not high.all():
+                raise WaveformError(f"{line} changes inside the {key} hold window")
+            bits += "1" if high[0] else "0"
+        if bits != tap + tst:
+            raise WaveformError(f"in the {key} hold window TAP_EN TST_EN = {bits[:3]} {bits[3:]}, expected {tap} {tst}")
+        windows[key] = (float(t[i]), float(t[j]))
+    return windows
+
+
 def post_atest(d, args):
-    names = ["time", "atest_s", "atest_f", "outh", "inh", "outm", "inm", "outl", "inl"]
+    names = ["time", "atest_s", "atest_f", "outh", "inh", "outm", "inm", "outl", "inl", "tck", *ATEST_LINES]
     v = waveform.read(d / "atest.wav", names, min_rows=1000)
-    params = inc_params(args.seq)
+    windows = hold_windows(v)
     for key, out, inn in (("h", "outh", "inh"), ("m", "outm", "inm"), ("l", "outl", "inl")):
-        try:
-            start, end = params[f"t_{key}_start"], params[f"t_{key}_end"]
-        except KeyError:
-            raise WaveformError(f"{args.seq}: no hold window t_{key}_start/t_{key}_end") from None
+        start, end = windows[key]
         fig = measure.readout_figure(v["time"], v["atest_s"], v["atest_f"], v[out], v[inn], start, end)
-        print(f"# buffer {key}: read {fig['read_mv']:.4f} mV, pin {fig['pin_mv']:.4f} mV, "
-              f"force error {fig['force_err_mv'] * 1e3:.2f} uV")
+        print(f"# buffer {key}: hold {start * 1e9:.0f} to {end * 1e9:.0f} ns, read {fig['read_mv']:.4f} mV, "
+              f"pin {fig['pin_mv']:.4f} mV, force error {fig['force_err_mv'] * 1e3:.2f} uV")
         emit("read_err_mv", fig["read_err_mv"])
 
 

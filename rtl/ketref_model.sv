@@ -1,0 +1,274 @@
+// ketref real-number model: OTA and ladder, three class-AB followers on their Cdec, the test mux (Icarus 13, -g2012).
+`timescale 1ns / 1ps
+
+module ketref_model #(
+  // explicit time step (s): PA DT and PB DT stay below 0.1 with the block benches' values
+  parameter real DT        = 0.1e-9,
+  // OTA in its ladder loop: VOTA = A0 (VBG + VOS_OTA - BETA VOTA)
+  parameter real A0_OTA    = 4558,      // its open-loop gain (V/V)
+  parameter real VOS_OTA   = 0.1117e-3, // V, its input offset (the bench's MID - VBG less the finite-gain part)
+  // VOTA's impedance to a current from VRHIGH's buffer input (the OTA's loop, the ladder's Cu chain):
+  // Z = (B0 + B1 u + B2 u^2 + B3 u^3) / (A0 + A1 u + A2 u^2 + A3 u^3 + u^4) Ohm, u = s Z_T; a
+  // resonance near 14 MHz at typ, which the buffer's kick-back rings (defaults: fit at typ)
+  parameter real Z_T       = 10.0e-9,   // s
+  parameter real Z_B0      = 0.0577994,
+  parameter real Z_B1      = 17.7712,
+  parameter real Z_B2      = 358.48,
+  parameter real Z_B3      = 914.961,
+  parameter real Z_A0      = 0.00313592,
+  parameter real Z_A1      = 0.0675821,
+  parameter real Z_A2      = 0.923687,
+  parameter real Z_A3      = 0.466898,
+  // ladder: four units Ra (VOTA-T06), Rb (T06-MID), Rc (MID-T02), Rd (T02-BOT) and their ratios
+  parameter real RU        = 1.251e4,   // Ohm, mean unit (sets the tap's source resistance and its current)
+  parameter real BETA      = 0.5,       // MID / VOTA = (Rc + Rd) / (Ra + Rb + Rc + Rd)
+  parameter real K06       = 0.75,      // T06 / VOTA = (Rb + Rc + Rd) / (Ra + Rb + Rc + Rd)
+  // followers: the current the input error e asks for, I(e), reaches OUT through two mirror poles PA(e)
+  // and PB(e); both from the buffer's transconductance with OUT held at each point of the curve (the
+  // model bench's tables, CURVE_FILE below), so the poles move as the class-AB stage leaves rest
+  // each follower's offset, V(OUT) - V(IN) at rest (finite gain included)
+  // (the defaults here and the tables below: the model bench at typ, tt, 1.2 V, 27 C)
+  parameter real VOS_H     = -3.494e-05, // V
+  parameter real VOS_M     = -0.0001435,
+  parameter real VOS_L     = 0.0001103,
+  // quiescent currents at 5 uA into IBIAS (A), each block bench's own supply current
+  parameter real IQ_H      = 6.733e-05,
+  parameter real IQ_M      = 6.289e-05,
+  parameter real IQ_L      = 5.464e-05,
+  parameter real IQ_OTA    = 2.84e-05,
+  parameter real IQ_BIAS   = 5.038e-06,
+  parameter real IBIAS_NOM = 5.0e-6,    // the mirrors scale every block current with IBIAS
+  // capacitances on each reference (F): Cdec (cap_cmim 57.7 um square x 4), and the resistor in series
+  // with it (Ohm; VRHIGH's rppd, none on the others): the DAC lands on OUT, Cdec is behind it
+  parameter real CDEC_H    = 2.001e-11,
+  parameter real CDEC_M    = 2.001e-11,
+  parameter real CDEC_L    = 2.001e-11,
+  parameter real RDEC_H    = 325.3,
+  parameter real RDEC_M    = 0,
+  parameter real RDEC_L    = 0,
+  // each buffer's input node (F): its capacitance (INP's own, the mux's, the wiring) and the input pair's
+  // coupling of OUT (its INN) onto it, which the tap switch then drains: the kick-back
+  parameter real C_IN_H    = 3.277e-13,
+  parameter real C_IN_M    = 3.694e-13,
+  parameter real C_IN_L    = 2.35e-13,
+  parameter real C_CPL_H   = 9.819e-14,
+  parameter real C_CPL_M   = 1.685e-13,
+  parameter real C_CPL_L   = 1.151e-13,
+  // test mux (Ohm): tap switch, force path (pad rppd + T-switch), sense path (T-switch + pad rppd)
+  parameter real R_TAP_H   = 2202,
+  parameter real R_TAP_M   = 1529,
+  parameter real R_TAP_L   = 5456,
+  parameter real R_FORCE_H = 1.199e+04,
+  parameter real R_FORCE_M = 8698,
+  parameter real R_FORCE_L = 5936,
+  parameter real R_SENSE_H = 822.3,
+  parameter real R_SENSE_M = 658.7,
+  parameter real R_SENSE_L = 547.1,
+  // the tester's load on ATEST_S (specification, row 4)
+  parameter real R_TESTER  = 10.0e6,
+  parameter real C_TESTER  = 100.0e-12,
+  // below these the bias and the followers are off
+  parameter real VDD_MIN   = 0.9,
+  parameter real IBIAS_MIN = 1.0e-6,
+  // the tables, one row a point of the 12.5 mV grid from -100 to +100 mV: e (V); I(e) of H, M, L (A,
+  // sourced out of OUT positive, OUT held, from the buffer block benches); PA(e) of H, M, L; PB(e) of H,
+  // M, L (rad/s); "" keeps the typ tables below
+  parameter CURVE_FILE     = ""
+) (
+  input  real  VDD, VSS, VBG,   // volts
+  input  real  IBIAS,           // amperes into the pin (5 uA nominal)
+  output real  VRHIGH, VRMID, VRLOW,
+  input  real  ATEST_F,         // the voltage the tester forces
+  output real  ATEST_S,         // the voltage the tester reads, into its own load
+  input  logic TAP_EN_H, TAP_EN_M, TAP_EN_L, TST_EN_H, TST_EN_M, TST_EN_L);
+
+  localparam int NPT = 17;            // -100 mV to +100 mV in 12.5 mV steps
+  localparam real DV_STEP = 12.5e-3;  // V
+
+  // the tables, follower k's value at e = -100 mV + j 12.5 mV at [k NPT + j]: I(e) (A), PA(e), PB(e) (rad/s)
+  real curve [0:3*NPT-1], pole_a [0:3*NPT-1], pole_b [0:3*NPT-1];
+  // buffer state, index 0 H, 1 M, 2 L: input node, the current behind each mirror pole, Cdec, output
+  real v_in [0:2], i_a [0:2], i_b [0:2], v_c [0:2], v_out [0:2];
+  real i_net [0:2];                    // the follower's current into OUT less the sense path's (A)
+  bit shared [0:2];                    // the DAC's share has stepped OUT's network since the last step
+  real v_s;                            // ATEST_S, on the tester's R || C
+  real vota, v_tap [0:2];              // OTA output and the three ladder taps
+  real zx [0:3], dv_vota;              // VOTA's impedance: its states and VOTA's move from rest (V)
+  real vos [0:2], cdec [0:2], rdec [0:2], c_in [0:2], c_cpl [0:2], v_out_last [0:2];
+  real r_tap [0:2], r_src [0:2], r_force [0:2], r_sense [0:2];
+  real i_out [0:2];                    // each follower's output current (A)
+  real idd;                            // supply current (A), for reading
+  logic powered, known;
+  logic [2:0] tap_en, tst_en;
+  bit started = 0;
+  real nan;                            // what an unknown switch control makes of the outputs
+
+  // follower k's entry of table which (0 I, 1 PA, 2 PB) at input error e, linear between grid points, held
+  // beyond +-100 mV
+  function automatic real lookup(input int which, input int k, input real e);
+    real u, lo, hi;
+    int j;
+    u = (e + 100.0e-3) / DV_STEP;
+    if (u < 0.0) u = 0.0;
+    if (u > NPT - 1) u = NPT - 1;
+    j = $rtoi(u);
+    if (j > NPT - 2) j = NPT - 2;
+    lo = which == 0 ? curve[k*NPT + j] : which == 1 ? pole_a[k*NPT + j] : pole_b[k*NPT + j];
+    hi = which == 0 ? curve[k*NPT + j+1] : which == 1 ? pole_a[k*NPT + j+1] : pole_b[k*NPT + j+1];
+    return lo + (u - j) * (hi - lo);
+  endfunction
+
+  // The DAC's charge sharing: the DAC's capacitance c_dac at v_dac, switched onto reference k's OUT
+  // through the switch's resistance r_sw for a time t_on (s), while the follower drives OUT with its
+  // current i. Cdec (behind its series resistor R) and the DAC hold the charge Q = Cdec v_c + c_dac v_dac,
+  // which grows by i t_on; their difference d = v_c - v_dac relaxes with tau = (R + r_sw) Cs, Cs their
+  // series capacitance, to d_inf = i Cs (r_sw / Cdec - R / c_dac); OUT = v_c + R i_R with
+  // i_R = (i r_sw - d) / (R + r_sw) the current into Cdec. Exact for a constant i; the chip's DAC
+  // model calls it once per DT while its switch is closed (the kick bench does), and that step of the
+  // model then leaves OUT's network to it.
+  task share(input int k, input real c_dac, inout real v_dac, input real r_sw, input real t_on);
+    real c_s, i, q, d, d_inf, tau;
+    c_s = cdec[k] * c_dac / (cdec[k] + c_dac);
+    i = i_net[k];
+    q = cdec[k] * v_c[k] + c_dac * v_dac + i * t_on;
+    d_inf = i * c_s * (r_sw / cdec[k] - rdec[k] / c_dac);
+    tau = (rdec[k] + r_sw) * c_s;
+    d = d_inf + (v_c[k] - v_dac - d_inf) * $exp(-t_on / tau);
+    v_c[k] = (q + c_dac * d) / (cdec[k] + c_dac);
+    v_dac = (q - cdec[k] * d) / (cdec[k] + c_dac);
+    v_out[k] = v_c[k] + rdec[k] * (i * r_sw - d) / (rdec[k] + r_sw);
+    shared[k] = 1;
+  endtask
+
+  // the typ tables, or the named file
+  task load_tables;
+    int fd, n, j;
+    real e, ih, im, il, pah, pam, pal, pbh, pbm, pbl;
+    if (CURVE_FILE == "") begin
+      // the model bench's tables at typ (tt, 1.2 V, 27 C)
+      curve = '{-9.7323e-05, -9.3278e-05, -8.7411e-05, -7.8946e-05, -6.6891e-05, -5.0711e-05, -3.2484e-05, -1.5478e-05,
+                  0.0000e+00, 1.5371e-05, 3.2102e-05, 4.9907e-05, 6.5411e-05, 7.6633e-05, 8.4341e-05, 8.9628e-05,
+                  9.3273e-05, -8.7143e-05, -8.1982e-05, -7.5152e-05, -6.6442e-05, -5.5824e-05, -4.3473e-05, -2.9760e-05,
+                  -1.5136e-05, 0.0000e+00, 1.5307e-05, 3.0429e-05, 4.4923e-05, 5.8166e-05, 6.9089e-05, 7.6546e-05,
+                  8.1075e-05, 8.3813e-05, -1.1216e-04, -1.0615e-04, -9.7850e-05, -8.6711e-05, -7.2431e-05, -5.5387e-05,
+                  -3.6863e-05, -1.8267e-05, 0.0000e+00, 1.8270e-05, 3.6912e-05, 5.5654e-05, 7.3059e-05, 8.7592e-05,
+                  9.8767e-05, 1.0694e-04, 1.1278e-04};
+      pole_a = '{5.4724e+08, 5.4724e+08, 5.2261e+08, 4.7663e+08, 4.3469e+08, 3.7860e+08, 2.1786e+08, 1.4394e+08,
+                   9.9582e+07, 1.4394e+08, 1.8121e+08, 2.0806e+08, 2.5014e+08, 2.8720e+08, 3.1491e+08, 3.1491e+08,
+                   3.2975e+08, 3.2975e+08, 3.2975e+08, 3.2975e+08, 3.2975e+08, 3.1491e+08, 3.1491e+08, 3.0073e+08,
+                   2.7427e+08, 2.6193e+08, 2.1786e+08, 1.5783e+08, 1.3127e+08, 1.1434e+08, 1.1434e+08, 1.1972e+08,
+                   1.1972e+08, 1.1434e+08, 4.1513e+08, 3.7860e+08, 3.6156e+08, 2.6193e+08, 1.9869e+08, 1.7305e+08,
+                   1.8121e+08, 2.2813e+08, 2.5014e+08, 2.5014e+08, 2.6193e+08, 2.8720e+08, 3.7860e+08, 4.9909e+08,
+                   5.7303e+08, 6.5793e+08, 8.2829e+08};
+      pole_b = '{5.7303e+08, 5.4724e+08, 5.2261e+08, 4.7663e+08, 4.3469e+08, 3.7860e+08, 6.8894e+08, 1.3127e+09,
+                   7.5540e+08, 2.0806e+08, 1.8121e+08, 2.1786e+08, 2.6193e+08, 2.8720e+08, 3.1491e+08, 3.2975e+08,
+                   3.2975e+08, 3.4529e+08, 3.4529e+08, 3.4529e+08, 3.2975e+08, 3.2975e+08, 3.1491e+08, 3.0073e+08,
+                   2.8720e+08, 2.7427e+08, 3.0073e+08, 4.3469e+08, 5.7303e+08, 7.9101e+08, 9.0820e+08, 9.9582e+08,
+                   1.0427e+09, 1.1972e+09, 4.1513e+08, 3.9644e+08, 3.7860e+08, 4.9909e+08, 7.9101e+08, 1.0919e+09,
+                   8.2829e+08, 5.4724e+08, 5.7303e+08, 7.5540e+08, 8.6732e+08, 8.2829e+08, 5.7303e+08, 4.9909e+08,
+                   5.7303e+08, 6.8894e+08, 8.2829e+08};
+    end else begin
+      fd = $fopen(CURVE_FILE, "r");
+      if (fd == 0) $fatal(1, "ketref_model: can't open %0s", CURVE_FILE);
+      for (j = 0; j < NPT; j = j + 1) begin
+        n = $fscanf(fd, "%f %f %f %f %f %f %f %f %f %f\n", e, ih, im, il, pah, pam, pal, pbh, pbm, pbl);
+        if (n != 10 || (e - (-100.0e-3 + j * DV_STEP)) > 1e-6 || (e - (-100.0e-3 + j * DV_STEP)) < -1e-6)
+          $fatal(1, "ketref_model: %0s, row %0d: not 10 numbers on the 12.5 mV grid", CURVE_FILE, j + 1);
+        curve[j] = ih;  curve[NPT + j] = im;  curve[2*NPT + j] = il;
+        pole_a[j] = pah;  pole_a[NPT + j] = pam;  pole_a[2*NPT + j] = pal;
+        pole_b[j] = pbh;  pole_b[NPT + j] = pbm;  pole_b[2*NPT + j] = pbl;
+      end
+      $fclose(fd);
+    end
+  endtask
+
+  initial begin
+    nan = $bitstoreal(64'h7ff8_0000_0000_0000);
+    vos = '{VOS_H, VOS_M, VOS_L};
+    cdec = '{CDEC_H, CDEC_M, CDEC_L};  rdec = '{RDEC_H, RDEC_M, RDEC_L};
+    c_in = '{C_IN_H, C_IN_M, C_IN_L};  c_cpl = '{C_CPL_H, C_CPL_M, C_CPL_L};
+    r_tap = '{R_TAP_H, R_TAP_M, R_TAP_L};  r_force = '{R_FORCE_H, R_FORCE_M, R_FORCE_L};
+    r_sense = '{R_SENSE_H, R_SENSE_M, R_SENSE_L};
+    // the taps' own source resistance: the OTA holds VOTA and, through its loop, MID; T06 sits between
+    r_src = '{0.0, RU / 2.0, 0.0};
+    dv_vota = 0.0;
+    load_tables();
+    forever #(DT * 1e9) step();
+  end
+
+  // one time step of every equation
+  task step;
+    real g_tap, g_force, g_sum, gs_sum, gsv_sum, v_inf, tau, i_sense, scale, e, i_h;
+    real dz [0:3];
+    tap_en = {TAP_EN_H, TAP_EN_M, TAP_EN_L};
+    tst_en = {TST_EN_H, TST_EN_M, TST_EN_L};
+    known = !(^{tap_en, tst_en} === 1'bx);
+    powered = (VDD - VSS >= VDD_MIN) && (IBIAS >= IBIAS_MIN);
+    scale = powered ? IBIAS / IBIAS_NOM : 0.0;
+    // OTA and ladder at rest, and VOTA's move under the current VRHIGH's input returns through its tap
+    // switch, through VOTA's impedance (controllable canonical form in u = s Z_T)
+    vota = powered ? VSS + A0_OTA * (VBG - VSS + VOS_OTA) / (1.0 + A0_OTA * BETA) : VSS;
+    if (started) begin
+      i_h = TAP_EN_H === 1'b1 ? (v_in[0] - vota - dv_vota) / r_tap[0] : 0.0;
+      dz = '{zx[1], zx[2], zx[3], i_h - Z_A0 * zx[0] - Z_A1 * zx[1] - Z_A2 * zx[2] - Z_A3 * zx[3]};
+      for (int j = 0; j < 4; j = j + 1) zx[j] = zx[j] + DT / Z_T * dz[j];
+      dv_vota = Z_B0 * zx[0] + Z_B1 * zx[1] + Z_B2 * zx[2] + Z_B3 * zx[3];
+    end
+    vota = vota + dv_vota;
+    v_tap = '{vota, VSS + K06 * (vota - dv_vota - VSS), VSS + BETA * (vota - dv_vota - VSS)};
+    // the first step starts at rest: each reference on its tap plus its offset, the sense node at VSS
+    if (!started) begin
+      for (int k = 0; k < 3; k = k + 1) begin
+        v_in[k] = v_tap[k];  i_a[k] = 0.0;  i_b[k] = 0.0;  i_out[k] = 0.0;  i_net[k] = 0.0;  shared[k] = 0;
+        v_c[k] = v_tap[k] + vos[k];  v_out[k] = v_c[k];  v_out_last[k] = v_out[k];
+      end
+      v_s = VSS;
+      zx = '{0.0, 0.0, 0.0, 0.0};  dv_vota = 0.0;
+      started = 1;
+    end
+    if (known) begin
+      gs_sum = 1.0 / R_TESTER;  gsv_sum = VSS / R_TESTER;
+      for (int k = 0; k < 3; k = k + 1) begin
+        // the input node: OUT's move since the last step couples onto it through the pair; the tap
+        // switch and the force path then pull it, through their own resistance, to what they hold
+        // together (the tap behind its source resistance: a broken controller's fight shows)
+        v_in[k] = v_in[k] + c_cpl[k] / (c_in[k] + c_cpl[k]) * (v_out[k] - v_out_last[k]);
+        v_out_last[k] = v_out[k];
+        g_tap = tap_en[2-k] ? 1.0 / (r_tap[k] + r_src[k]) : 0.0;
+        g_force = tst_en[2-k] ? 1.0 / r_force[k] : 0.0;
+        g_sum = g_tap + g_force;
+        if (g_sum > 0.0) begin
+          v_inf = (g_tap * v_tap[k] + g_force * ATEST_F) / g_sum;
+          tau = (c_in[k] + c_cpl[k]) / ((tap_en[2-k] ? 1.0 / r_tap[k] : 0.0) + g_force);
+          v_in[k] = v_inf + (v_in[k] - v_inf) * $exp(-DT / tau);
+        end
+        // the follower: the curve's current at the input error, through the two mirror poles at that
+        // error, into OUT; OUT passes it, less the sense load, through Cdec's series resistor onto
+        // Cdec (or, while the DAC is on OUT, share() steps that network)
+        e = v_in[k] + vos[k] - v_out[k];
+        i_a[k] = i_a[k] + DT * lookup(1, k, e) * ((powered ? lookup(0, k, e) : 0.0) - i_a[k]);
+        i_b[k] = i_b[k] + DT * lookup(2, k, e) * (i_a[k] - i_b[k]);
+        i_out[k] = i_b[k];
+        i_sense = tst_en[2-k] ? (v_out[k] - v_s) / r_sense[k] : 0.0;
+        if (!shared[k]) begin
+          v_c[k] = v_c[k] + DT * i_net[k] / cdec[k];
+          v_out[k] = v_c[k] + rdec[k] * (i_out[k] - i_sense);
+        end
+        i_net[k] = i_out[k] - i_sense;
+        shared[k] = 0;
+        if (tst_en[2-k]) begin
+          gs_sum = gs_sum + 1.0 / r_sense[k];  gsv_sum = gsv_sum + v_out[k] / r_sense[k];
+        end
+      end
+      // ATEST_S on the tester's R || C, exact for one step of the sense paths' RC
+      v_inf = gsv_sum / gs_sum;  tau = C_TESTER / gs_sum;
+      v_s = v_inf + (v_s - v_inf) * $exp(-DT / tau);
+    end
+    idd = scale * (IQ_BIAS + IQ_OTA + IQ_H + IQ_M + IQ_L) + (powered ? (vota - VSS) / (4.0 * RU) : 0.0);
+    VRHIGH = known ? v_out[0] : nan;
+    VRMID = known ? v_out[1] : nan;
+    VRLOW = known ? v_out[2] : nan;
+    ATEST_S = known ? v_s : nan;
+  endtask
+
+endmodule

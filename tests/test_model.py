@@ -1,0 +1,151 @@
+"""Cases for the model bench's measurements: settling times, settle_err_pct, the Gm fit, the model's share."""
+
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+
+import measure  # noqa: E402
+import model_bench  # noqa: E402
+from waveform import WaveformError  # noqa: E402
+
+IDLE = {"vrhigh": 0.8, "vrmid": 0.6, "vrlow": 0.4}
+CDAC, CDEC = 4e-12, 20e-12
+PERIOD, GAP, DT = 250e-9, 2e-9, 0.1e-9
+ORDER = ["vrhigh", "vrmid", "vrlow", "vrmid", "vrhigh", "vrlow"] * 2
+T_IDLE = 2e-6
+BAND = 0.2e-3
+
+
+def burst(response, order=ORDER, extra=20e-9):
+    """A kick burst after a pre-charge on VRLOW: response(k, ref, dt, step) is the kicked reference's
+    deviation from idle dt after kick k of ideal charge-sharing step (V); each phase ends GAP before the
+    next kick, the last one extra after its slot."""
+    t = np.arange(0, T_IDLE + PERIOD * len(order) + extra, DT)
+    v = {r: np.full_like(t, IDLE[r]) for r in IDLE}
+    ph = {r: np.zeros_like(t) for r in measure.REFS}
+    ph["vrlow"][t < T_IDLE - GAP] = 1.2
+    prev = "vrlow"
+    for k, r in enumerate(order):
+        tk = T_IDLE + k * PERIOD
+        ph[r][(t >= tk) & (t < tk + PERIOD - GAP)] = 1.2
+        step = (IDLE[prev] - IDLE[r]) * CDAC / (CDAC + CDEC)
+        after = (t >= tk) & (t < tk + PERIOD)
+        v[r][after] += response(k, r, t[after] - tk, step)
+        prev = r
+    return t, v, ph
+
+
+def times(t, v, ph):
+    return measure.settling_times(t, v, ph, 0.6)
+
+
+def test_known_exponential():
+    """A step of 400/6 or 200/6 mV decaying with tau settles to 0.2 mV in tau ln(step / 0.2 mV)."""
+    tau = 20e-9
+    rows = times(*burst(lambda k, r, dt, step: step * np.exp(-dt / tau)))
+    assert len(rows) == len(ORDER)
+    prev = "vrlow"
+    for row, r in zip(rows, ORDER):
+        step = abs(IDLE[prev] - IDLE[r]) * CDAC / (CDAC + CDEC)
+        assert row["ref"] == r and row["from"] == prev
+        assert row["settle_s"] == pytest.approx(tau * math.log(step / BAND), abs=DT)
+        prev = r
+
+
+def test_ringing_settles_after_its_last_lobe_outside():
+    """A ring inside the envelope step exp(-t/tau): its last lobe beyond 0.2 mV ends within half a period
+    before the envelope enters the band, never after it."""
+    tau, period = 15e-9, 40e-9
+
+    def resp(k, r, dt, step):
+        return step * np.exp(-dt / tau) * np.cos(2 * np.pi * dt / period)
+    prev = "vrlow"
+    for row, r in zip(times(*burst(resp)), ORDER):
+        step = abs(IDLE[prev] - IDLE[r]) * CDAC / (CDAC + CDEC)
+        t_env = tau * math.log(step / BAND)
+        assert t_env - period / 2 < row["settle_s"] <= t_env + DT
+        prev = r
+
+
+@pytest.mark.parametrize("odd", [1, 10])
+def test_worst_of_unequal_values_either_order(odd):
+    """One kick whose model time is 20% off among kicks 5% off, early or late in the burst."""
+    ref = times(*burst(lambda k, r, dt, step: step * np.exp(-dt / 20e-9)))
+    model = [dict(row, settle_s=row["settle_s"] * (1.20 if k == odd else 0.95)) for k, row in enumerate(ref)]
+    worst, errs = measure.settle_error_pct(model, ref)
+    assert worst == pytest.approx(20.0, rel=1e-9)
+    assert errs[odd] == pytest.approx(20.0, rel=1e-9)
+    # and the model faster, the other way round
+    model[odd]["settle_s"] = ref[odd]["settle_s"] * 0.70
+    assert measure.settle_error_pct(model, ref)[0] == pytest.approx(30.0, rel=1e-9)
+
+
+def test_time_axis_that_does_not_rise_fails():
+    t, v, ph = burst(lambda k, r, dt, step: step * np.exp(-dt / 20e-9))
+    t = t.copy()
+    t[len(t) // 2] = t[len(t) // 2 - 2]
+    with pytest.raises(WaveformError, match="time axis"):
+        times(t, v, ph)
+
+
+def test_truncated_waveform_fails():
+    """The waveform stops in the last kick's slot: that kick has no end, so no figure."""
+    t, v, ph = burst(lambda k, r, dt, step: step * np.exp(-dt / 20e-9))
+    keep = t < T_IDLE + PERIOD * (len(ORDER) - 1) + 100e-9
+    with pytest.raises(WaveformError, match="ends before its switch opens"):
+        times(t[keep], {r: v[r][keep] for r in v}, {r: ph[r][keep] for r in ph})
+
+
+def test_kick_that_never_settles_fails():
+    rows = lambda tau: times(*burst(lambda k, r, dt, step: step * np.exp(-dt / tau)))  # noqa: E731
+    with pytest.raises(WaveformError, match="not within"):
+        rows(60e-9)
+
+
+def test_mismatched_kicks_fail():
+    ref = times(*burst(lambda k, r, dt, step: step * np.exp(-dt / 20e-9)))
+    with pytest.raises(WaveformError):
+        measure.settle_error_pct(ref[:-1], ref)
+    shifted = [dict(row, t_kick=row["t_kick"] + 5e-9) for row in ref]
+    with pytest.raises(WaveformError, match="no match"):
+        measure.settle_error_pct(shifted, ref)
+
+
+def test_gm_fit_finds_two_known_poles():
+    f = np.logspace(5, 9, 81)
+    s = 2j * np.pi * f
+    pa, pb = 2 * np.pi * 30e6, 2 * np.pi * 90e6
+    gm, fa, fb, err = model_bench.fit_gm(f, 1.2e-3 / ((1 + s / pa) * (1 + s / pb)))
+    assert gm == pytest.approx(1.2e-3, rel=0.01)
+    # within one step of the fit's pole grid (3 decades in 150 steps, 4.7%)
+    assert fa == pytest.approx(pa, rel=0.05) and fb == pytest.approx(pb, rel=0.05)
+    assert err < 0.02
+
+
+def test_a_post_line_that_does_not_parse_fails():
+    assert model_bench.figures("# a note\nisrc_ua = 93.2\n") == {"isrc_ua": 93.2}
+    with pytest.raises(model_bench.BenchError, match="unparsed"):
+        model_bench.figures("isrc_ua = 93.2\nsomething odd\n")
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
+def test_share_keeps_charge(tmp_path):
+    """Unpowered followers (no current): a DAC at 0.4 V on VRHIGH ends at the charge-weighted mean."""
+    out = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "tb.vvp"), str(ROOT / "rtl/ketref_model.sv"),
+                          str(ROOT / "tests/cases/model_share_tb.sv")], capture_output=True, text=True)
+    assert out.returncode == 0, out.stderr
+    run = subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], capture_output=True, text=True, cwd=tmp_path)
+    assert run.returncode == 0, run.stdout + run.stderr
+    line = [ln for ln in run.stdout.splitlines() if ln.startswith("share ")]
+    assert len(line) == 1, run.stdout
+    v_ref, v_dac, v_expect = (float(x) for x in line[0].split()[1:])
+    assert v_ref == pytest.approx(v_expect, abs=1e-6)
+    assert v_dac == pytest.approx(v_expect, abs=1e-6)

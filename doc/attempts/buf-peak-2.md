@@ -12,3 +12,11 @@ alone 56.8 / 55.4 / 53.7 deg; quiescent current 49.8 / 39.0 / 44.5 uA; row-3-sty
 Not kept: met at slow and nearly at typ, missed by half at fast. At fast (ff, 95 C) the output current
 against input error is a straight line up to 100 mV (0.9 to 1 mS): the pair is in moderate inversion and
 never steers its tail fully within 100 mV, so the class-AB stage gives only its small-signal gain.
+
+bufh and bufm, the same idea (scratch copy of 6845a32): bufh with its LCMFB loads 3x wider, M8 at 9
+units, M6 at 3, M8C twice as wide, M5 at 6 units and M7 at 2, R at l = 320u: 61.8 / 62.5 uA at fast,
+219.6 / 286.3 at slow, 131.5 / 137.3 at typ, PM 55.8 / 58.6 / 54.9 deg. bufm with its PMOS loads 3x
+wider, M5 at 9 units and M6 at 3, both cascodes twice as wide, R at l = 180u (and, in a second run,
+M7 and M8 three times as wide): the quiescent current rose to 197 to 234 uA and the PM fell to 13 to
+21 deg at every corner, so this scaling did not keep bufm's quiescent point and says nothing about its
+peak (304 / 197 uA at fast for 197 uA of quiescent current); not pursued for lack of time.

@@ -10,7 +10,14 @@ Not kept: row 6 (at least 50 deg with Cdec alone) fails at every corner, and fas
 200 uA. In this single-stage, load-compensated buffer the peak current at 100 mV of input error is
 gm_eff x 100 mV wherever the stage stays linear (fast), and gm_eff with Cdec alone sets the unity gain
 that the D-node pole must stay above for the phase margin: 200 uA at fast asks about 2 mS, twice the
-plan's 1.1 mS, with the mirror and D-node poles that 1.1 mS already needs. Only bufl was tried; bufh
-(folded) and bufm (weak-inversion pair) share the single-stage trade, and were not tried.
+plan's 1.1 mS, with the mirror and D-node poles that 1.1 mS already needs. bufh and bufm share the trade
+(below): none of the three ideas brings either to 200 uA at fast.
+
+bufh and bufm, the same idea (scratch copy of 6845a32): bufh's tail at 6 units (30 uA) with its fold
+sources MPS1, MPS2 at 6 units: 108.4 / 113.1 uA at fast, 136.0 / 235.0 at slow, 142.4 / 164.9 at typ;
+PM 71.0 / 73.2 / 73.2 deg, but its quiescent current 124 uA at fast (plan 80). bufm's tail at 40 uA
+(XMNT ng=8 m=2): 111.8 / 104.1 uA at fast, 77.2 / 96.9 at slow, 96.5 / 109.0 at typ; PM 62.4 / 59.1 /
+61.5 deg; quiescent 102 uA at fast.
+
 Best figure kept: the drawn cells as they are, 60.8 to 153.2 uA (signoff run; rows buf*_source and
 buf*_sink), with row 3 met at every corner and crossing.
