@@ -273,9 +273,16 @@ ESD current into the lv switches behind it, which are the second protection stag
 
 A 3-bit shift register, a one-hot decode and a break-before-make sequencer, synthesisable
 SystemVerilog clocked by TCK with RST_N as its asynchronous reset; its protocol is the test port's
-above. Its outputs come straight from flops, so no decode glitch reaches the switch drivers. Its
-self-checking bench (`make logic`) holds a reset test that fails on any unknown output; the atest
-bench drives the mux with TAP_EN and TST_EN as a run of this RTL drives them.
+above. Its outputs come straight from flops, so no decode glitch reaches the switch drivers.
+`make logic` (tb/run_logic.sh) runs two Icarus benches and prints the sum of their failed checks: the
+self-checking bench (tb/ketref_ctrl_tb.sv), which checks break-before-make on every TCK edge and output
+change, garbled and long words, a word switched straight to another and RST_N in every state, and,
+around the real-number model, that a voltage forced on ATEST_F reads back on ATEST_S through the
+selected buffer within its offset and the sense path's drop, and that normal mode restores the
+references; and the reset test (tb/ketref_ctrl_reset_tb.sv), which first shows that its detector sees
+the outputs unknown before any reset, then fails on any X or Z on an output after RST_N, checked on
+every output change and on a 1 ns grid with RST_N asserted and released at every step of the
+sequence. In the atest bench the controller itself drives the mux through ngspice's d_cosim.
 
 ### The drawn core (layout/ketref_core.py)
 
@@ -322,9 +329,21 @@ bench's agreement with the transistors (row "Settling time of the real-number mo
 """
 
 FLOW = """\
-*Placeholder, to be written by the lead:* the controller's layout flow (flow/): the kit's stock
-ORFS flow on ihp-sg13g2 at the slow and fast libraries, the kit's KLayout DRC, and its slack and
-violations.
+ketref_ctrl is laid out by the kit's stock ORFS flow on ihp-sg13g2 (`make flow`, which runs
+flow/run.sh; the command bench `flow` runs the same script): flow/config.mk gives a 140 um die with a
+100 um core (the power ring wants 100 um, 20 um inside the die), CORNERS = slow fast (the flow repairs
+setup at the slow library and hold at the fast one, with a hold margin of 0.3 ns), fill cells without
+decap cells (which break the kit's rule M1.b), and a clock-tree cluster of 8 (the library's fanout
+limit). flow/ketref_ctrl.sdc sets TCK at the tester's 100 ns with 0.5 ns of uncertainty, the tester's
+input timing (TEN, TDI and RST_N move while TCK is low), the switch drivers' load on the outputs, and a
+5% derate (early 0.95, late 1.05). After the flow, OpenSTA times the routed design with its extracted
+RC, one library at a time (slow: 1.08 V, 125 C; fast: 1.32 V, -40 C), and the kit's KLayout DRC
+(run_drc.py with its antenna table) checks the routed GDS; flow/figures.py reads the two timing
+reports and the DRC report and prints setup_slack_ns, hold_slack_ns (the worse of the two libraries)
+and drc_violations, or fails with no figure when a report or a section of it is missing. The
+chip-level density rules are left out of that DRC: on a 140 um die alone they fail, and the chip's fill
+inside its seal ring meets them (signoff/pending, flow-drc-density). The figures are the rows "Worst
+setup slack", "Worst hold slack" and "DRC violations" of the results above.
 """
 
 BENCHES = """\
@@ -337,7 +356,7 @@ non-rising file) prints no figure, so the run fails.
 |---|---|---|
 | dc | the whole circuit in normal mode, DAC idle, powered up by a 1 us ramp; averages over the last 2 us and refuses a reference that moves more than 50 uV peak-to-peak there (DR9) | rows 1, 2, 7 |
 | kick | a 4 pF cap_cmim, pre-charged on VRLOW through 3 us of idle, switched by sg13_lv transmission gates (sized at slow for 0.6 V) onto VRHIGH, VRMID and VRLOW back to back at 4 MHz with 2 ns non-overlap, through every transition twice (12 kicks); every reference measured after every kick against its idle value, in the last 10 ns before 250 ns (150 ns); a kick that delivers under 90 % of its step fails the run (DR6) | row 3, the 150 ns stretch, V(VOTA) |
-| atest | the whole circuit in test mode, each buffer in turn, TAP_EN and TST_EN as a run of the RTL drives them; tester as in the test port's use | row 4 |
+| atest | the whole circuit in test mode, each buffer in turn, TAP_EN and TST_EN driven by the controller itself (rtl/ketref_ctrl.sv in Icarus through ngspice's d_cosim, one input vector RST_N, TEN, TCK, TDI and one output vector); tester as in the test port's use | row 4 |
 | psrr | .ac of VDD, VRHIGH - VRLOW from 1 Hz to 100 kHz; ideal VBG and IBIAS | row 5 |
 | pm | each loop broken at its INN by the 0 V source that closes it: the three followers with Cdec alone, the OTA in its ladder loop; exactly one unity crossing per loop | row 6, DC loop gains |
 | noise | .noise of v(VRHIGH, VRLOW), 10 Hz to 1 MHz (no KLU), with a ladder of its own that shows the rppd bars make their thermal noise | noise stretch |
