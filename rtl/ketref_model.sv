@@ -23,9 +23,10 @@ module ketref_model #(
   parameter real RU        = 1.251e4,   // Ohm, mean unit (sets the tap's source resistance and its current)
   parameter real BETA      = 0.5,       // MID / VOTA = (Rc + Rd) / (Ra + Rb + Rc + Rd)
   parameter real K06       = 0.75,      // T06 / VOTA = (Rb + Rc + Rd) / (Ra + Rb + Rc + Rd)
-  // followers: the current the input error e asks for, I(e), reaches OUT through two mirror poles PA(e)
-  // and PB(e); both from the buffer's transconductance with OUT held at each point of the curve (the
-  // model bench's tables, CURVE_FILE below), so the poles move as the class-AB stage leaves rest
+  // followers: the current the input error e asks for, I(e), reaches OUT through two poles, both from the
+  // buffer's transconductance with OUT held at each point of the curve (the model bench's tables,
+  // CURVE_FILE below): the first, PA, at the input error (the pair's load); the last, PB, at the current
+  // it carries (the output mirror's node, whose gm follows its own current)
   // each follower's offset, V(OUT) - V(IN) at rest (finite gain included)
   // (the defaults here and the tables below: the model bench at typ, tt, 1.2 V, 27 C)
   parameter real VOS_H     = -3.494e-05, // V
@@ -118,6 +119,23 @@ module ketref_model #(
     return lo + (u - j) * (hi - lo);
   endfunction
 
+  // follower k's pole (which 1 PA, 2 PB) at a node's own current i: a mirror node's pole is its diode's
+  // gm over its capacitance, and that gm follows the current the node carries now, not the input error
+  // (a node whose current falls turns off slowly). The table's pole at the error where the curve gives
+  // i (the curve rises; held beyond its ends)
+  function automatic real pole_at(input int which, input int k, input real i);
+    real lo, hi, u;
+    int j;
+    if (i <= curve[k*NPT]) return lookup(which, k, -100.0e-3);
+    if (i >= curve[k*NPT + NPT-1]) return lookup(which, k, 100.0e-3);
+    j = 0;
+    while (j < NPT - 2 && i > curve[k*NPT + j+1]) j = j + 1;
+    lo = curve[k*NPT + j];
+    hi = curve[k*NPT + j+1];
+    u = (i - lo) / (hi - lo);
+    return lookup(which, k, -100.0e-3 + (j + u) * DV_STEP);
+  endfunction
+
   // The DAC's charge sharing: the DAC's capacitance c_dac at v_dac, switched onto reference k's OUT
   // through the switch's resistance r_sw for a time t_on (s), while the follower drives OUT with its
   // current i. Cdec (behind its series resistor R) and the DAC hold the charge Q = Cdec v_c + c_dac v_dac,
@@ -180,6 +198,10 @@ module ketref_model #(
       end
       $fclose(fd);
     end
+    // pole_at() reads the curve backwards: it must rise
+    for (j = 0; j < 3*NPT; j = j + 1)
+      if (j % NPT != 0 && !(curve[j] > curve[j-1]))
+        $fatal(1, "ketref_model: follower %0d's current does not rise at row %0d", j / NPT, j % NPT + 1);
   endtask
 
   initial begin
@@ -242,12 +264,13 @@ module ketref_model #(
           tau = (c_in[k] + c_cpl[k]) / ((tap_en[2-k] ? 1.0 / r_tap[k] : 0.0) + g_force);
           v_in[k] = v_inf + (v_in[k] - v_inf) * $exp(-DT / tau);
         end
-        // the follower: the curve's current at the input error, through the two mirror poles at that
-        // error, into OUT; OUT passes it, less the sense load, through Cdec's series resistor onto
-        // Cdec (or, while the DAC is on OUT, share() steps that network)
+        // the follower: the curve's current at the input error, through the pair's load pole at that
+        // error and the output mirror's pole at its own current, into OUT; OUT passes it, less the sense
+        // load, through Cdec's series resistor onto Cdec (or, while the DAC is on OUT, share() steps that
+        // network)
         e = v_in[k] + vos[k] - v_out[k];
         i_a[k] = i_a[k] + DT * lookup(1, k, e) * ((powered ? lookup(0, k, e) : 0.0) - i_a[k]);
-        i_b[k] = i_b[k] + DT * lookup(2, k, e) * (i_a[k] - i_b[k]);
+        i_b[k] = i_b[k] + DT * pole_at(2, k, i_b[k]) * (i_a[k] - i_b[k]);
         i_out[k] = i_b[k];
         i_sense = tst_en[2-k] ? (v_out[k] - v_s) / r_sense[k] : 0.0;
         if (!shared[k]) begin

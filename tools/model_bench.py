@@ -316,6 +316,8 @@ def buffer_params(b, d, gm_dir, fig, c_dec, r_dec, c_dac):
         raise BenchError(f"{d.name}: iout.wav does not cover the model's +-100 mV")
     # the curve at input error e (from rest) is the held curve at e - offset
     curve = np.interp(GRID - vos_mv, dv, iout) - np.interp(-vos_mv, dv, iout)
+    if not np.all(np.diff(curve) > 0):
+        raise BenchError(f"{b}: the output current does not rise with the input error (the model reads it backwards)")
     col = {"bufh": "gh", "bufm": "gm", "bufl": "gl"}[b]
     poles = []
     for k, e in enumerate(GRID):
