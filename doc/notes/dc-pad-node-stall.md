@@ -15,3 +15,9 @@ the substrate). The same run then gives all 30 samples: row 1 396.35 to 403.91 m
 atest_f" at 0.577 us), with the 0.2 pF in place: the pad capacitance made the stall rarer, not
 impossible. The 30 samples of the sign-off rows all run. Next: find which device on ATEST_F (the hv
 clamps or the force path's off gates) loses its operating point during the ramp.
+
+**Since.** make mc on 6845a32 (the OTA of doc/notes/ota-current-budget.md and
+ota-psrr-cascode-feedthrough.md, bufh's 215 um resistors) ran all 200 samples at slow, fast and
+fast_low with no stall (doc/mc.md). Nothing in the dc bench changed, so the stall of sample 130 was a
+step-size accident of that circuit's power-up, not a fixed cause; a stall would again count as a
+failed sample.
