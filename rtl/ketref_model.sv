@@ -5,66 +5,70 @@ module ketref_model #(
   // explicit time step (s): PA DT and PB DT stay below 0.1 with the block benches' values
   parameter real DT        = 0.1e-9,
   // OTA in its ladder loop: VOTA = A0 (VBG + VOS_OTA - BETA VOTA)
-  parameter real A0_OTA    = 4558,      // its open-loop gain (V/V)
-  parameter real VOS_OTA   = 0.1117e-3, // V, its input offset (the bench's MID - VBG less the finite-gain part)
+  parameter real A0_OTA    = 4.5575e+03,      // its open-loop gain (V/V)
+  parameter real VOS_OTA   = 1.1168e-04, // V, its input offset (the bench's MID - VBG less the finite-gain part)
   // VOTA's impedance to a current from VRHIGH's buffer input (the OTA's loop, the ladder's Cu chain):
   // Z = (B0 + B1 u + B2 u^2 + B3 u^3) / (A0 + A1 u + A2 u^2 + A3 u^3 + u^4) Ohm, u = s Z_T; a
   // resonance near 14 MHz at typ, which the buffer's kick-back rings (defaults: fit at typ)
-  parameter real Z_T       = 10.0e-9,   // s
-  parameter real Z_B0      = 0.0577994,
-  parameter real Z_B1      = 17.7712,
-  parameter real Z_B2      = 358.48,
-  parameter real Z_B3      = 914.961,
-  parameter real Z_A0      = 0.00313592,
-  parameter real Z_A1      = 0.0675821,
-  parameter real Z_A2      = 0.923687,
-  parameter real Z_A3      = 0.466898,
+  parameter real Z_T       = 1.0000e-08,   // s
+  parameter real Z_B0      = 5.7799e-02,
+  parameter real Z_B1      = 1.7771e+01,
+  parameter real Z_B2      = 3.5848e+02,
+  parameter real Z_B3      = 9.1496e+02,
+  parameter real Z_A0      = 3.1359e-03,
+  parameter real Z_A1      = 6.7582e-02,
+  parameter real Z_A2      = 9.2369e-01,
+  parameter real Z_A3      = 4.6690e-01,
   // ladder: four units Ra (VOTA-T06), Rb (T06-MID), Rc (MID-T02), Rd (T02-BOT) and their ratios
-  parameter real RU        = 1.251e4,   // Ohm, mean unit (sets the tap's source resistance and its current)
-  parameter real BETA      = 0.5,       // MID / VOTA = (Rc + Rd) / (Ra + Rb + Rc + Rd)
-  parameter real K06       = 0.75,      // T06 / VOTA = (Rb + Rc + Rd) / (Ra + Rb + Rc + Rd)
+  parameter real RU        = 1.2506e+04,   // Ohm, mean unit (sets the tap's source resistance and its current)
+  parameter real BETA      = 5.0000e-01,       // MID / VOTA = (Rc + Rd) / (Ra + Rb + Rc + Rd)
+  parameter real K06       = 7.5000e-01,      // T06 / VOTA = (Rb + Rc + Rd) / (Ra + Rb + Rc + Rd)
   // followers: the current the input error e asks for, I(e), reaches OUT through two poles, both from the
   // buffer's transconductance with OUT held at each point of the curve (the model bench's tables,
   // CURVE_FILE below): the first, PA, at the input error (the pair's load); the last, PB, at the current
-  // it carries (the output mirror's node, whose gm follows its own current)
+  // it carries (the output mirror's node, whose gm follows its own current). Ahead of the poles, a fast
+  // path adds X(e) - lowpass(X(e)): the excess of the transconductance above its DC value, gx(e), that
+  // the same sweep shows rising with frequency at large error, through its high-pass PX(e)
+  // (Gm(e, s) = (dI/de + gx s/PX / (1 + s/PX)) / ((1 + s/PA)(1 + s/PB)), X = integral of gx from rest)
   // each follower's offset, V(OUT) - V(IN) at rest (finite gain included)
-  // (the defaults here and the tables below: the model bench at typ, tt, 1.2 V, 27 C)
-  parameter real VOS_H     = -3.494e-05, // V
-  parameter real VOS_M     = -0.0001435,
-  parameter real VOS_L     = 0.0001103,
+  // (the defaults here and the tables below: the model bench at typ, tt, 1.2 V, 27 C, written by
+  // tools/model_defaults.py from the run named at the tables)
+  parameter real VOS_H     = -3.0418e-05, // V
+  parameter real VOS_M     = -1.4349e-04,
+  parameter real VOS_L     = 1.1032e-04,
   // quiescent currents at 5 uA into IBIAS (A), each block bench's own supply current
-  parameter real IQ_H      = 6.733e-05,
-  parameter real IQ_M      = 6.289e-05,
-  parameter real IQ_L      = 5.464e-05,
-  parameter real IQ_OTA    = 2.84e-05,
-  parameter real IQ_BIAS   = 5.038e-06,
+  parameter real IQ_H      = 6.7332e-05,
+  parameter real IQ_M      = 6.2889e-05,
+  parameter real IQ_L      = 5.4641e-05,
+  parameter real IQ_OTA    = 2.8401e-05,
+  parameter real IQ_BIAS   = 5.0381e-06,
   parameter real IBIAS_NOM = 5.0e-6,    // the mirrors scale every block current with IBIAS
   // capacitances on each reference (F): Cdec (cap_cmim 57.7 um square x 4), and the resistor in series
   // with it (Ohm; VRHIGH's rppd, none on the others): the DAC lands on OUT, Cdec is behind it
-  parameter real CDEC_H    = 2.001e-11,
-  parameter real CDEC_M    = 2.001e-11,
-  parameter real CDEC_L    = 2.001e-11,
-  parameter real RDEC_H    = 325.3,
-  parameter real RDEC_M    = 0,
-  parameter real RDEC_L    = 0,
+  parameter real CDEC_H    = 2.0013e-11,
+  parameter real CDEC_M    = 2.0013e-11,
+  parameter real CDEC_L    = 2.0013e-11,
+  parameter real RDEC_H    = 3.2525e+02,
+  parameter real RDEC_M    = 0.0000e+00,
+  parameter real RDEC_L    = 0.0000e+00,
   // each buffer's input node (F): its capacitance (INP's own, the mux's, the wiring) and the input pair's
   // coupling of OUT (its INN) onto it, which the tap switch then drains: the kick-back
-  parameter real C_IN_H    = 3.277e-13,
-  parameter real C_IN_M    = 3.694e-13,
-  parameter real C_IN_L    = 2.35e-13,
-  parameter real C_CPL_H   = 9.819e-14,
-  parameter real C_CPL_M   = 1.685e-13,
-  parameter real C_CPL_L   = 1.151e-13,
+  parameter real C_IN_H    = 3.2798e-13,
+  parameter real C_IN_M    = 3.6938e-13,
+  parameter real C_IN_L    = 2.3501e-13,
+  parameter real C_CPL_H   = 9.8449e-14,
+  parameter real C_CPL_M   = 1.6855e-13,
+  parameter real C_CPL_L   = 1.1509e-13,
   // test mux (Ohm): tap switch, force path (pad rppd + T-switch), sense path (T-switch + pad rppd)
-  parameter real R_TAP_H   = 2202,
-  parameter real R_TAP_M   = 1529,
-  parameter real R_TAP_L   = 5456,
-  parameter real R_FORCE_H = 1.199e+04,
-  parameter real R_FORCE_M = 8698,
-  parameter real R_FORCE_L = 5936,
-  parameter real R_SENSE_H = 822.3,
-  parameter real R_SENSE_M = 658.7,
-  parameter real R_SENSE_L = 547.1,
+  parameter real R_TAP_H   = 2.2020e+03,
+  parameter real R_TAP_M   = 1.5290e+03,
+  parameter real R_TAP_L   = 5.4560e+03,
+  parameter real R_FORCE_H = 1.1990e+04,
+  parameter real R_FORCE_M = 8.6984e+03,
+  parameter real R_FORCE_L = 5.9355e+03,
+  parameter real R_SENSE_H = 8.2230e+02,
+  parameter real R_SENSE_M = 6.5870e+02,
+  parameter real R_SENSE_L = 5.4710e+02,
   // the tester's load on ATEST_S (specification, row 4)
   parameter real R_TESTER  = 10.0e6,
   parameter real C_TESTER  = 100.0e-12,
@@ -73,7 +77,7 @@ module ketref_model #(
   parameter real IBIAS_MIN = 1.0e-6,
   // the tables, one row a point of the 12.5 mV grid from -100 to +100 mV: e (V); I(e) of H, M, L (A,
   // sourced out of OUT positive, OUT held, from the buffer block benches); PA(e) of H, M, L; PB(e) of H,
-  // M, L (rad/s); "" keeps the typ tables below
+  // M, L (rad/s); X(e) of H, M, L (A); PX(e) of H, M, L (rad/s); "" keeps the typ tables below
   parameter CURVE_FILE     = ""
 ) (
   input  real  VDD, VSS, VBG,   // volts
@@ -86,10 +90,12 @@ module ketref_model #(
   localparam int NPT = 17;            // -100 mV to +100 mV in 12.5 mV steps
   localparam real DV_STEP = 12.5e-3;  // V
 
-  // the tables, follower k's value at e = -100 mV + j 12.5 mV at [k NPT + j]: I(e) (A), PA(e), PB(e) (rad/s)
-  real curve [0:3*NPT-1], pole_a [0:3*NPT-1], pole_b [0:3*NPT-1];
-  // buffer state, index 0 H, 1 M, 2 L: input node, the current behind each mirror pole, Cdec, output
-  real v_in [0:2], i_a [0:2], i_b [0:2], v_c [0:2], v_out [0:2];
+  // the tables, follower k's value at e = -100 mV + j 12.5 mV at [k NPT + j]: I(e) (A), PA(e), PB(e) (rad/s),
+  // X(e) (A), PX(e) (rad/s)
+  real curve [0:3*NPT-1], pole_a [0:3*NPT-1], pole_b [0:3*NPT-1], curve_x [0:3*NPT-1], pole_x [0:3*NPT-1];
+  // buffer state, index 0 H, 1 M, 2 L: input node, the fast path's low-pass, the current behind each
+  // mirror pole, Cdec, output
+  real v_in [0:2], i_x [0:2], i_a [0:2], i_b [0:2], v_c [0:2], v_out [0:2];
   real i_net [0:2];                    // the follower's current into OUT less the sense path's (A)
   bit shared [0:2];                    // the DAC's share has stepped OUT's network since the last step
   real v_s;                            // ATEST_S, on the tester's R || C
@@ -104,8 +110,8 @@ module ketref_model #(
   bit started = 0;
   real nan;                            // what an unknown switch control makes of the outputs
 
-  // follower k's entry of table which (0 I, 1 PA, 2 PB) at input error e, linear between grid points, held
-  // beyond +-100 mV
+  // follower k's entry of table which (0 I, 1 PA, 2 PB, 3 X, 4 PX) at input error e, linear between grid
+  // points, held beyond +-100 mV
   function automatic real lookup(input int which, input int k, input real e);
     real u, lo, hi;
     int j;
@@ -114,8 +120,13 @@ module ketref_model #(
     if (u > NPT - 1) u = NPT - 1;
     j = $rtoi(u);
     if (j > NPT - 2) j = NPT - 2;
-    lo = which == 0 ? curve[k*NPT + j] : which == 1 ? pole_a[k*NPT + j] : pole_b[k*NPT + j];
-    hi = which == 0 ? curve[k*NPT + j+1] : which == 1 ? pole_a[k*NPT + j+1] : pole_b[k*NPT + j+1];
+    case (which)
+      0: begin lo = curve[k*NPT + j];  hi = curve[k*NPT + j+1]; end
+      1: begin lo = pole_a[k*NPT + j];  hi = pole_a[k*NPT + j+1]; end
+      2: begin lo = pole_b[k*NPT + j];  hi = pole_b[k*NPT + j+1]; end
+      3: begin lo = curve_x[k*NPT + j];  hi = curve_x[k*NPT + j+1]; end
+      default: begin lo = pole_x[k*NPT + j];  hi = pole_x[k*NPT + j+1]; end
+    endcase
     return lo + (u - j) * (hi - lo);
   endfunction
 
@@ -161,40 +172,57 @@ module ketref_model #(
   // the typ tables, or the named file
   task load_tables;
     int fd, n, j;
-    real e, ih, im, il, pah, pam, pal, pbh, pbm, pbl;
+    real e, ih, im, il, pah, pam, pal, pbh, pbm, pbl, xh, xm, xl, pxh, pxm, pxl;
     if (CURVE_FILE == "") begin
-      // the model bench's tables at typ (tt, 1.2 V, 27 C)
-      curve = '{-9.7323e-05, -9.3278e-05, -8.7411e-05, -7.8946e-05, -6.6891e-05, -5.0711e-05, -3.2484e-05, -1.5478e-05,
-                  0.0000e+00, 1.5371e-05, 3.2102e-05, 4.9907e-05, 6.5411e-05, 7.6633e-05, 8.4341e-05, 8.9628e-05,
-                  9.3273e-05, -8.7143e-05, -8.1982e-05, -7.5152e-05, -6.6442e-05, -5.5824e-05, -4.3473e-05, -2.9760e-05,
-                  -1.5136e-05, 0.0000e+00, 1.5307e-05, 3.0429e-05, 4.4923e-05, 5.8166e-05, 6.9089e-05, 7.6546e-05,
-                  8.1075e-05, 8.3813e-05, -1.1216e-04, -1.0615e-04, -9.7850e-05, -8.6711e-05, -7.2431e-05, -5.5387e-05,
-                  -3.6863e-05, -1.8267e-05, 0.0000e+00, 1.8270e-05, 3.6912e-05, 5.5654e-05, 7.3059e-05, 8.7592e-05,
-                  9.8767e-05, 1.0694e-04, 1.1278e-04};
-      pole_a = '{5.4724e+08, 5.4724e+08, 5.2261e+08, 4.7663e+08, 4.3469e+08, 3.7860e+08, 2.1786e+08, 1.4394e+08,
-                   9.9582e+07, 1.4394e+08, 1.8121e+08, 2.0806e+08, 2.5014e+08, 2.8720e+08, 3.1491e+08, 3.1491e+08,
-                   3.2975e+08, 3.2975e+08, 3.2975e+08, 3.2975e+08, 3.2975e+08, 3.1491e+08, 3.1491e+08, 3.0073e+08,
-                   2.7427e+08, 2.6193e+08, 2.1786e+08, 1.5783e+08, 1.3127e+08, 1.1434e+08, 1.1434e+08, 1.1972e+08,
-                   1.1972e+08, 1.1434e+08, 4.1513e+08, 3.7860e+08, 3.6156e+08, 2.6193e+08, 1.9869e+08, 1.7305e+08,
-                   1.8121e+08, 2.2813e+08, 2.5014e+08, 2.5014e+08, 2.6193e+08, 2.8720e+08, 3.7860e+08, 4.9909e+08,
-                   5.7303e+08, 6.5793e+08, 8.2829e+08};
-      pole_b = '{5.7303e+08, 5.4724e+08, 5.2261e+08, 4.7663e+08, 4.3469e+08, 3.7860e+08, 6.8894e+08, 1.3127e+09,
-                   7.5540e+08, 2.0806e+08, 1.8121e+08, 2.1786e+08, 2.6193e+08, 2.8720e+08, 3.1491e+08, 3.2975e+08,
-                   3.2975e+08, 3.4529e+08, 3.4529e+08, 3.4529e+08, 3.2975e+08, 3.2975e+08, 3.1491e+08, 3.0073e+08,
-                   2.8720e+08, 2.7427e+08, 3.0073e+08, 4.3469e+08, 5.7303e+08, 7.9101e+08, 9.0820e+08, 9.9582e+08,
-                   1.0427e+09, 1.1972e+09, 4.1513e+08, 3.9644e+08, 3.7860e+08, 4.9909e+08, 7.9101e+08, 1.0919e+09,
-                   8.2829e+08, 5.4724e+08, 5.7303e+08, 7.5540e+08, 8.6732e+08, 8.2829e+08, 5.7303e+08, 4.9909e+08,
-                   5.7303e+08, 6.8894e+08, 8.2829e+08};
+      // the model bench's tables at typ (tt, 1.2 V, 27 C): signoff sim signoff/ketref.toml model --corner typ --samples 0 on bd054e1 with the fast path of doc/attempts/model-5.md
+      curve = '{-1.0525e-04, -1.0145e-04, -9.5941e-05, -8.7950e-05, -7.6329e-05, -5.9550e-05, -3.8312e-05, -1.7933e-05,
+                0.0000e+00, 1.7794e-05, 3.7807e-05, 5.8372e-05, 7.4092e-05, 8.4607e-05, 9.1680e-05, 9.6511e-05,
+                9.9842e-05, -8.7143e-05, -8.1982e-05, -7.5152e-05, -6.6442e-05, -5.5824e-05, -4.3473e-05, -2.9760e-05,
+                -1.5136e-05, 0.0000e+00, 1.5307e-05, 3.0429e-05, 4.4923e-05, 5.8166e-05, 6.9089e-05, 7.6546e-05,
+                8.1075e-05, 8.3813e-05, -1.1216e-04, -1.0615e-04, -9.7850e-05, -8.6711e-05, -7.2431e-05, -5.5387e-05,
+                -3.6863e-05, -1.8267e-05, 0.0000e+00, 1.8270e-05, 3.6912e-05, 5.5654e-05, 7.3059e-05, 8.7592e-05,
+                9.8767e-05, 1.0694e-04, 1.1278e-04};
+      pole_a = '{1.0919e+08, 1.0427e+08, 1.0427e+08, 1.1434e+08, 1.0919e+08, 1.1434e+08, 2.1786e+08, 1.3746e+08,
+                9.5100e+07, 1.5783e+08, 1.7305e+08, 1.3127e+08, 1.3127e+08, 1.3127e+08, 1.3127e+08, 1.2537e+08,
+                1.2537e+08, 3.2975e+08, 3.2975e+08, 3.2975e+08, 3.2975e+08, 3.1491e+08, 3.1491e+08, 3.0073e+08,
+                2.7427e+08, 2.6193e+08, 2.1786e+08, 1.5783e+08, 1.3127e+08, 1.1434e+08, 1.1434e+08, 1.1972e+08,
+                1.1972e+08, 1.1434e+08, 1.0919e+08, 1.1434e+08, 3.6156e+08, 2.6193e+08, 1.9869e+08, 1.7305e+08,
+                1.8121e+08, 2.2813e+08, 2.5014e+08, 2.5014e+08, 2.6193e+08, 2.8720e+08, 3.7860e+08, 4.9909e+08,
+                5.7303e+08, 1.8975e+08, 1.6526e+08};
+      pole_b = '{3.7860e+08, 3.9644e+08, 4.1513e+08, 4.5518e+08, 4.9909e+08, 5.7303e+08, 5.2261e+08, 1.0427e+09,
+                6.0004e+08, 1.6526e+08, 1.8121e+08, 1.3746e+08, 1.3746e+08, 1.3127e+08, 1.3127e+08, 1.3127e+08,
+                1.3127e+08, 3.4529e+08, 3.4529e+08, 3.4529e+08, 3.2975e+08, 3.2975e+08, 3.1491e+08, 3.0073e+08,
+                2.8720e+08, 2.7427e+08, 3.0073e+08, 4.3469e+08, 5.7303e+08, 7.9101e+08, 9.0820e+08, 9.9582e+08,
+                1.0427e+09, 1.1972e+09, 1.0919e+09, 9.9582e+08, 3.7860e+08, 4.9909e+08, 7.9101e+08, 1.0919e+09,
+                8.2829e+08, 5.4724e+08, 5.7303e+08, 7.5540e+08, 8.6732e+08, 8.2829e+08, 5.7303e+08, 4.9909e+08,
+                5.7303e+08, 9.0820e+08, 1.0427e+09};
+      curve_x = '{-1.2467e-04, -1.0865e-04, -8.7593e-05, -6.3473e-05, -3.6914e-05, -1.1325e-05, 0.0000e+00, 0.0000e+00,
+                0.0000e+00, 0.0000e+00, 0.0000e+00, 1.4595e-05, 4.5684e-05, 7.7662e-05, 1.0567e-04, 1.2795e-04,
+                1.4491e-04, 0.0000e+00, 0.0000e+00, 0.0000e+00, 0.0000e+00, 0.0000e+00, 0.0000e+00, 0.0000e+00,
+                0.0000e+00, 0.0000e+00, 0.0000e+00, 0.0000e+00, 0.0000e+00, 0.0000e+00, 0.0000e+00, 0.0000e+00,
+                0.0000e+00, 0.0000e+00, -9.6840e-06, -3.3539e-06, 0.0000e+00, 0.0000e+00, 0.0000e+00, 0.0000e+00,
+                0.0000e+00, 0.0000e+00, 0.0000e+00, 0.0000e+00, 0.0000e+00, 0.0000e+00, 0.0000e+00, 0.0000e+00,
+                0.0000e+00, 3.7758e-06, 1.1833e-05};
+      pole_x = '{1.1173e+08, 1.1173e+08, 1.1173e+08, 9.9582e+07, 1.1173e+08, 1.2537e+08, 6.2832e+07, 6.2832e+07,
+                6.2832e+07, 6.2832e+07, 6.2832e+07, 1.4066e+08, 1.2537e+08, 1.2537e+08, 1.2537e+08, 1.2537e+08,
+                1.2537e+08, 6.2832e+07, 6.2832e+07, 6.2832e+07, 6.2832e+07, 6.2832e+07, 6.2832e+07, 6.2832e+07,
+                6.2832e+07, 6.2832e+07, 6.2832e+07, 6.2832e+07, 6.2832e+07, 6.2832e+07, 6.2832e+07, 6.2832e+07,
+                6.2832e+07, 6.2832e+07, 1.1173e+08, 1.1173e+08, 6.2832e+07, 6.2832e+07, 6.2832e+07, 6.2832e+07,
+                6.2832e+07, 6.2832e+07, 6.2832e+07, 6.2832e+07, 6.2832e+07, 6.2832e+07, 6.2832e+07, 6.2832e+07,
+                6.2832e+07, 1.5783e+08, 1.7708e+08};
     end else begin
       fd = $fopen(CURVE_FILE, "r");
       if (fd == 0) $fatal(1, "ketref_model: can't open %0s", CURVE_FILE);
       for (j = 0; j < NPT; j = j + 1) begin
-        n = $fscanf(fd, "%f %f %f %f %f %f %f %f %f %f\n", e, ih, im, il, pah, pam, pal, pbh, pbm, pbl);
-        if (n != 10 || (e - (-100.0e-3 + j * DV_STEP)) > 1e-6 || (e - (-100.0e-3 + j * DV_STEP)) < -1e-6)
-          $fatal(1, "ketref_model: %0s, row %0d: not 10 numbers on the 12.5 mV grid", CURVE_FILE, j + 1);
+        n = $fscanf(fd, "%f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f\n", e, ih, im, il, pah, pam, pal, pbh, pbm,
+                    pbl, xh, xm, xl, pxh, pxm, pxl);
+        if (n != 16 || (e - (-100.0e-3 + j * DV_STEP)) > 1e-6 || (e - (-100.0e-3 + j * DV_STEP)) < -1e-6)
+          $fatal(1, "ketref_model: %0s, row %0d: not 16 numbers on the 12.5 mV grid", CURVE_FILE, j + 1);
         curve[j] = ih;  curve[NPT + j] = im;  curve[2*NPT + j] = il;
         pole_a[j] = pah;  pole_a[NPT + j] = pam;  pole_a[2*NPT + j] = pal;
         pole_b[j] = pbh;  pole_b[NPT + j] = pbm;  pole_b[2*NPT + j] = pbl;
+        curve_x[j] = xh;  curve_x[NPT + j] = xm;  curve_x[2*NPT + j] = xl;
+        pole_x[j] = pxh;  pole_x[NPT + j] = pxm;  pole_x[2*NPT + j] = pxl;
       end
       $fclose(fd);
     end
@@ -241,7 +269,7 @@ module ketref_model #(
     // the first step starts at rest: each reference on its tap plus its offset, the sense node at VSS
     if (!started) begin
       for (int k = 0; k < 3; k = k + 1) begin
-        v_in[k] = v_tap[k];  i_a[k] = 0.0;  i_b[k] = 0.0;  i_out[k] = 0.0;  i_net[k] = 0.0;  shared[k] = 0;
+        v_in[k] = v_tap[k];  i_x[k] = 0.0;  i_a[k] = 0.0;  i_b[k] = 0.0;  i_out[k] = 0.0;  i_net[k] = 0.0;  shared[k] = 0;
         v_c[k] = v_tap[k] + vos[k];  v_out[k] = v_c[k];  v_out_last[k] = v_out[k];
       end
       v_s = VSS;
@@ -264,12 +292,14 @@ module ketref_model #(
           tau = (c_in[k] + c_cpl[k]) / ((tap_en[2-k] ? 1.0 / r_tap[k] : 0.0) + g_force);
           v_in[k] = v_inf + (v_in[k] - v_inf) * $exp(-DT / tau);
         end
-        // the follower: the curve's current at the input error, through the pair's load pole at that
-        // error and the output mirror's pole at its own current, into OUT; OUT passes it, less the sense
-        // load, through Cdec's series resistor onto Cdec (or, while the DAC is on OUT, share() steps that
-        // network)
+        // the follower: the curve's current at the input error and the fast path's excess (X less its
+        // low-pass at PX), through the pair's load pole at that error and the output mirror's pole at its
+        // own current, into OUT; OUT passes it, less the sense load, through Cdec's series resistor onto
+        // Cdec (or, while the DAC is on OUT, share() steps that network)
         e = v_in[k] + vos[k] - v_out[k];
-        i_a[k] = i_a[k] + DT * lookup(1, k, e) * ((powered ? lookup(0, k, e) : 0.0) - i_a[k]);
+        i_x[k] = i_x[k] + DT * lookup(4, k, e) * ((powered ? lookup(3, k, e) : 0.0) - i_x[k]);
+        i_a[k] = i_a[k] + DT * lookup(1, k, e)
+                 * ((powered ? lookup(0, k, e) + lookup(3, k, e) : 0.0) - i_x[k] - i_a[k]);
         i_b[k] = i_b[k] + DT * pole_at(2, k, i_b[k]) * (i_a[k] - i_b[k]);
         i_out[k] = i_b[k];
         i_sense = tst_en[2-k] ? (v_out[k] - v_s) / r_sense[k] : 0.0;

@@ -28,6 +28,7 @@ JOBS = 2                                         # simulations at a time on the 
 GM_NAMES = ["frequency", "gh_re", "gh_im", "gm_re", "gm_im", "gl_re", "gl_im",
             "ch_re", "ch_im", "cm_re", "cm_im", "cl_re", "cl_im"]
 KICK_NAMES = ["time", "vrhigh", "vrmid", "vrlow", "vota", "dac", "ph_h", "ph_m", "ph_l", "i_vdd"]
+TWO_POLE_TOL = 0.10                              # rms relative error within which two poles stand for Gm
 Z_T = 10e-9                                      # s, the time unit of the VOTA impedance's coefficients
 NOTES = []                                       # '#' lines, printed after the figures or after the error
 
@@ -282,6 +283,35 @@ def fit_gm(f, g, band=(1e6, 40e6)):
     return float(gm[i]), float(pa[i]), float(pb[i]), float(err[i])
 
 
+def fit_gm_excess(f, g, band=(1e5, 40e6)):
+    """Gm(s) = (g0 + gx (s/px) / (1 + s/px)) / ((1 + s/pa)(1 + s/pb)) closest to g over the band (relative
+    complex error), g0 the sweep's DC value (its first point) and gx >= 0: the transconductance's excess
+    above its DC value that rises at px. Returns gx, px, pa, pb (rad/s, pa <= pb) and the rms relative
+    error; gx = 0 is the two-pole fit."""
+    m = (f >= band[0]) & (f <= band[1])
+    if m.sum() < 10 or f[m][0] > 1.01 * band[0]:
+        raise BenchError(f"{m.sum()} points of the transconductance sweep in {band} Hz")
+    s, g = 2j * math.pi * f[m], g[m]
+    g0 = float(g[0].real)
+    grid = 2 * math.pi * np.logspace(6.5, 9.5, 151)
+    ia, ib = np.triu_indices(len(grid))
+    pa, pb = grid[ia], grid[ib]
+    p = (1 + s[None, :] / pa[:, None]) * (1 + s[None, :] / pb[:, None])
+    w = 1 / np.abs(g) ** 2
+    rest = g[None, :] - g0 / p
+    best = None
+    for px in 2 * math.pi * np.logspace(6, 7.6, 33):
+        h = (s / px) / (1 + s / px) / p
+        gx = np.maximum(np.real(np.sum(np.conj(h) * rest * w, axis=1)) / np.sum(np.abs(h) ** 2 * w, axis=1), 0)
+        err = np.sqrt(np.mean(np.abs(gx[:, None] * h - rest) ** 2 * w, axis=1))
+        i = int(np.argmin(err))
+        if best is None or err[i] < best[4]:
+            best = (float(gx[i]), float(px), float(pa[i]), float(pb[i]), float(err[i]))
+    if not g0 > 0 or best[3] >= grid[-1] * 0.99 or best[2] <= grid[0] * 1.01:
+        raise BenchError(f"no Gm with a fast path fits (g0 {g0:.3g} A/V, poles {best[2]:.3g} {best[3]:.3g} rad/s)")
+    return best
+
+
 def unity_gain(f, t):
     """Frequency (Hz) where |t| crosses 1, once, interpolated on log scales."""
     mag = np.abs(t)
@@ -319,18 +349,30 @@ def buffer_params(b, d, gm_dir, fig, c_dec, r_dec, c_dac):
     if not np.all(np.diff(curve) > 0):
         raise BenchError(f"{b}: the output current does not rise with the input error (the model reads it backwards)")
     col = {"bufh": "gh", "bufm": "gm", "bufl": "gl"}[b]
-    poles = []
+    poles, fast = [], []
     for k, e in enumerate(GRID):
         w = waveform.read(gm_dir / f"gm_{k}", GM_NAMES)
         # the current sourced out of OUT for a rise of INN is -Gm
         g = -(w[f"{col}_re"] + 1j * w[f"{col}_im"])
         gm, pa, pb, err = fit_gm(w["frequency"], g)
-        poles.append((pa, pb))
+        # two poles only fall: where they miss Gm by more than the bench's 10% and |Gm| rises above its DC
+        # value within the band by more than the fast-path fit's own rms error (a rise that the fit
+        # resolves), a fast path carries the excess (px stands in, unused, where it does not)
+        gx, px = 0.0, 2 * math.pi * 10e6
+        band = (w["frequency"] >= 1e5) & (w["frequency"] <= 40e6)
+        rise = np.max(np.abs(g[band])) / abs(g[band][0]) - 1
+        if err > TWO_POLE_TOL and rise > 0:
+            fit = fit_gm_excess(w["frequency"], g)
+            if rise > fit[4]:
+                gx, px, pa, pb, err = fit
+                fast.append(f"{e:+.1f} mV {gx * 1e3:.3g} mS at {px / 2e6 / math.pi:.3g} MHz (rise {rise:.1%}, "
+                            f"fit {err:.1%})")
+        poles.append((pa, pb, gx, px))
         if k == len(GRID) // 2:
             f, s = w["frequency"], 2j * math.pi * w["frequency"]
             # the block bench's load: the DAC's cap on OUT, Cdec behind its series resistor
             z = 1 / (s * c_dac + 1 / (r_dec + 1 / (s * c_dec)))
-            fu = unity_gain(f, gm / ((1 + s / pa) * (1 + s / pb)) * z)
+            fu = unity_gain(f, (gm + gx * (s / px) / (1 + s / px)) / ((1 + s / pa) * (1 + s / pb)) * z)
             rest = (gm, pa, pb, err, fu)
             # the pair's coupling of INN (OUT) onto INP: the charge INP's source takes, per volt
             c_cpl = capacitance(f, w[f"c{col[1]}_re"] + 1j * w[f"c{col[1]}_im"], f"{b}'s coupling INN to INP")
@@ -342,12 +384,18 @@ def buffer_params(b, d, gm_dir, fig, c_dec, r_dec, c_dac):
     if abs(fu / 1e6 / fig["gbw_mhz"] - 1) > 0.1:
         raise BenchError(f"{b}: the model's GBW with Cdec + 4 pF, {fu / 1e6:.4g} MHz, is not the block bench's "
                          f"{fig['gbw_mhz']:.4g} MHz")
+    note(f"{b}: fast path at " + ("; ".join(fast) if fast else "no error (|Gm| never rises above its DC value)"))
     w = waveform.read(gm_dir / "gm_in", ["frequency", "ch_re", "ch_im", "cm_re", "cm_im", "cl_re", "cl_im"])
     c_inp = -capacitance(w["frequency"], w[f"c{col[1]}_re"] + 1j * w[f"c{col[1]}_im"], f"{b}'s INP")
     note(f"{b}: INP's own capacitance {c_inp * 1e15:.4g} fF, coupling from INN {c_cpl * 1e15:.4g} fF")
+    # the fast path's current X(e): its excess transconductance integrated from rest (trapezoids)
+    gx = np.array([q[2] for q in poles])
+    steps = 0.5 * (gx[1:] + gx[:-1]) * np.diff(GRID) * 1e-3
+    x = np.concatenate([[0.0], np.cumsum(steps)])
+    x = x - x[len(GRID) // 2]
     return {"VOS": vos_mv * 1e-3, "IQ": fig["iq_ua"] * 1e-6, "CDEC": c_dec, "RDEC": r_dec, "C_CPL": c_cpl,
             "C_INP": c_inp}, \
-        np.column_stack([curve, [p[0] for p in poles], [p[1] for p in poles]])
+        np.column_stack([curve, [q[0] for q in poles], [q[1] for q in poles], x, [q[3] for q in poles]])
 
 
 def model_params(runs):
@@ -406,8 +454,8 @@ def model_kick(c, p, curves, pas):
     """ketref_model with the corner's parameters through benches/model/kick_tb.sv in Icarus."""
     d = c.dir / "model"
     d.mkdir(parents=True, exist_ok=True)
-    # e; I(e) of H, M, L; PA(e) of H, M, L; PB(e) of H, M, L (ketref_model's CURVE_FILE)
-    rows = [f"{e * 1e-3:.6e} " + " ".join(f"{curves[b][i, col]:.6e}" for col in range(3) for b in BUFFERS)
+    # e; I(e), PA(e), PB(e), X(e), PX(e), each of H, M, L (ketref_model's CURVE_FILE)
+    rows = [f"{e * 1e-3:.6e} " + " ".join(f"{curves[b][i, col]:.6e}" for col in range(5) for b in BUFFERS)
             for i, e in enumerate(GRID)]
     (d / "curves.txt").write_text("\n".join(rows) + "\n")
     items = [f".{name}({value:.9e})" for name, value in sorted(p.items())] + [f'.CURVE_FILE("{d / "curves.txt"}")']
