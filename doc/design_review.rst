@@ -2,13 +2,15 @@ ketref design review table
 ==========================
 
 One row for each finding of the reviews of the plan (DR1 to DR10 of the first round, the cases 1 to 3
-filed on their own after it, DR11 to DR15 of the second round), for each crossing that broke a block
-or missed a row (X1 to X5), and for the faults that building the layout found in the tools (T1, T2).
-Severity: high, a binding row fails or can't be judged; medium, a plan figure or a stretch row, or a
-check that would pass a fault; low, margin only. "signoff run" is ``signoff run signoff/ketref.toml``
-on commit 54a0e8d (2026-12-25), with bufh, bufm, bufl and the ladder extracted from their drawn
-cells; "crossings" is ``make crossings`` (doc/crossings.md); "mc" is ``make mc`` (doc/mc.md). Corners:
-typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs), fast (ff, 1.32 V, 95 C, bcs); crossings: fast_low
+filed on their own after it, DR11 to DR15 of the second round), for each crossing or run that broke a
+block or missed a row (X1 to X7), for the model's agreement (M1), for the two planted faults added
+with the model and the controller (P1, P2), and for the faults that the layout and the flow found in
+the tools (T1 to T3). Severity: high, a binding row fails or can't be judged; medium, a plan figure or
+a stretch row, or a check that would pass a fault; low, margin only. "The release run" is ``signoff
+run signoff/ketref.toml --release`` on commit b506bb9 (2026-12-25), with bufh, bufm, bufl and the
+ladder extracted from their drawn cells; "crossings" is ``make crossings`` (doc/crossings.md) and "mc"
+is ``make mc`` (doc/mc.md), both on 6845a32, whose netlists the release commit shares. Corners: typ
+(tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs), fast (ff, 1.32 V, 95 C, bcs); crossings: fast_low
 (fast at 1.08 V), slow_hot (slow at 95 C), fast_cold (fast at -40 C).
 
 .. list-table::
@@ -26,34 +28,45 @@ typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs), fast (ff, 1.32 V, 95 C, bc
      - high
      - Every off middle node is held at its own OUTx, in both modes, with no path to VSS
        (spice/ketref_tmux.spice); force-side gates small; tap gate areas small.
-     - Block bench ``tmux`` (rows mux_leak_mid, mux_leak_t06, mux_leak_on of the signoff run): at fast
-       leakage into MID 0.95 nA, into T06 0.91 nA, into the on sense path 14.4 nA (plan 4, 8 and 30 nA), the worst of all ten crossings (doc/crossings.md). atest at fast in the signoff run.
+     - Block bench ``tmux`` (rows mux_leak_mid, mux_leak_t06, mux_leak_on of the release run): at
+       fast leakage into MID 0.95 nA, into T06 0.91 nA, into the on sense path 14.4 nA (plan 4, 8
+       and 30 nA), the worst of all ten crossings (doc/crossings.md); row 4 (atest) at fast 0.054
+       mV.
    * - DR2
      - The buffers' gate charge on MID and T06 returns on VOTA and so on VRHIGH, after a kick on
        another reference.
      - medium
-     - Ru = 12.5 kOhm, Cu = 40 pF, fixed tails in bufl and bufm (gate charge <= 5 fC); budget 30 uV on
-       every reference a kick did not touch and on VOTA.
-     - kick bench, its figures unkicked_mv and vota_err_mv (crossings); block benches' qgate_fc (rows
-       bufm_qgate, bufl_qgate): unkicked_mv 0.0095 to 0.0163 mV and vota_err_mv 0.0085 to 0.0163 mV over the ten crossings (budget 0.030, met since the OTA change of doc/notes/ota-kick-ringing.md; 0.075 and 0.100 mV at fast_low before it); qgate 3.04 fC bufm, 3.54 fC bufl at slow (plan 5 fC). bufh draws 21 fC from VOTA since its Cdec got a series rppd (X3), inside the same budget.
+     - Ru = 12.5 kOhm, Cu = 40 pF, fixed tails in bufl and bufm (gate charge <= 5 fC); budget 30 uV
+       on every reference a kick did not touch and on VOTA.
+     - kick bench, its figures unkicked_mv and vota_err_mv (crossings on 6845a32); block benches'
+       qgate_fc (rows bufm_qgate, bufl_qgate: 3.04 and 3.54 fC worst): unkicked_mv 0.011 to 0.021 mV
+       and vota_err_mv 0.008 to 0.021 mV over the ten crossings (budget 0.030, met). The model bench
+       shows VOTA ringing for about 100 ns after a kick on VRHIGH (doc/notes/model-vota-ring.md):
+       within the budget at 250 ns, not sampled between.
    * - DR3
-     - Single-stage buffers lack DC loop gain with fast mirror poles: a follower error of mV in row 1.
+     - Single-stage buffers lack DC loop gain with fast mirror poles: a follower error of mV in row
+       1.
      - high
      - Cascoded output branches where headroom allows; plan >= 56 dB at every corner.
-     - Rows bufh_gain, bufm_gain, bufl_gain of the signoff run (block benches, extracted) and the pm
-       bench at every crossing: worst 62.4 dB bufh, 66.2 dB bufm, 63.4 dB bufl at fast; bufh 56.4 dB at fast_low and 58.1 dB at slow_hot (plan 56 dB, met everywhere).
+     - Rows bufh_gain, bufm_gain, bufl_gain of the release run (block benches, extracted) and the pm
+       bench at every crossing: worst 63.6 dB bufh, 66.2 dB bufm, 63.4 dB bufl at fast; bufh 57.6 dB
+       at fast_low and 59.3 dB at slow_hot (plan 56 dB, met everywhere).
    * - DR4
      - bufh's NMOS pair has no drain headroom at slow with PMOS diode loads.
      - high
      - bufh folded; since the crossings work its pair drains and cascode sources are set by rppd
        drops (doc/notes/bufh-pair-triode-fast-low.md).
-     - headroom bench (``make crossings``, on the schematic): the least Vds - Vdsat of the tight devices is +0.031 V (bufh pair at fast_low); every crossing positive, +0.075 V at slow.
+     - headroom bench (``make crossings``, on the schematic): the least Vds - Vdsat of the tight
+       devices is +0.031 V (bufh pair at fast_low); every crossing positive, +0.075 V at slow.
    * - DR5
      - Row 2's shares filled 99% of its limit, judged on 30 samples.
      - high
      - Shares cut (bufm 0.9 mV, bufh and bufl 1.0 mV, systematic 1.0 mV); design to 1.21 sigma.
-     - Rows vdiff and vmid (30 samples at typ, slow, fast, and at fast_low as rows vdiff_fast_low and
-       vmid_fast_low) in the signoff run; 200 samples at slow, fast and fast_low in doc/mc.md: 30 samples, mean +-3 sigma: row 1 396.03 to 403.67 mV, row 2 -4.24 to 3.19 mV (worst corner fast, CI run of 54a0e8d); 200 samples: met at fast and fast_low, and at slow over 199 samples (sample 130 stalled at power-up, so doc/mc.md marks slow missed; signoff/pending).
+     - Rows vdiff and vmid (30 samples at typ, slow, fast, and at fast_low as rows vdiff_fast_low
+       and vmid_fast_low) in the release run: row 1 395.05 to 404.02 mV, row 2 -3.89 to 2.33 mV
+       (mean +-3 sigma, worst corner fast); at fast_low 394.95 to 403.95 mV and -3.73 to 2.19 mV.
+       200 samples at slow, fast and fast_low in doc/mc.md (6845a32): sigma of row 1 1.28 to 1.44
+       mV, of row 2 1.00 to 1.06 mV, no sample failed.
    * - DR6
      - The kick bench was not the SAR's kick (isolated kicks, one sample, uncharged first kick,
        overlapping phases, a weak switch).
@@ -61,21 +74,23 @@ typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs), fast (ff, 1.32 V, 95 C, bc
      - Pre-charged cap, back-to-back bursts through every transition, worst error in the last 10 ns,
        non-overlapping phases, a kick that delivers < 90% fails the run.
      - pytest test_ringing_waveform_does_not_pass, test_drifting_waveform_does_not_pass,
-       test_short_kick_fails_the_run, test_overlapping_phases_fail_the_run (pass); the block benches'
-       own kick: test_smeared_kick_fails, test_kick_that_never_came_fails (pass).
+       test_short_kick_fails_the_run, test_overlapping_phases_fail_the_run (pass); the block
+       benches' own kick: test_smeared_kick_fails, test_kick_that_never_came_fails (pass).
    * - DR7
      - The buffers' phase margin could not be measured on extracted cells.
      - high
      - Buffer ports VDD VSS INP INN OUT IB; the loop closes outside the cell and outside the core.
-     - pm bench on the extracted leaves (row 6 of the signoff run): row 6 worst 60.7 deg at slow (the OTA and the three buffers); the drawn buffers alone: bufh 75.3, bufm 62.9, bufl 63.7 deg worst; each drawn buffer's own
-       configuration runs its block bench's PM on its extraction (SIGNOFF PASS).
+     - pm bench on the extracted leaves (row 6 of the release run): worst 60.6 deg at slow (the OTA
+       and the three buffers); each drawn buffer's own configuration runs its block bench's PM on
+       its extraction: bufh 72.3, bufm 62.9, bufl 63.7 deg worst (SIGNOFF PASS each).
    * - DR8
      - Switches at 0.6 V barely conduct at slow; a dead force path could read right.
      - high
      - Transmission gates with L = 1 um sized at slow; the bench forces the tap + 20 mV and fails at
        \|V(INx) - V(ATEST_F)\| >= 0.05 mV.
-     - Block bench ``tmux``: sense path 1.03 kOhm at slow, 1.18 kOhm at slow_hot (row mux_sense, plan 1.5 kOhm); atest at slow (row 4);
-       pytest test_open_force_path_fails_the_run (pass).
+     - Block bench ``tmux``: sense path 1.03 kOhm at slow (row mux_sense, plan 1.5 kOhm); atest at
+       slow (row 4: 0.080 mV, the worst corner), with the controller itself driving the mux through
+       d_cosim; pytest test_open_force_path_fails_the_run (pass).
    * - DR9
      - The .ac and .noise benches trusted an operating point nobody checked.
      - high
@@ -87,103 +102,182 @@ typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs), fast (ff, 1.32 V, 95 C, bc
      - The model would take its GBW with another load than the kick's.
      - medium
      - The block benches print GBW with Cdec + 4 pF (gbw_mhz) beside the PM with Cdec alone.
-     - Rows bufh_gbw, bufm_gbw, bufl_gbw of the signoff run: worst 6.07 MHz bufh, 6.71 MHz bufm, 7.69 MHz bufl at fast (floor 4.9 MHz); bufh 4.65 MHz at slow_hot (X5). The model itself is the next
-       issue's (signoff/pending: ketref:spec:model).
+     - The model bench (row model) takes Cdec, Cu, Cf and the DAC's capacitance at each corner from
+       the netlist (benches/model/passives.sp) and the GBW with Cdec + 4 pF from the buffer block
+       benches; it refuses a model whose GBW is more than 10% from the block bench's. Rows bufh_gbw,
+       bufm_gbw, bufl_gbw of the release run: worst 6.93 MHz bufh, 6.71 MHz bufm, 7.69 MHz bufl at
+       fast (floor 4.9 MHz); bufh 5.26 MHz at slow_hot (X5).
    * - case 1
      - A signed read error passes row 4 with an open sense path.
      - high
      - read_err_mv, settle_mv and settle150_mv are absolute values.
-     - pytest test_open_sense_path_fails_row_4 (pass); planted fault tests/faults/open_sense_m.patch,
-       caught by row readout (signoff run, faults).
+     - pytest test_open_sense_path_fails_row_4 (pass); planted fault
+       tests/faults/open_sense_m.patch, caught by row readout (signoff run, faults).
    * - case 2
      - The assembled core layout was never checked or extracted: a short or an open between cells
        would pass every row.
      - high
      - The core has its schematic spice/ketref_core.spice and its own configuration
        signoff/ketref_core.toml (DRC, LVS, extraction, a row on the core's bench).
-     - ``signoff run signoff/ketref_core.toml``: DRC clean, LVS matched (108 devices, 19 ports),
-       core_vdiff 399.75 to 399.86 mV at typ, slow, fast (CI run of 54a0e8d); planted fault tests/faults/core_foot_to_vss.patch caught by LVS.
+     - ``signoff run signoff/ketref_core.toml`` (2026-12-25, on the release commit): DRC clean, LVS
+       matched, core_vdiff 399.73 to 399.88 mV at typ, slow, fast; planted fault
+       tests/faults/core_foot_to_vss.patch caught by LVS.
    * - case 3
      - Two opposite levels for an off T-switch's middle node in the plan.
      - high
      - The OUTx hold is built; the plan's VSS sentence is void.
-     - Planted fault tests/faults/middle_node_to_vss.patch, caught by row vdiff (signoff run, faults).
+     - Planted fault tests/faults/middle_node_to_vss.patch, caught by row vdiff (signoff run,
+       faults).
    * - DR11
      - With the core listed flat, the block benches and the model would lose the buffers.
      - high
      - signoff/cells.toml lists the leaves, each drawn one with its own GDS cell; the core is never
        listed there and has its own configuration.
-     - The signoff run runs the block benches on the extracted leaves (rows bufh_gbw ... mux_sense);
-       the model's part waits for the next issue.
+     - The release run runs the block benches and the model bench on the extracted leaves at typ,
+       slow and fast: rows bufh_gbw ... mux_sense, and row model: settle_err_pct 11.05 / 12.85 /
+       14.52 % at typ / slow / fast (limit 15).
    * - DR12
      - A model taking gm_eff at the kick's size misses the 15% agreement by construction.
      - medium
      - The buffer block bench writes the small-signal GBW with Cdec + 4 pF and the output current
-       against input error with OUT held (iout.wav), the model's two inputs.
-     - Model bench: next issue (signoff/pending: ketref:spec:model).
+       against input error with OUT held (iout.wav); the model (rtl/ketref_model.sv) takes its linear
+       part from the first and its large-signal part from the second, with the poles and the fast
+       path fitted to the OUT-held transconductance at each error (benches/model/gm.sp).
+     - Row model of the release run: 11.05 / 12.85 / 14.52 % (limit 15). Its way there: two
+       quasi-static poles missed by 17 to 44 % on VRHIGH (doc/attempts/model-1..3.md); the output
+       mirror's pole at its own current gave 20.97 / 6.97 / 17.66 (model-4.md); a fast path for
+       bufh's transconductance above its DC curve at large error met the row at every corner
+       (model-5.md, doc/notes/model-bufh-fast-path.md). Offsets and supply current beside the
+       transistors' at typ: VRHIGH -0.154 / -0.158 mV, VRMID -0.234 / -0.239 mV, VRLOW 0.050 / 0.046
+       mV, 237.5 / 234.3 uA. pytest tests/test_model.py (pass).
    * - DR13
      - The crossings ran benches that could not show what each crossing stresses, and only once.
      - medium
      - Block benches print PM with Cdec alone, quiescent current and supply rejection; ``make
        crossings`` runs every block bench and dc, kick, pm, psrr and headroom at all ten crossings
        and records the commit.
-     - doc/crossings.md, on commit fa411e6 (its working tree differed only in docs and the output folder of tools/mc.py) (after the last netlist change).
+     - doc/crossings.md, on commit 6845a32 (after the last netlist change: the OTA's and bufh's
+       changes of this issue); the only figure that misses is the OTA's A0 at fast_low, 69.4 dB
+       against the plan's 70 (signoff/pending).
    * - DR14
      - A kept crossing as a project corner would run every locked row there.
      - medium
      - fast_low, fast_cold and slow_hot cases are rows on the locked corner with ``at``;
        signoff/ketref_crossings.toml holds the own corners (no case broke there, so no row).
-     - Rows vdiff_fast_low, vmid_fast_low, settle_fast_low, psrr_fast_low, pm_fast_low, pm_fast_cold,
-       settle150_slow_hot (stretch) of the signoff run: row 1 395.91 to 403.45 mV and row 2 -4.08 to 3.22 mV at fast_low (30 samples), settle 0.016 mV, psrr 58.3 dB, PM 66.5 deg at fast_low, PM 56.4 deg at fast_cold, settle150 0.145 mV at slow_hot: all met
+     - Rows vdiff_fast_low, vmid_fast_low, settle_fast_low, psrr_fast_low, pm_fast_low,
+       pm_fast_cold, settle150_slow_hot (stretch) of the release run: row 1 394.95 to 403.95 mV and
+       row 2 -3.73 to 2.19 mV at fast_low (30 samples), settle 0.016 mV, psrr 60.3 dB, PM 62.5 deg
+       at fast_low, PM 56.2 deg at fast_cold, settle150 0.127 mV at slow_hot.
    * - DR15
      - The ladder's foot on the buffers' VSS moves row 1 one for one (1.2 mV for 5 Ohm).
      - high
-     - The ladder's foot BOT is its own port on its own lead, beside the core's VSS pin, joined to VSS
-       only outside the core; its lead is drawn wide with 78 cuts a via level.
-     - ``make layout`` prints 0.598 Ohm, 9.6 uV at 16 uA (typical resistances) and 0.946 Ohm, 15.1 uV
-       (high-end), under 20 uV; planted fault core_foot_to_vss.patch (BOT strapped to VSS) caught by
-       LVS of the core.
+     - The ladder's foot BOT is its own port on its own lead, beside the core's VSS pin, joined to
+       VSS only outside the core; its lead is drawn wide with 78 cuts a via level.
+     - ``make layout`` prints 0.598 Ohm, 9.6 uV at 16 uA (typical resistances) and 0.946 Ohm, 15.1
+       uV (high-end), under 20 uV; planted fault core_foot_to_vss.patch (BOT strapped to VSS) caught
+       by LVS of the core.
    * - X1
      - fast_low: bufh's pair in triode (Vds - Vdsat -0.131 V), loop gain 40.4 dB, 1.4 MHz; row 3
        6.83 mV; row 5 31.9 dB.
      - high
      - bufh's pair drains and cascode sources set by rppd drops; sources re-sized
        (doc/notes/bufh-pair-triode-fast-low.md).
-     - Rows settle_fast_low, psrr_fast_low, pm_fast_low of the signoff run and crossings: settle_mv 0.016 mV, psrr 58.3 dB, PM 66.5 deg at fast_low; bufh loop gain 56.4 dB there (crossings)
+     - Rows settle_fast_low, psrr_fast_low, pm_fast_low of the release run and crossings: settle_mv
+       0.016 mV, psrr 60.3 dB, PM 62.5 deg at fast_low; bufh loop gain 57.6 dB there (crossings).
    * - X2
      - fast_low and fast: the OTA's NMOS cascode mirror leaves saturation, A0 55 dB against 70.
      - medium
      - Folded-cascode first stage, PMOS second stage compensated through the cascode
        (doc/notes/ota-fast-cascode.md, ota-pmos-stage-psrr.md).
-     - Row ota_a0 of the signoff run: 68.9 dB at fast, 67.4 dB at fast_low, 71.7 dB at typ (plan 70); three attempts in doc/attempts/ota-a0-fast-low-1.md to -3.md;
-       in signoff/pending.
+     - Row ota_a0 of the release run: 70.98 dB at fast, 73.2 at typ, 74.6 at slow (met since the
+       OTA's current budget change, doc/notes/ota-current-budget.md); 69.4 dB at fast_low
+       (crossings), with three attempts in doc/attempts/ota-a0-fast-low-1.md to -3.md; in
+       signoff/pending.
    * - X3
      - fast_cold: bufh's phase margin 49.0 deg once extracted (row 6).
      - high
-     - A series rppd (about 0.35 kOhm) with VRHIGH's Cdec (doc/notes/bufh-pm-fast-cold-extracted.md).
-     - Row pm_fast_cold of the signoff run: 56.4 deg worst of all loops at fast_cold (bufh 71.2 deg, doc/notes/bufh-pm-fast-cold-extracted.md)
+     - A series rppd (about 0.35 kOhm) with VRHIGH's Cdec
+       (doc/notes/bufh-pm-fast-cold-extracted.md).
+     - Row pm_fast_cold of the release run: 56.2 deg worst of all loops at fast_cold (bufh 66.6
+       deg).
    * - X4
      - slow_hot: the 150 ns stretch settling, 0.251 mV in the review's run.
      - medium
      - The Cdec series rppd of X3 and the OTA change of DR2.
-     - Row settle150_slow_hot (stretch) of the signoff run: 0.145 mV, met (the OTA change of DR2 also helped); settle150 0.078 mV worst of the locked corners
+     - Row settle150_slow_hot (stretch) of the release run: 0.127 mV, met; settle150 0.053 mV worst
+       of the locked corners.
    * - X5
-     - slow_hot: bufh's unity gain with Cdec + 4 pF under the specification's 4.9 MHz settling
-       floor (weak-inversion gm at ss and 95 C).
+     - slow_hot: bufh's unity gain with Cdec + 4 pF under the specification's 4.9 MHz settling floor
+       (weak-inversion gm at ss and 95 C).
      - low
-     - None yet: row 3 holds there with margin; in signoff/pending.
-     - crossings, bufh.gbw_mhz at slow_hot: 4.65 MHz (floor 4.9 MHz); row 3 there 0.016 mV
+     - bufh's LCMFB resistors at 215 um (R/2 = 56 kOhm), the layout's bars 26.875 um
+       (doc/notes/bufh-gbw-slow-hot.md).
+     - crossings on 6845a32, bufh.gbw_mhz at slow_hot: 5.26 MHz (floor 4.9 MHz, 4.65 before); bufh's
+       own configuration SIGNOFF PASS (PM 72.3 deg worst); pm_fast_cold 56.2 deg (the least loop).
+   * - X6
+     - slow_hot, fast_low, fast_wcs: the OTA's input-referred supply rejection 50.5, 53.7 and 53.6
+       dB against its 54 dB share (the cascodes pass VDD's motion on O1 and G1 to F1 and F2, and
+       only F2's reaches the loop, through Cc).
+     - low
+     - XCX, a 5.25 pF cap_cmim from F1 to VSS, F1's twin of Cc; 5.25 pF on VBN against the noise
+       that loading F1 let through (doc/notes/ota-psrr-cascode-feedthrough.md,
+       doc/attempts/ota-psrr-crossings-1..3.md).
+     - crossings on 6845a32: ota.psrr_db 58.1 dB at slow_hot, 60.2 at fast_low, 60.3 at fast_wcs, at
+       least 58.1 at every crossing; row 5 58.9 dB worst in the release run.
+   * - X7
+     - typ (on the way to the OTA's current budget): with the cascode gate diode at 0.65 uA, VBC's 5
+       pF filter charged too slowly at power-up, and the dc bench refused the run (59.9 uV
+       peak-to-peak at 16 us against 50).
+     - high
+     - The cascode gate diode at 1.25 uA on 208 kOhm, the filter kept
+       (doc/notes/ota-current-budget.md).
+     - dc at typ, slow, fast and at every crossing (release run, crossings); make mc: 200 samples at
+       each of slow, fast, fast_low, none failed (doc/mc.md, 6845a32).
+   * - M1
+     - The model bench: the model's VRHIGH settled 17 to 44 % away from the transistors' (bufh's
+       output current above its OUT-held DC curve at large error, VOTA's ringing, the mirror's slow
+       turn-off).
+     - high
+     - VOTA's impedance, the input nodes' kick-back, the output mirror's pole at its own current and
+       a fast path for the transconductance's excess, each derived at the corner from block runs of
+       the extracted cells (the notes doc/notes/model-pm-pole.md to model-bufh-fast-path.md).
+     - Row model of the release run: 11.05 / 12.85 / 14.52 % at typ / slow / fast (limit 15); fast
+       keeps the least margin.
+   * - P1
+     - The controller's planted fault (plan, Sign-off): a tap that closes before the test path opens
+       when leaving test mode.
+     - high
+     - tests/faults/ctrl_tap_before_test_path.patch swaps break-before-make steps 1 and 2 in a copy.
+     - Caught by row logic (the release run's faults: 5 of 5 in signoff/ketref.toml); on a patched
+       copy tb/run_logic.sh gives failures = 77.
+   * - P2
+     - The circuit fault that moves a figure of the model (plan, Sign-off): bufh's bias starved by
+       half in ketref_bias, which the block benches (ideal 5 uA) do not see.
+     - high
+     - tests/faults/starve_bufh_bias.patch halves the IBH mirror's output in a copy.
+     - Caught by row settle (the release run's faults); on a patched copy the kick bench at fast
+       gives settle_mv 0.40 mV against 0.2.
    * - T1
-     - The kit's KLayout deck never flags the wide-metal spacing rules (each wide line shields its own
-       copy), so the sign-off DRC passes a 0.23 um gap between wide Metal2 lines.
+     - The kit's KLayout deck never flags the wide-metal spacing rules (each wide line shields its
+       own copy), so the sign-off DRC passes a 0.23 um gap between wide Metal2 lines.
      - medium
      - layout/rules.py measures LU.b and the wide-metal rules as the kit words them
        (doc/notes/rules-wide-metal-shielded.md).
-     - pytest tests/test_rules.py (tie at 19 um passes, at 21 um fails; 0.23 um fails, 0.24 um passes;
-       a GDS with no such layer fails); ``make rules`` on the core in ``make test``: 0 and 0.
+     - pytest tests/test_rules.py (tie at 19 um passes, at 21 um fails; 0.23 um fails, 0.24 um
+       passes; a GDS with no such layer fails); ``make rules`` on the core in ``make test``: 0 and
+       0.
    * - T2
      - signoff refuses a command bench that reads no netlist, so the core's rows lu_b and wide_metal
        of rules.py can't run under it.
      - medium
      - None in signoff (its own check); ``make rules`` stands in, in ``make test``.
      - signoff/pending rows ketref_core:spec:lu_b and ketref_core:spec:wide_metal (tool:).
+   * - T3
+     - The kit's KLayout DRC on the controller's routed GDS gives 7 chip-level density violations
+       (Activ, GatPoly, Metal1 to Metal5) that a 140 um die alone cannot meet; the kit's filler.py
+       fills nothing without a seal ring.
+     - medium
+     - flow/run.sh runs the kit's deck with its main, extra and antenna tables and --no_density; the
+       density rules are left to the chip's fill (doc/notes/flow-density-chip-level.md).
+     - Row drc of the release run: 0 violations by every other rule; the exclusion stands in
+       signoff/pending (flow-drc-density).

@@ -323,9 +323,47 @@ no such cell, no layer the rule needs). Cdec, Cu and Cf are not drawn yet.
 """
 
 MODEL = """\
-*Placeholder, to be written by the lead:* the real-number SystemVerilog model (rtl/ketref_model.sv):
-its equations, where its parameters come from (the block benches at the same corner) and the model
-bench's agreement with the transistors (row "Settling time of the real-number model").
+rtl/ketref_model.sv is a real-number SystemVerilog model of ketref for the chip's simulations (Icarus
+13, `iverilog -g2012`), with ketref's pins: VDD, VSS, VBG, IBIAS, VRHIGH, VRMID, VRLOW, ATEST_F and
+ATEST_S as reals, TAP_EN_* and TST_EN_* as logic. It steps its equations every DT = 0.1 ns:
+
+- OTA and ladder: VOTA = A0 (VBG + Vos_OTA - beta VOTA), the taps at the ladder's measured ratios
+  (beta = MID/VOTA, K06 = T06/VOTA). VOTA also moves under the current that bufh's input returns
+  through its tap switch, through VOTA's impedance (the OTA's loop and the Cu chain, four poles fitted
+  from 0.3 to 300 MHz): VOTA rings after a kick on VRHIGH as the transistors' does.
+- Each follower k: its input error e = V(IN) + Vos_k - V(OUT). The current it asks for is the buffer's
+  output current against input error, measured with OUT held (I(e), a table on a 12.5 mV grid from
+  -100 to +100 mV), plus a fast path X(e) - lowpass_PX(X(e)) where the transconductance at large error
+  rises above its DC value (bufh); that current reaches OUT through two poles, the pair's load PA at
+  the input error and the output mirror's node PB at the current it carries (a mirror whose current
+  falls turns off slowly). Both poles, X and PX are fitted per input error to the transconductance
+  with OUT held (benches/model/gm.sp). OUT drives Cdec (VRHIGH's behind its series rppd): dV/dt = i/C.
+- Each input node: its capacitance, the pair's coupling from OUT (the kick-back) and the tap switch
+  that drains it.
+- The test mux as resistances: tap switch (behind the tap's source resistance), force path (pad rppd
+  and T-switch), sense path (T-switch and pad rppd) into the tester's 10 MOhm || 100 pF, so ATEST_S
+  carries the sense path's drop; a tap and a test path on together settle at their resistive divider.
+  An unknown (X or Z) switch control makes the outputs NaN.
+- Supply current: each block's quiescent current, scaled with IBIAS, plus the ladder's.
+- The DAC load enters through the task share(k, c_dac, v_dac, r_sw, t_on), which steps the DAC's
+  capacitance, the switch and OUT's network (Cdec and its resistor) exactly over t_on while the
+  follower drives; a DAC model calls it once a step while its switch is closed.
+
+The model bench (`make model`, the command bench `model`) runs at each corner: it runs the block
+benches of bias, OTA, ladder, the three buffers and the mux through $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST (the same extracted leaves as every row), a passives deck (Cdec, Cu, Cf, the DAC's
+capacitance and its switches, the rppd, read from the netlist at the corner: DR10), the buffers'
+transconductance with OUT held at each input error (gm.sp) and VOTA's impedance (zota.sp); it derives
+every parameter from them (never gm_eff at the kick's size: DR12; the model's GBW with Cdec + 4 pF must
+be within 10% of the block bench's, or no figure), then runs the kick bench's DAC sequence (12 kicks,
+L -> H -> M -> L -> M -> H -> L twice, 250 ns slots) on the transistors in ngspice and on the model in
+Icarus, and measures both with the same Python (tools/measure.py settling_times): for each kick the
+kicked reference's time to settle within 0.2 mV of its idle value; settle_err_pct is the worst
+|t_model - t_transistors| / t_transistors. It also prints each reference's error against nominal and
+the supply current, the model's beside the transistors'. The row "Settling time of the real-number
+model" above holds its figures; the model's typ defaults are the bench's typ run (written by
+tools/model_defaults.py). Not modelled: the coupling of bufm's and bufl's kick-back into T06 and MID,
+and the OTA's slow response to VBG.
 """
 
 FLOW = """\
