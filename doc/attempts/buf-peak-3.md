@@ -19,5 +19,5 @@ PM 71.0 / 73.2 / 73.2 deg, but its quiescent current 124 uA at fast (plan 80). b
 (XMNT ng=8 m=2): 111.8 / 104.1 uA at fast, 77.2 / 96.9 at slow, 96.5 / 109.0 at typ; PM 62.4 / 59.1 /
 61.5 deg; quiescent 102 uA at fast.
 
-Best figure kept: the drawn cells as they are, 60.8 to 153.2 uA (signoff run; rows buf*_source and
+Best figure kept: the drawn cells as they are, 65.2 to 166.2 uA (release run of b506bb9; rows buf*_source and
 buf*_sink), with row 3 met at every corner and crossing.
