@@ -1,10 +1,4 @@
-"""Cases for the settling and offset measurements (tools/measure.py, tools/waveform.py).
-
-Synthetic waveforms stand for what the benches write. The specification asks for a known
-exponential, a worst value picked from unequal values in both orders, and a garbled waveform that
-must fail; the design review (DR6) adds a ringing waveform, a drifting one and a short kick, none of
-which may pass; the second review of the plan adds an open sense path, which must fail row 4.
-"""
+"""Cases for the settling and offset measurements (tools/measure.py, tools/waveform.py)."""
 
 import sys
 from pathlib import Path

@@ -1,10 +1,4 @@
-"""The project's measurements of settling, readout offset, loop gain, supply rejection and noise.
-
-Each function takes waveforms already read by waveform.read and returns figures, or raises
-WaveformError when the waveform can't give an honest figure: then the bench prints none and its run
-fails. Every figure that bounds an error is an absolute value (a signed error could pass a row with
-the wrong sign), and every worst-of figure fails when one of its cases is missing.
-"""
+"""The project's measurements of settling, readout offset, loop gain, supply rejection and noise."""
 
 import numpy as np
 

@@ -1,10 +1,4 @@
-* ketref model bench: each buffer's transconductance from INN against frequency, OUT held at its level and
-* the input error (INP - INN) set from -100 to +100 mV: the mirror poles at each point of the class-AB
-* curve. Biased as the buffer block benches (5 uA into IB from the supply; out of bufl's IB to ground).
-* gm_K (no extension) holds, for the K-th error of the list below and 1 V ac on INN, the current sourced
-* out of OUT (g) and the current into INP's source (c: the pair's coupling of INN onto INP), as re and
-* im, each buffer; gm_in, at rest with 1 V ac on INP instead, the current into INP's source (INP's own
-* capacitance).
+* ketref model bench: each buffer's transconductance from INN against frequency at each input error, OUT held.
 VDD vdd 0 DC {vdd}
 XGH vdd 0 inph innh outh ibh ketref_bufh
 IIBH vdd ibh DC 5u

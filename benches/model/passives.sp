@@ -1,9 +1,4 @@
-* ketref model bench: the corner's capacitances and the resistances of Cdec's series resistor, the DAC
-* switch and the force paths. passives.inc (written by tools/model_bench.py from the netlists) holds the
-* cap_cmim instances of spice/ketref.spice (Cdec of each reference, one Cu, Cf) and benches/kick.sp (the
-* DAC's cap), each from its node c_NAME to ground, VRHIGH's rppd in series with its Cdec from r_dec to
-* ground, the DAC's transmission gate of benches/kick.sp from sw to swb, and the DAC's node as the kick
-* bench has it (the cap and all six switch devices, open, their other ends on the references) at dacn.
+* ketref model bench: the corner's capacitances and the resistances of Cdec's rppd, the DAC switch and the force paths.
 .include passives.inc
 VDACN dacn 0 DC 0.6 AC 1
 VRH rh 0 DC 0.8

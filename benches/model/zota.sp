@@ -1,6 +1,4 @@
-* ketref model bench: the impedance VOTA shows to a current from VRHIGH's buffer input through its tap
-* switch (the kick-back), with the OTA in its ladder loop as the ota block bench has it (the bench's
-* 10 kOhm and Cf at INP, the ladder and its bridging Cu). zota.wav holds V(VOTA) for 1 A ac into VOTA.
+* ketref model bench: VOTA's impedance to a current from VRHIGH's buffer input, the OTA in its ladder loop.
 VDD vdd 0 DC {vdd}
 VBGS vbgs 0 DC 0.4
 RBG vbgs vbg 10k

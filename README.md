@@ -1,12 +1,15 @@
 # ketref
 
-ketref is a differential reference generator for the 10-bit SAR of a housekeeping monitor ADC, on IHP
-SG13G2 (sg13_lv devices, sg13_hv pad clamps). From a 0.4 V bandgap voltage it makes VRHIGH = 0.8 V,
-VRMID = 0.6 V and VRLOW = 0.4 V, holding VRHIGH - VRLOW at 400 mV within 10 mV without trim, for a
-supply of 1.08 to 1.32 V and -40 to 95 C. Each reference has its own class-AB follower decoupled by
-20 pF, so the SAR DAC's kick recovers within 250 ns. A production test port (ATEST_F, ATEST_S) forces
-each buffer's input and reads its output, under a small SystemVerilog controller. The three buffers
-and the ladder are drawn (the core, `make layout`); the bias, the OTA and the test mux are schematic.
+ketref is analog IP on IHP SG13G2: a differential reference generator for the 10-bit SAR of a
+housekeeping monitor ADC. From a 0.4 V bandgap voltage it makes VRHIGH = 0.8 V, VRMID = 0.6 V and
+VRLOW = 0.4 V, holding VRHIGH - VRLOW at 400 mV within 10 mV (mean +-3 sigma) without trim, for a
+supply of 1.08 to 1.32 V and -40 to 95 C, on sg13_lv devices (sg13_hv pad clamps). Each reference has
+its own class-AB follower decoupled by 20 pF, so the SAR DAC's kick (4 pF flipped between the
+references every 250 ns) settles within 0.2 mV in 250 ns. A production test port (ATEST_F, ATEST_S)
+forces each buffer's input and reads its output, under a small SystemVerilog controller (ketref_ctrl).
+A real-number SystemVerilog model (rtl/ketref_model.sv) stands in for the circuit in the chip's
+simulations. The datasheet is [doc/datasheet.md](doc/datasheet.md): pins, results at every corner
+and crossing, the test port's use, and the design of each block.
 
 ```
  VBG --10k--+--[Cf 10p]                     ladder (rppd, 4 x 12.5k,       ketref_tmux        buffers + Cdec 20p
@@ -23,68 +26,70 @@ and the ladder are drawn (the core, `make layout`); the bias, the OTA and the te
  RST_N, TEN, TCK, TDI -> ketref_ctrl (rtl/ketref_ctrl.sv) -> TAP_EN[2:0], TST_EN[2:0] -> ketref_tmux
 ```
 
-The drawn core (`doc/ketref_core.png`, written by `layout/ketref_core.py -rd png=doc/ketref_core.png`
-after `make layout`): bufh top left, bufl top right,
-bufm bottom left, the ladder bottom right with its ports on the core's bottom edge.
+The three buffers and the ladder are drawn (the core, `make layout`; bufh top left, bufl top right,
+bufm bottom left, the ladder bottom right); the bias, the OTA and the test mux are schematic. The
+controller is laid out by the kit's stock ORFS flow (`make flow`).
 
 ![the drawn core](doc/ketref_core.png)
 
 ## Results
 
-From the CI run of `.ci/run` (`make test`) on a clean clone of commit 54a0e8d, 2026-12-25, with
-signoff 1.6c: 17 min 23 s on 8 cores. Its `build/signoff/ketref/spec/table.md` follows. bufh, bufm, bufl
+From `signoff run signoff/ketref.toml --release` on commit b506bb9, 2026-12-25, signoff 1.6c (the
+release run; its `build/signoff/ketref/spec/table.md` follows; `make datasheet` turned the same run
+into [doc/datasheet.md](doc/datasheet.md), with each corner's figure and margin). bufh, bufm, bufl
 and the ladder are simulated extracted from their drawn cells (Magic, capacitance only); the bias,
 the OTA and the test mux are schematic, so signoff says "on the schematic" for every row that runs
-the whole circuit; the block rows of the drawn leaves say "met". Rows 1 and 2 are mean +-3 sigma of
-30 fixed-seed mismatch samples at each corner; the others are the worst of the three corners (typ:
-tt, 1.2 V, 27 C; slow: ss, wcs, 1.08 V, -40 C; fast: ff, bcs, 1.32 V, 95 C), and the rows named "at
-fast_low", "at fast_cold" and "at slow_hot" are crossings kept as rows. Rows after the stretch rows
-are the project's own, from the block benches.
+the whole circuit. Rows 1 and 2 are mean +-3 sigma of 30 fixed-seed mismatch samples at each corner;
+the others are the worst of the three corners (typ: tt, 1.2 V, 27 C; slow: ss, wcs, 1.08 V, -40 C;
+fast: ff, bcs, 1.32 V, 95 C); the rows named "at fast_low", "at fast_cold" and "at slow_hot" are
+crossings kept as rows; the rows after the stretch rows are the project's own, from the block
+benches. The model row is the model bench's settle_err_pct; the controller's rows come from its
+bench (logic) and its layout flow (setup, hold, drc).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 1. VRHIGH minus VRLOW, mean +-3 sigma, untrimmed | at least 390, at most 410 | 396.03 | mV | fast, 3sigma of 30 samples | 396.03 | 403.67 | met on the schematic |
-| 2. VRMID minus the mean of VRHIGH and VRLOW, mean +-3 sigma, untrimmed | at least -6, at most 6 | -4.2449 | mV | fast, 3sigma of 30 samples | -4.2449 | 3.1872 | met on the schematic |
-| 3. Error of every reference 250 ns after each DAC kick | at most 0.2 | 0.016235 | mV | fast | 0.011331 | 0.016235 | met on the schematic |
-| 4. Offset read through ATEST_F and ATEST_S against the buffer's own, each buffer | at most 0.2 | 0.080001 | mV | slow | 0.006947 | 0.080001 | met on the schematic |
-| 5. Supply rejection of VRHIGH minus VRLOW, worst from DC to 100 kHz | at least 40 | 59.097 | dB | slow | 59.097 | 64.701 | met on the schematic |
-| 6. Phase margin of the OTA, and of each buffer loaded by its decoupling capacitor alone | at least 50 | 60.656 | deg | slow | 60.656 | 76.71 | met on the schematic |
-| 7. Supply current at typical | at most 400 | 244.21 | uA | typ | 244.21 | 244.21 | met on the schematic |
-| Settling time of the real-number model against the transistors at the same corner | at most 15 |  | % |  |  |  | not measured |
+| 1. VRHIGH minus VRLOW, mean +-3 sigma, untrimmed | at least 390, at most 410 | 395.05 | mV | fast, 3sigma of 30 samples | 395.05 | 404.02 | met on the schematic |
+| 2. VRMID minus the mean of VRHIGH and VRLOW, mean +-3 sigma, untrimmed | at least -6, at most 6 | -3.8896 | mV | fast, 3sigma of 30 samples | -3.8896 | 2.3276 | met on the schematic |
+| 3. Error of every reference 250 ns after each DAC kick | at most 0.2 | 0.016596 | mV | fast | 0.013015 | 0.016596 | met on the schematic |
+| 4. Offset read through ATEST_F and ATEST_S against the buffer's own, each buffer | at most 0.2 | 0.08006 | mV | slow | 0.006947 | 0.08006 | met on the schematic |
+| 5. Supply rejection of VRHIGH minus VRLOW, worst from DC to 100 kHz | at least 40 | 58.885 | dB | slow | 58.885 | 60.843 | met on the schematic |
+| 6. Phase margin of the OTA, and of each buffer loaded by its decoupling capacitor alone | at least 50 | 60.606 | deg | slow | 60.606 | 73.422 | met on the schematic |
+| 7. Supply current at typical | at most 400 | 237.46 | uA | typ | 237.46 | 237.46 | met on the schematic |
+| Settling time of the real-number model against the transistors at the same corner | at most 15 | 14.519 | % | fast | 11.054 | 14.519 | met on the schematic |
 | Failed checks of the controller's bench | at most 0 | 0 |  | typ | 0 | 0 | met |
-| Worst setup slack of the controller's layout, slow and fast libraries | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the controller's layout, slow and fast libraries | at least 0 |  | ns |  |  |  | not measured |
-| DRC violations of the controller's layout, by the kit's KLayout deck | at most 0 |  |  |  |  |  | not measured |
-| Integrated noise of VRHIGH minus VRLOW, 10 Hz to 1 MHz, from .noise | at most 60 | 81.788 | uVrms | fast | 57.367 | 81.788 | missed on the schematic (stretch) |
-| Error of every reference 150 ns after each DAC kick | at most 0.2 | 0.077951 | mV | fast | 0.017351 | 0.077951 | met on the schematic (stretch) |
-| 1. at fast_low (ff, 1.08 V, 95 C): VRHIGH minus VRLOW, mean +-3 sigma, untrimmed | at least 390, at most 410 | 395.91 | mV | fast vdd=1.08, 3sigma of 30 samples | 395.91 | 403.45 | met on the schematic |
-| 2. at fast_low: VRMID minus the mean of VRHIGH and VRLOW, mean +-3 sigma, untrimmed | at least -6, at most 6 | -4.0846 | mV | fast vdd=1.08, 3sigma of 30 samples | -4.0846 | 3.2237 | met on the schematic |
-| 3. at fast_low: error of every reference 250 ns after each DAC kick | at most 0.2 | 0.015638 | mV | fast vdd=1.08 | 0.015638 | 0.015638 | met on the schematic |
-| 5. at fast_low: supply rejection of VRHIGH minus VRLOW, worst from DC to 100 kHz | at least 40 | 58.264 | dB | fast vdd=1.08 | 58.264 | 58.264 | met on the schematic |
-| 6. at fast_low: phase margin of the OTA and of each buffer with its decoupling capacitor alone | at least 50 | 66.48 | deg | fast vdd=1.08 | 66.48 | 74.855 | met on the schematic |
-| 6. at fast_cold (ff, 1.32 V, -40 C): phase margin of the OTA and of each buffer | at least 50 | 56.372 | deg | fast temp=-40 | 56.372 | 70.854 | met on the schematic |
-| Stretch at slow_hot (ss, 1.08 V, 95 C): error of every reference 150 ns after each DAC kick | at most 0.2 | 0.1451 | mV | slow temp=95 | 0.1451 | 0.1451 | met on the schematic (stretch) |
-| VRHIGH buffer: unity gain with Cdec + 4 pF, the specification's settling floor ln(1/S)/(2 pi beta Ts) | at least 4.9 | 6.1746 | MHz | fast | 6.1746 | 8.1611 | met |
+| Worst setup slack of the controller's layout, slow and fast libraries | at least 0 | 36.503 | ns | typ | 36.503 | 36.503 | met |
+| Worst hold slack of the controller's layout, slow and fast libraries | at least 0 | 0.3401 | ns | typ | 0.3401 | 0.3401 | met |
+| DRC violations of the controller's layout, by the kit's KLayout deck | at most 0 | 0 |  | typ | 0 | 0 | met |
+| Integrated noise of VRHIGH minus VRLOW, 10 Hz to 1 MHz, from .noise | at most 60 | 76.603 | uVrms | fast | 54.293 | 76.603 | missed on the schematic (stretch) |
+| Error of every reference 150 ns after each DAC kick | at most 0.2 | 0.05345 | mV | fast | 0.034792 | 0.05345 | met on the schematic (stretch) |
+| 1. at fast_low (ff, 1.08 V, 95 C): VRHIGH minus VRLOW, mean +-3 sigma, untrimmed | at least 390, at most 410 | 394.95 | mV | fast vdd=1.08, 3sigma of 30 samples | 394.95 | 403.95 | met on the schematic |
+| 2. at fast_low: VRMID minus the mean of VRHIGH and VRLOW, mean +-3 sigma, untrimmed | at least -6, at most 6 | -3.7307 | mV | fast vdd=1.08, 3sigma of 30 samples | -3.7307 | 2.1934 | met on the schematic |
+| 3. at fast_low: error of every reference 250 ns after each DAC kick | at most 0.2 | 0.01645 | mV | fast vdd=1.08 | 0.01645 | 0.01645 | met on the schematic |
+| 5. at fast_low: supply rejection of VRHIGH minus VRLOW, worst from DC to 100 kHz | at least 40 | 60.315 | dB | fast vdd=1.08 | 60.315 | 60.315 | met on the schematic |
+| 6. at fast_low: phase margin of the OTA and of each buffer with its decoupling capacitor alone | at least 50 | 62.539 | deg | fast vdd=1.08 | 62.539 | 71.888 | met on the schematic |
+| 6. at fast_cold (ff, 1.32 V, -40 C): phase margin of the OTA and of each buffer | at least 50 | 56.165 | deg | fast temp=-40 | 56.165 | 66.596 | met on the schematic |
+| Stretch at slow_hot (ss, 1.08 V, 95 C): error of every reference 150 ns after each DAC kick | at most 0.2 | 0.12746 | mV | slow temp=95 | 0.12746 | 0.12746 | met on the schematic (stretch) |
+| VRHIGH buffer: unity gain with Cdec + 4 pF, the specification's settling floor ln(1/S)/(2 pi beta Ts) | at least 4.9 | 6.9293 | MHz | fast | 6.9293 | 9.1375 | met |
 | VRMID buffer: unity gain with Cdec + 4 pF, the specification's settling floor | at least 4.9 | 6.7129 | MHz | fast | 6.7129 | 9.3693 | met |
 | VRLOW buffer: unity gain with Cdec + 4 pF, the specification's settling floor | at least 4.9 | 7.6882 | MHz | fast | 7.6882 | 10.815 | met |
-| VRHIGH buffer: DC loop gain as a follower (plan, DR3) | at least 56 | 62.409 | dB | fast | 62.409 | 64.501 | met |
+| VRHIGH buffer: DC loop gain as a follower (plan, DR3) | at least 56 | 63.598 | dB | fast | 63.598 | 65.709 | met |
 | VRMID buffer: DC loop gain as a follower (plan, DR3) | at least 56 | 66.239 | dB | fast | 66.239 | 70.399 | met |
 | VRLOW buffer: DC loop gain as a follower (plan, DR3) | at least 56 | 63.377 | dB | fast | 63.377 | 72.572 | met |
-| VRHIGH buffer: peak source current, OUT held, input error up to +100 mV (plan) | at least 200 | 60.768 | uA | fast | 60.768 | 116.66 | missed |
-| VRHIGH buffer: peak sink current, OUT held, input error down to -100 mV (plan) | at least 200 | 61.079 | uA | fast | 61.079 | 153.19 | missed |
+| VRHIGH buffer: peak source current, OUT held, input error up to +100 mV (plan) | at least 200 | 65.188 | uA | fast | 65.188 | 120.56 | missed |
+| VRHIGH buffer: peak sink current, OUT held, input error down to -100 mV (plan) | at least 200 | 65.698 | uA | fast | 65.698 | 166.23 | missed |
 | VRMID buffer: peak source current, OUT held, input error up to +100 mV (plan) | at least 200 | 72.101 | uA | slow | 72.101 | 83.813 | missed |
 | VRMID buffer: peak sink current, OUT held, input error down to -100 mV (plan) | at least 200 | 73.126 | uA | fast | 73.126 | 87.946 | missed |
 | VRLOW buffer: peak source current, OUT held, input error up to +100 mV (plan) | at least 200 | 83.271 | uA | fast | 83.271 | 133.62 | missed |
 | VRLOW buffer: peak sink current, OUT held, input error down to -100 mV (plan) | at least 200 | 81.138 | uA | fast | 81.138 | 142.47 | missed |
 | VRMID buffer: charge its input draws from the ladder tap after a DAC kick (plan, DR2) | at most 5 | 3.0387 | fC | slow | 2.3512 | 3.0387 | met |
 | VRLOW buffer: charge its input draws from the ladder tap after a DAC kick (plan, DR2) | at most 5 | 3.5353 | fC | slow | 2.9285 | 3.5353 | met |
-| VRHIGH buffer: supply rejection as a follower, worst from DC to 100 kHz (plan share) | at least 54 | 63.236 | dB | fast | 63.236 | 64.583 | met |
+| VRHIGH buffer: supply rejection as a follower, worst from DC to 100 kHz (plan share) | at least 54 | 64.416 | dB | fast | 64.416 | 65.793 | met |
 | VRMID buffer: supply rejection as a follower, worst from DC to 100 kHz (plan share) | at least 54 | 72.868 | dB | slow | 72.868 | 73.68 | met |
 | VRLOW buffer: supply rejection as a follower, worst from DC to 100 kHz (plan share) | at least 54 | 68.544 | dB | fast | 68.544 | 74.083 | met |
-| OTA: open-loop gain in its ladder loop (plan) | at least 70 | 68.939 | dB | fast | 68.939 | 73.305 | missed on the schematic |
-| OTA: systematic offset, V(MID) - V(VBG) without mismatch (plan) | at least -0.3, at most 0.3 | -0.019457 | mV | typ | -0.019457 | -0.017489 | met on the schematic |
-| OTA: phase margin in its ladder loop (plan) | at least 60 | 66.986 | deg | fast | 66.986 | 67.57 | met on the schematic |
-| OTA: its own supply current at typical (plan budget) | at most 30 | 35.009 | uA | typ | 35.009 | 35.009 | missed on the schematic |
+| OTA: open-loop gain in its ladder loop (plan) | at least 70 | 70.977 | dB | fast | 70.977 | 74.64 | met on the schematic |
+| OTA: systematic offset, V(MID) - V(VBG) without mismatch (plan) | at least -0.3, at most 0.3 | -0.073584 | mV | fast | -0.073584 | -0.053555 | met on the schematic |
+| OTA: phase margin in its ladder loop (plan) | at least 60 | 63.044 | deg | fast | 63.044 | 63.352 | met on the schematic |
+| OTA: its own supply current at typical (plan budget) | at most 30 | 28.401 | uA | typ | 28.401 | 28.401 | met on the schematic |
 | Ladder: sigma of the unit-pair ratio (A + B)/(C + D) (plan) | at most 0.1 | 0.049105 | % | typ, sigma of 30 samples | 0.049105 | 0.049105 | met |
 | Test mux: leakage into MID in normal mode (plan; 50 uV/nA on row 1) | at most 4 | 0.9471 | nA | fast | 0.0030749 | 0.9471 | met on the schematic |
 | Test mux: leakage into T06 in normal mode (plan; 12.5 uV/nA on row 2) | at most 8 | 0.9059 | nA | fast | 0.0064214 | 0.9059 | met on the schematic |
@@ -92,19 +97,45 @@ are the project's own, from the block benches.
 | Test mux: sense path resistance, pad rppd and T-switch (plan; row 4) | at most 1.5 | 1.0325 | kOhm | slow | 0.63518 | 1.0325 | met on the schematic |
 | Bias: supply current of its own master branch at typical (plan budget 15 uA) | at most 15 | 5.0381 | uA | typ | 5.0381 | 5.0381 | met on the schematic |
 
-The same run: each drawn cell's own configuration ends SIGNOFF PASS (DRC clean by the kit's deck, LVS
-matched, extracted, its block row met: phase margin of bufh 75.3, bufm 62.9, bufl 63.7 deg worst;
-ladder ratio sigma 0.049 %); `signoff/ketref_core.toml` ends SIGNOFF OPEN (DRC, LVS of 108 devices and
-19 ports, extraction and the planted layout fault passed; core_vdiff 399.75 to 399.86 mV; its two
-rule rows stand in `signoff/pending` as a tool limit, and `make rules` gives 0 and 0 in their place);
-`signoff/ketref.toml` ends SIGNOFF OPEN with 3 of 3 planted faults caught, so 4 of 4 with the core's.
-What is open: the model, the controller's flow and the datasheet (not built yet), and the plan
-figures and stretch rows in `signoff/pending`, each with its figure and reason. All ten crossings are
-in `doc/crossings.md` and 200 mismatch samples in `doc/mc.md`. The ladder foot's lead to the VSS pin
-(`make layout`): 0.598 Ohm, 9.6 uV at 16 uA with the kit's typical resistances (15.1 uV high-end),
-under DR15's 20 uV.
+The same run caught its 5 planted faults (bufl's bias starved, bufh's bias starved by half, an open
+sense path, a middle node shunted to VSS, a controller whose tap closes before the test path opens).
+On the same commit each drawn cell's own configuration (`signoff run signoff/ketref_bufh.toml` and
+the others) ends SIGNOFF PASS: DRC clean by the kit's deck, LVS matched, extracted, its block row met
+(phase margin with Cdec alone: bufh 72.3, bufm 62.9, bufl 63.7 deg worst; ladder ratio sigma 0.049 %);
+`signoff run signoff/ketref_core.toml` ends SIGNOFF OPEN: DRC, LVS and extraction of the core and its
+planted layout fault (the ladder's foot strapped to VSS) pass, core_vdiff is 399.73 to 399.88 mV, and
+its two rule rows stand in `signoff/pending` as a tool limit, with `make rules` giving 0 and 0 in
+their place. That makes 6 of 6 planted faults caught. All ten crossings are in `doc/crossings.md`
+and 200 mismatch samples at slow, fast and fast_low in `doc/mc.md` (both on 6845a32, whose netlists
+the release commit shares; no sample failed).
 
-The kick at typ (`make typ`, which wrote `doc/kick_typ.png`):
+## Release check
+
+`signoff run signoff/ketref.toml --release` (the run above) ends **SIGNOFF OPEN**, not PASS: it is
+not signed off. What stands in its way, each with its reason (`signoff/pending` holds them all):
+
+- The six rows of the buffers' peak source and sink current (bufh_source, bufh_sink, bufm_source,
+  bufm_sink, bufl_source, bufl_sink): 65 to 166 uA against the plan's 200 uA, worst 65.2 uA (bufh,
+  fast). They are the plan's figures, not the specification's; row 3, which they serve, is met at
+  every corner and crossing. Three recorded attempts (doc/attempts/buf-peak-1..3.md) show the trade in
+  the single-stage, load-compensated buffers: at fast the output current at 100 mV of input error is
+  gm_eff x 100 mV, and the gm_eff that gives 200 uA costs row 6's phase margin (46 to 48 deg in the
+  attempt that reached 198 uA). The rows carry `out_of_reach` with those records, which signoff
+  accepts at a release; they still keep the verdict at OPEN.
+
+Open beside it, outside this configuration's verdict:
+
+- `signoff/ketref_core.toml`: the rows lu_b and wide_metal can't run under signoff (it refuses a
+  command bench that reads no netlist: `tool:` in `signoff/pending`); `make rules` measures them on
+  the core's GDS in `make test` (0 and 0).
+- The noise stretch row: 76.6 uVrms at fast (65.3 at typ) against 60, after three recorded attempts
+  (doc/attempts/noise-stretch-1..3.md). A stretch row gates nothing.
+- The OTA's A0 at the crossing fast_low, 69.4 dB against the plan's 70 (the row ota_a0 is met at typ,
+  slow and fast); three recorded attempts.
+- The flow's DRC runs without the kit's chip-level density rules, which a 140 um die alone can't meet
+  and the chip's fill does (`flow-drc-density` in `signoff/pending`).
+
+The kick at typ (`make typ` on commit 97cab75, which wrote `doc/kick_typ.png`; the same figures as the release run's row 3 at typ):
 
 ![kick bench at typ](doc/kick_typ.png)
 
@@ -116,19 +147,26 @@ The kick at typ (`make typ`, which wrote `doc/kick_typ.png`):
 The project needs `signoff` (on PATH; `signoff help`), which loads the kit's models for each corner
 and judges every row of the specification. Its last line is the verdict, and only **SIGNOFF PASS**
 is signed off; SIGNOFF OPEN means that all that failed is on the pending list (`signoff/pending`,
-which `make test` prints). It also needs ngspice, KLayout, Magic and netgen with the IHP SG13G2 kit
-under `$PDK_ROOT`, Icarus Verilog, and Python 3 with NumPy, pytest, matplotlib and the klayout module
-(`.ci/run` installs the Python packages). Further targets:
+which `make test` prints). It also needs ngspice (with d_cosim), KLayout, Magic and netgen with the
+IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` (for
+`make flow`), and Python 3 with NumPy, pytest, matplotlib and the klayout module (`.ci/run` installs the
+Python packages and checks the rest). The make targets:
 
 | target | what it does |
 |---|---|
+| `make typ` | dc and kick benches of the whole circuit at typ; `doc/kick_typ.png` |
+| `make corners` | every whole-circuit bench at typ, slow and fast, nominal |
+| `make mc` | 200 fixed-seed mismatch samples of the dc bench at slow, fast and fast_low: `doc/mc.md` |
+| `make crossings` | every block bench and the dc, kick, pm, psrr and headroom benches at the ten crossings: `doc/crossings.md` |
 | `make layout` | draws ketref_bufh, ketref_bufm, ketref_bufl, ketref_ladder and ketref_core in KLayout from the kit's PCells into `build/layout/`; prints the ladder foot's drop (DR15) |
 | `make drc`, `make lvs`, `make pex` | that check of `signoff run` on each drawn cell and on the core |
 | `make rules` | the project's LU.b and wide-metal check of the core (`layout/rules.py`), which the kit's deck does not flag |
-| `make corners` | every whole-circuit bench at every corner, nominal |
-| `make crossings` | every block bench and the dc, kick, pm, psrr and headroom benches at the ten crossings: `doc/crossings.md` |
-| `make mc` | 200 fixed-seed mismatch samples of the dc bench at slow, fast and fast_low: `doc/mc.md` |
-| `make logic` | the controller's self-checking bench |
+| `make model` | the model bench at typ, slow and fast: the real-number model against the transistors (`settle_err_pct`) |
+| `make logic` | the controller's self-checking bench around the model, and its reset test (`failures = N`) |
+| `make flow` | the controller through the kit's stock ORFS flow (slow and fast libraries), OpenSTA at each library, the kit's KLayout DRC: `setup_slack_ns`, `hold_slack_ns`, `drc_violations` |
+| `make datasheet` | `doc/datasheet.md` and its curves from a named signoff run (`RUN=build/signoff/ketref` by default), running the curves' simulations itself |
+| `make test` | pytest, `make rules`, then `signoff run` of every configuration (prints `signoff/pending`) |
+| `make pytest`, `make signoff` | those two parts of `make test` alone |
 
 ## Files
 
@@ -136,10 +174,11 @@ under `$PDK_ROOT`, Icarus Verilog, and Python 3 with NumPy, pytest, matplotlib a
 |---|---|
 | `spice/` | one block a file: `ketref_bias`, `ketref_ota`, `ketref_ladder`, `ketref_bufh`, `ketref_bufm`, `ketref_bufl`, `ketref_tmux`; `ketref_core.spice` (the drawn core: the buffers and the ladder) and the top `ketref.spice`, which wires them with Cdec, Cu, Cf and the wire estimates (neither is a listed cell) |
 | `layout/` | `ketref_core.py` (the entry and the core), one script a drawn leaf, `draw.py` (the few shared primitives), `rules.py` (LU.b and wide-metal spacing) |
-| `rtl/ketref_ctrl.sv` | the test-mode controller: shift register, one-hot decode, break-before-make sequencer |
-| `tb/` | the controller's self-checking bench (`run_logic.sh` prints `failures = N`) and the sequence bench that feeds the atest bench |
-| `benches/` | plain ngspice decks of the whole circuit: `dc`, `kick`, `atest`, `psrr`, `pm`, `noise`, `headroom`; `blocks/`, one short deck a block (bias, ota, ladder, bufh, bufm, bufl, tmux, core), each printing its plan figures; `atest_ctrl.inc` is generated by `python3 tools/ctrl_pwl.py` from a run of the RTL |
-| `tools/` | the measurements in Python (`post.py` after each deck, `measure.py`, `waveform.py`), the kick plot, `crossings.py` and `mc.py` (which write `doc/crossings.md` and `doc/mc.md`) |
-| `tests/` | pytest cases of the measurements and of the rule check; `faults/` holds the planted faults that sign-off applies to a copy |
+| `rtl/` | `ketref_ctrl.sv`, the test-mode controller; `ketref_model.sv`, the real-number model |
+| `tb/` | the controller's self-checking bench, its reset test, `run_logic.sh` (prints `failures = N`) |
+| `flow/` | the controller's ORFS configuration, its SDC, `run.sh` (the flow, OpenSTA, the kit's DRC) and the report parser `figures.py` |
+| `benches/` | plain ngspice decks of the whole circuit: `dc`, `kick`, `atest` (the controller through d_cosim), `psrr`, `pm`, `noise`, `headroom`; `blocks/`, one short deck a block, each printing its plan figures; `model/`, the model bench's decks and its Icarus kick bench |
+| `tools/` | the measurements in Python (`post.py` after each deck, `measure.py`, `waveform.py`), the model bench (`model_bench.py`, `model_defaults.py`), `crossings.py`, `mc.py`, the datasheet and its plots |
+| `tests/` | pytest cases of the measurements, the model bench's measurement, the flow's report parsing and the rule check; `cases/` holds their inputs; `faults/` the planted faults that sign-off applies to a copy |
 | `signoff/` | `ketref.limits.toml` (locked copy of the specification's limits), `ketref.toml` (the whole circuit: rows, faults), `cells.toml`, `benches.toml`, `blocks.toml` (included lists), `ketref_crossings.toml` (the own-corner crossings), one configuration per drawn cell and `ketref_core.toml`, `corners.toml`, `pending` |
-| `doc/` | `design_review.rst` (the review table), `crossings.md`, `mc.md`, `notes/` (design failures, cause and fix), `attempts/` (recorded attempts at a missed figure), the PNGs |
+| `doc/` | `datasheet.md` (generated) and its curves, `design_review.rst` (the review table), `crossings.md`, `mc.md` (generated), `notes/` (design failures, cause and fix), `attempts/` (recorded attempts at a missed figure) |
