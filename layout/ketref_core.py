@@ -50,7 +50,7 @@ def kit_resistance():
     corner (hrhc)."""
     path = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", KIT_EXT)
     sets, cur = {}, None
-    for line in open(path):
+    for line in open(path, encoding="utf-8"):
         m = re.match(r"\s*variants\s+(.*)", line)
         if m:
             cur = "typ" if m.group(1).startswith("(),(lvs)") else ("high" if "hrhc" in m.group(1) else None)
