@@ -34,14 +34,15 @@ XCBC  VSS VBC VSS VSS sg13_lv_nmos w=20u l=20u ng=1        ; ~5 pF gate capacito
 * --- PMOS mirror, 5.6 uA each, W/L 15. L = 10u for the output resistance that
 *     sets the first stage's gain (the NMOS side is cascoded): l = 4u left A0 3.2 dB lower at
 *     fast_low. Its gate capacitance puts the
-*     mirror pole lower: PM 64 deg at fast_cold (block bench; the plan asks 60). Not cascoded: with
+*     mirror pole lower: PM 60.9 deg at fast_cold (block bench ota, make crossings on 6845a32; the plan
+*     asks 60). Not cascoded: with
 *     ~0.35 V of Vsg at ff, 95 C a mirror device and a PMOS cascode cannot both stay in saturation ---
 XMP3 G1  G1  VDD VDD sg13_lv_pmos w=50u l=10u ng=5 m=3
 XMP4 O1  G1  VDD VDD sg13_lv_pmos w=50u l=10u ng=5 m=3
 
 * --- second stage: six 5u/1u units, W/L 30 at 16 uA (the ladder's current at 0.8 V), near the
-*     mirror's density (W/L 15 at 5.6 uA), so O1 rests near G1; Vsd 0.28 V at 1.08 V, weak inversion. L = 1u, not the
-*     mirror's 4u: its gate area (30 um2, not 480) is most of O1's capacitance, which sets the pole
+*     mirror's density (W/L 15 at 5.6 uA), so O1 rests near G1; Vsd 0.28 V at 1.08 V, weak inversion. L = 1u, not 4u:
+*     its gate area (30 um2, not 480 at 4u) is most of O1's capacitance, which sets the pole
 *     pair of the cascode compensation; its offset and noise are divided by the first stage's gain ---
 XMP7 OUT O1  VDD VDD sg13_lv_pmos w=5u l=1u ng=1 m=6
 
