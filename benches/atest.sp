@@ -2,7 +2,8 @@
 .include spice/ketref.spice
 VDD vdd 0 {vdd}
 .include benches/inputs.inc
-XK vdd 0 vbg ibias vrhigh vrmid vrlow atest_f atest_s tap_en_h tap_en_m tap_en_l tst_en_h tst_en_m tst_en_l
+XK vdd 0 vbg ibias vrhigh vrmid vrlow atest_f atest_s vdd tap_en_h tap_en_m tap_en_l tst_en_h tst_en_m tst_en_l
++ tst_en_h tst_en_m tst_en_l
 + ketref
 
 * The tester's sequence: TCK 100 ns, TEN and TDI moved while TCK is low. For each selection H, M, L and

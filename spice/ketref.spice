@@ -3,18 +3,23 @@
 * the drawn core
 .include ketref_core.spice
 
-.subckt ketref VDD VSS VBG IBIAS VRHIGH VRMID VRLOW ATEST_F ATEST_S
-+ TAP_EN_H TAP_EN_M TAP_EN_L TST_EN_H TST_EN_M TST_EN_L
+.subckt ketref VDD VSS VBG IBIAS VRHIGH VRMID VRLOW ATEST_F ATEST_S EN
++ TAP_EN_H TAP_EN_M TAP_EN_L FRC_EN_H FRC_EN_M FRC_EN_L SNS_EN_H SNS_EN_M SNS_EN_L
 
-* bias: 5 uA from the bench into IBIAS, one 5 uA reference into each block's own diode
-Xbias VDD VSS IBIAS iota ibh ibm ibl ketref_bias
+* power-down: EN (high = on) buffered into en_i and enb_i, the bias filters' start-up boost bst after EN
+* rises, and the pull-downs of VOTA and the three references while EN is low
+Xpd VDD VSS EN en_i enb_i bst vota VRHIGH VRMID VRLOW ketref_pd
+
+* bias: 5 uA from the bench into IBIAS, one 5 uA reference into each block's own diode (the mux's
+* pad followers' too); every mirror off and IBIAS held at VSS while EN is low
+Xbias VDD VSS IBIAS iota ibh ibm ibl ibt en_i enb_i ketref_bias
 
 * Cf: 10 pF with the bench's 10 kOhm puts a 1.6 MHz pole on the bandgap's noise and holds the OTA's
 * input against its own kick-back
 XCf VBG VSS cap_cmim w=57.7u l=57.7u m=2
 
 * OTA, gain 2: INN takes the ladder's midpoint
-Xota VDD VSS VBG ota_inn vota iota ketref_ota
+Xota VDD VSS VBG ota_inn vota iota en_i enb_i bst ketref_ota
 VLOOP_O mid ota_inn 0
 
 * the drawn core (spice/ketref_core.spice): the three followers and the ladder, 4 x 12.5 kOhm; the
@@ -28,9 +33,10 @@ XCu2 t06 mid cap_cmim w=57.7u l=57.7u m=8
 XCu3 mid t02 cap_cmim w=57.7u l=57.7u m=8
 XCu4 t02 VSS cap_cmim w=57.7u l=57.7u m=8
 
-* test mux: tap switches, guarded T-switches to the pads, switch drivers, pad resistors and clamps
+* test mux: tap switches, guarded T-switches to the pads with their own force and sense enables,
+* switch drivers, the off middle nodes' followers, pad resistors and clamps
 Xtmux VDD VSS vota t06 mid inh inm inl VRHIGH VRMID VRLOW ATEST_F ATEST_S
-+ TAP_EN_H TAP_EN_M TAP_EN_L TST_EN_H TST_EN_M TST_EN_L ketref_tmux
++ TAP_EN_H TAP_EN_M TAP_EN_L FRC_EN_H FRC_EN_M FRC_EN_L SNS_EN_H SNS_EN_M SNS_EN_L ibt ketref_tmux
 
 * followers, each closed OUT -> INN here (a strap outside the core in the layout)
 VLOOP_H VRHIGH innh 0
@@ -66,4 +72,5 @@ CWibh ibh VSS 30f        ; wire estimate: bias to bufh's IB, 300 um
 CWibm ibm VSS 30f        ; wire estimate: bias to bufm's IB, 300 um
 CWibl ibl VSS 30f        ; wire estimate: bias to bufl's IB, 300 um
 CWiota iota VSS 10f      ; wire estimate: bias to the OTA's IB, 100 um
+CWibt ibt VSS 20f        ; wire estimate: bias to the mux's follower bias, 200 um
 .ends ketref

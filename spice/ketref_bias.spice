@@ -1,6 +1,6 @@
-* ketref_bias: one bench current in (IBIAS), four 5 uA references out (IOTA and IBL sink, IBH and IBM source).
+* ketref_bias: one bench current in (IBIAS), five 5 uA references out (IOTA and IBL sink, IBH, IBM and IBT source).
 
-.subckt ketref_bias VDD VSS IBIAS IOTA IBH IBM IBL
+.subckt ketref_bias VDD VSS IBIAS IOTA IBH IBM IBL IBT EN ENB
 * --- NMOS: W/L = 1/4 in strong inversion, so the diode rests at Vgs ~0.55 V (typ), in the
 *     middle of the IOTA/IBL port range, and Vdsat (0.24 V at slow) stays below the lowest
 *     port voltage at slow (1.08 - 0.7 = 0.38 V); W L = 36 um^2 for matching ---
@@ -15,4 +15,5 @@ XMN3 PM    IBIAS VSS VSS sg13_lv_nmos w=3u l=12u ng=1 m=1
 XMP0 PM    PM    VDD VDD sg13_lv_pmos w=16u l=8u ng=1 m=1
 XMP1 IBH   PM    VDD VDD sg13_lv_pmos w=16u l=8u ng=1 m=1
 XMP2 IBM   PM    VDD VDD sg13_lv_pmos w=16u l=8u ng=1 m=1
+XMP3 IBT   PM    VDD VDD sg13_lv_pmos w=16u l=8u ng=1 m=1      ; 5 uA into the mux's follower bias diode
 .ends ketref_bias

@@ -1,5 +1,5 @@
 * ketref_ota: two-stage OTA, PMOS input, folded-cascode first stage, PMOS second stage compensated through the cascode.
-.subckt ketref_ota VDD VSS INP INN OUT IB
+.subckt ketref_ota VDD VSS INP INN OUT IB EN ENB BST
 * --- PMOS bias units (bodies VDD) ---
 XMPB IB  IB  VDD VDD sg13_lv_pmos w=20u l=4u ng=2 m=2     ; IB diode, 2 units = 5 uA
 XMP5 TL  IB  VDD VDD sg13_lv_pmos w=20u l=4u ng=2 m=4     ; tail, 4 units = 10 uA; Vsd 0.23 V at 1.08 V, -40 C, 0.4 V in

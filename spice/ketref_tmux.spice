@@ -1,7 +1,9 @@
 * ketref_tmux: analog test mux: tap switches, guarded T-switches to ATEST_F and ATEST_S, switch drivers, pad clamps.
 
 .subckt ketref_tmux VDD VSS TAPH TAPM TAPL INH INM INL OUTH OUTM OUTL ATEST_F ATEST_S
-+ TAP_EN_H TAP_EN_M TAP_EN_L TST_EN_H TST_EN_M TST_EN_L
++ TAP_EN_H TAP_EN_M TAP_EN_L FRC_EN_H FRC_EN_M FRC_EN_L SNS_EN_H SNS_EN_M SNS_EN_L IBT
+* the followers' bias: ketref_bias sources 5 uA into this NMOS diode
+XMNT IBT IBT VSS VSS sg13_lv_nmos w=5u l=2u ng=1
 
 * ---- pads: first ESD stage at the pad, series rppd, then the lv switches as second stage ----
 * hv grounded-gate NMOS to VSS and gate-to-VDD PMOS to VDD; both off (Vgs = 0) in use, hv threshold
@@ -21,29 +23,31 @@ XRS ATEST_S ats VSS rppd w=8u l=9u b=0 m=1
 XTAPH TAPH INH taph_on taph_onb VDD VSS ketref_tmux_tg wn=5u wp=10u ngn=1 ngp=2
 * force T: no DC current, small gates (leakage, kick coupling); ~10 kOhm per gate at slow 0.62 V is
 * fine for a path that carries only leakage (V(INx) - V(ATEST_F) is microvolts)
-XFOH atf fmh tsth_on tsth_onb VDD VSS ketref_tmux_tg wn=2u wp=4u ngn=1 ngp=1
-XFIH fmh INH tsth_on tsth_onb VDD VSS ketref_tmux_tg wn=2u wp=4u ngn=1 ngp=1
+XFOH atf fmh frch_on frch_onb VDD VSS ketref_tmux_tg wn=2u wp=4u ngn=1 ngp=1
+XFIH fmh INH frch_on frch_onb VDD VSS ketref_tmux_tg wn=2u wp=4u ngn=1 ngp=1
 * force middle shunt to OUTH (not VSS, DR1): only holds leakage, minimum-ish TG
-XFSH fmh OUTH shh_on shh_onb VDD VSS ketref_tmux_tg wn=1u wp=2u ngn=1 ngp=1
+XFSH fmh OUTH fshh_on fshh_onb VDD VSS ketref_tmux_tg wn=1u wp=2u ngn=1 ngp=1
 * sense T: carries the tester current; two gates ~400 Ohm each at slow 0.62 V + ~330 Ohm rppd = 1.1 kOhm
 * <= 1.5 kOhm (row 4: 0.8 V / 10 MOhm x 1.5 kOhm = 0.12 mV)
-XSIH OUTH smh tsth_on tsth_onb VDD VSS ketref_tmux_tg wn=40u wp=80u ngn=4 ngp=8
-XSOH smh ats tsth_on tsth_onb VDD VSS ketref_tmux_tg wn=40u wp=80u ngn=4 ngp=8
+XSIH OUTH smh snsh_on snsh_onb VDD VSS ketref_tmux_tg wn=40u wp=80u ngn=4 ngp=8
+XSOH smh ats snsh_on snsh_onb VDD VSS ketref_tmux_tg wn=40u wp=80u ngn=4 ngp=8
 * sense middle shunt to OUTH: holds the middle at OUTH when the path is off
-XSSH smh OUTH shh_on shh_onb VDD VSS ketref_tmux_tg wn=1u wp=2u ngn=1 ngp=1
+XSSH smh OUTH sshh_on sshh_onb VDD VSS ketref_tmux_tg wn=1u wp=2u ngn=1 ngp=1
 XDTH TAP_EN_H taph_on taph_onb VDD VSS ketref_tmux_drvtap
-XDSH TST_EN_H tsth_on tsth_onb shh_on shh_onb VDD VSS ketref_tmux_drvtst
+XDFH FRC_EN_H frch_on frch_onb fshh_on fshh_onb VDD VSS ketref_tmux_drvtst
+XDSH SNS_EN_H snsh_on snsh_onb sshh_on sshh_onb VDD VSS ketref_tmux_drvtst
 
 * ---- buffer M (tap T06, 0.6 V): same sizes as H ----
 XTAPM TAPM INM tapm_on tapm_onb VDD VSS ketref_tmux_tg wn=5u wp=10u ngn=1 ngp=2
-XFOM atf fmm tstm_on tstm_onb VDD VSS ketref_tmux_tg wn=2u wp=4u ngn=1 ngp=1
-XFIM fmm INM tstm_on tstm_onb VDD VSS ketref_tmux_tg wn=2u wp=4u ngn=1 ngp=1
-XFSM fmm OUTM shm_on shm_onb VDD VSS ketref_tmux_tg wn=1u wp=2u ngn=1 ngp=1
-XSIM OUTM smm tstm_on tstm_onb VDD VSS ketref_tmux_tg wn=40u wp=80u ngn=4 ngp=8
-XSOM smm ats tstm_on tstm_onb VDD VSS ketref_tmux_tg wn=40u wp=80u ngn=4 ngp=8
-XSSM smm OUTM shm_on shm_onb VDD VSS ketref_tmux_tg wn=1u wp=2u ngn=1 ngp=1
+XFOM atf fmm frcm_on frcm_onb VDD VSS ketref_tmux_tg wn=2u wp=4u ngn=1 ngp=1
+XFIM fmm INM frcm_on frcm_onb VDD VSS ketref_tmux_tg wn=2u wp=4u ngn=1 ngp=1
+XFSM fmm OUTM fshm_on fshm_onb VDD VSS ketref_tmux_tg wn=1u wp=2u ngn=1 ngp=1
+XSIM OUTM smm snsm_on snsm_onb VDD VSS ketref_tmux_tg wn=40u wp=80u ngn=4 ngp=8
+XSOM smm ats snsm_on snsm_onb VDD VSS ketref_tmux_tg wn=40u wp=80u ngn=4 ngp=8
+XSSM smm OUTM sshm_on sshm_onb VDD VSS ketref_tmux_tg wn=1u wp=2u ngn=1 ngp=1
 XDTM TAP_EN_M tapm_on tapm_onb VDD VSS ketref_tmux_drvtap
-XDSM TST_EN_M tstm_on tstm_onb shm_on shm_onb VDD VSS ketref_tmux_drvtst
+XDFM FRC_EN_M frcm_on frcm_onb fshm_on fshm_onb VDD VSS ketref_tmux_drvtst
+XDSM SNS_EN_M snsm_on snsm_onb sshm_on sshm_onb VDD VSS ketref_tmux_drvtst
 
 * ---- buffer L (tap MID, 0.4 V): at 0.4 V the NMOS carries it ----
 * tap: NMOS only 1u x 1u. An on NMOS with its gate at VDD and its channel at 0.4 V tunnels ~0.6 nA/um^2
@@ -52,14 +56,15 @@ XDSM TST_EN_M tstm_on tstm_onb shm_on shm_onb VDD VSS ketref_tmux_drvtst
 * Ron 7 kOhm at slow 0.4 V is still ~3 ns with C(INL). PMOS kept at 10u for typ/fast (its gate
 * current at Vsg = 0.4 V is pA).
 XTAPL TAPL INL tapl_on tapl_onb VDD VSS ketref_tmux_tg wn=1u wp=10u ngn=1 ngp=2
-XFOL atf fml tstl_on tstl_onb VDD VSS ketref_tmux_tg wn=2u wp=4u ngn=1 ngp=1
-XFIL fml INL tstl_on tstl_onb VDD VSS ketref_tmux_tg wn=2u wp=4u ngn=1 ngp=1
-XFSL fml OUTL shl_on shl_onb VDD VSS ketref_tmux_tg wn=1u wp=2u ngn=1 ngp=1
-XSIL OUTL sml tstl_on tstl_onb VDD VSS ketref_tmux_tg wn=40u wp=80u ngn=4 ngp=8
-XSOL sml ats tstl_on tstl_onb VDD VSS ketref_tmux_tg wn=40u wp=80u ngn=4 ngp=8
-XSSL sml OUTL shl_on shl_onb VDD VSS ketref_tmux_tg wn=1u wp=2u ngn=1 ngp=1
+XFOL atf fml frcl_on frcl_onb VDD VSS ketref_tmux_tg wn=2u wp=4u ngn=1 ngp=1
+XFIL fml INL frcl_on frcl_onb VDD VSS ketref_tmux_tg wn=2u wp=4u ngn=1 ngp=1
+XFSL fml OUTL fshl_on fshl_onb VDD VSS ketref_tmux_tg wn=1u wp=2u ngn=1 ngp=1
+XSIL OUTL sml snsl_on snsl_onb VDD VSS ketref_tmux_tg wn=40u wp=80u ngn=4 ngp=8
+XSOL sml ats snsl_on snsl_onb VDD VSS ketref_tmux_tg wn=40u wp=80u ngn=4 ngp=8
+XSSL sml OUTL sshl_on sshl_onb VDD VSS ketref_tmux_tg wn=1u wp=2u ngn=1 ngp=1
 XDTL TAP_EN_L tapl_on tapl_onb VDD VSS ketref_tmux_drvtap
-XDSL TST_EN_L tstl_on tstl_onb shl_on shl_onb VDD VSS ketref_tmux_drvtst
+XDFL FRC_EN_L frcl_on frcl_onb fshl_on fshl_onb VDD VSS ketref_tmux_drvtst
+XDSL SNS_EN_L snsl_on snsl_onb sshl_on sshl_onb VDD VSS ketref_tmux_drvtst
 .ends ketref_tmux
 
 * Transmission gate A-B, on when G = VDD and GB = VSS. L = 1 um (DR8). NMOS body VSS, PMOS body VDD.

@@ -15,12 +15,14 @@ VEL en_l 0 DC {vdd}
 VSH st_h 0 DC 0
 VSM st_m 0 DC 0
 VSL st_l 0 DC 0
+* the followers' bias, as ketref_bias gives it
+IBT vdd ibt DC 5u
 * the pads: unbonded (1 GOhm) in normal mode, on the tester's ideal sources in test mode
 VATF atfs 0 DC 0
 RATF atfs atest_f 1e9
 VATS atss 0 DC 0
 RATS atss atest_s 1e9
-XDUT vdd 0 taph tapm tapl inh inm inl outh outm outl atest_f atest_s en_h en_m en_l st_h st_m st_l ketref_tmux
+XDUT vdd 0 taph tapm tapl inh inm inl outh outm outl atest_f atest_s en_h en_m en_l st_h st_m st_l st_h st_m st_l ibt ketref_tmux
 
 .control
 op

@@ -36,9 +36,11 @@ VEL en_l 0 DC {vdd}
 VSH st_h 0 DC 0
 VSM st_m 0 DC 0
 VSL st_l 0 DC 0
+* the followers' bias, as ketref_bias gives it
+IBT vdd ibt DC 5u
 VATF atest_f 0 DC 0.82
 RATS atest_s 0 1e7
-XMUX vdd 0 taph tapm tapl inh inm inl outh outm outl atest_f atest_s en_h en_m en_l st_h st_m st_l ketref_tmux
+XMUX vdd 0 taph tapm tapl inh inm inl outh outm outl atest_f atest_s en_h en_m en_l st_h st_m st_l st_h st_m st_l ibt ketref_tmux
 
 .control
 * capacitances at 1 MHz: C = Im(I) / (2 pi f), 1 V ac
