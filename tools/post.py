@@ -287,9 +287,19 @@ def post_tmux(d, args):
         emit(name, max(values))
 
 
+def post_pd(d, args):
+    """Power-down bench (benches/pd.sp): not built yet."""
+    raise WaveformError("the pd bench is not built yet")
+
+
+def post_pads(d, args):
+    """Pads bench (benches/pads.sp): not built yet."""
+    raise WaveformError("the pads bench is not built yet")
+
+
 def main(argv=None):
     p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    p.add_argument("bench", choices=["dc", "kick", "atest", "psrr", "pm", "noise", "buffer", "ota", "ladder", "bias", "tmux", "headroom"])
+    p.add_argument("bench", choices=["dc", "kick", "atest", "psrr", "pm", "noise", "buffer", "ota", "ladder", "bias", "tmux", "headroom", "pd", "pads"])
     p.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     p.add_argument("--seq", default="benches/atest_ctrl.inc", help="atest bench: the controller's sequence")
     args = p.parse_args(argv)
