@@ -9,7 +9,7 @@ CONFIG  := signoff/ketref.toml
 SIM     := signoff sim $(CONFIG)
 PYTHON  ?= python3
 CORNERS := typ slow fast
-BENCHES := dc kick atest psrr pm noise
+BENCHES := dc kick atest psrr pm noise pd pads
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 DRAWN   := ketref_ladder ketref_bufl ketref_bufm ketref_bufh ketref_core
 # every sign-off configuration with rows: the drawn cells and the core (kind analog), the whole circuit;

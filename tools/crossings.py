@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""make crossings: the block benches and dc, kick, pm, psrr, headroom at every crossing, into doc/crossings.md."""
+"""make crossings: the block benches, dc, kick, pm, psrr, headroom and the modes' benches at every crossing, into doc/crossings.md."""
 
 import argparse
 import re
@@ -22,7 +22,8 @@ CROSSINGS = [
     ("slow_bcs", OWN, "slow_bcs", [], "ss, 1.08 V, -40 C, bcs"),
     ("fast_wcs", OWN, "fast_wcs", [], "ff, 1.32 V, 95 C, wcs"),
 ]
-BENCHES = ["bias", "ota", "ladder", "bufh", "bufm", "bufl", "tmux", "dc", "kick", "pm", "psrr", "headroom"]
+BENCHES = ["bias", "ota", "ladder", "bufh", "bufm", "bufl", "tmux", "dc", "kick", "pm", "psrr", "headroom",
+           "pd", "pads", "atest"]
 SCHEMATIC_ONLY = {"headroom"}
 NO_SUPPLY = {"ladder"}          # passive: a crossing that moves only the supply is its locked corner
 # figure -> (least, greatest, source): the specification's rows and the plan's block figures
@@ -45,6 +46,10 @@ LIMITS = {
     "tmux.leak_mid_na": (None, 4, "plan"), "tmux.leak_t06_na": (None, 8, "plan"),
     "tmux.leak_on_na": (None, 30, "plan"), "tmux.ron_sense_kohm": (None, 1.5, "plan"),
     "headroom.min_headroom_v": (0, None, "plan: every tight device saturated"),
+    "pd.wake_us": (None, 10, "plan, power-down: wake-up"), "pd.overshoot_mv": (None, 50, "plan, power-down"),
+    "pads.move_uv": (None, 50, "plan, DR18: a pad held at a rail"),
+    "atest.read_err_mv": (None, 0.2, "row 4"), "atest.refread_err_mv": (None, 0.2, "plan, reference read"),
+    "atest.refread_dist_uv": (None, 50, "plan, reference read"),
 }
 
 

@@ -66,9 +66,11 @@ ketref (`spice/ketref.spice`, subcircuit `ketref`), ports in order:
 | VRMID | analog out | 0.6 V | reference to the SAR DAC, 20 pF on chip |
 | VRLOW | analog out | 0.4 V | reference to the SAR DAC, 20 pF on chip |
 | ATEST_F | analog in, test | 0.4 to 0.82 V | force pad: the tester's source reaches the selected buffer's input; unbonded in use |
-| ATEST_S | analog out, test | 0.4 to 0.8 V | sense pad: the selected buffer's output, read into 10 MOhm \\|\\| 100 pF |
-| TAP_EN_H, TAP_EN_M, TAP_EN_L | digital in | 0 / VDD | high: the ladder tap drives its buffer's input (normal mode); from ketref_ctrl |
-| TST_EN_H, TST_EN_M, TST_EN_L | digital in | 0 / VDD | high: that buffer's force and sense paths conduct (test mode); from ketref_ctrl |
+| ATEST_S | analog out, test | 0.4 to 0.8 V | sense pad: the selected buffer's output, or the selected reference, read into 10 MOhm \\|\\| 100 pF |
+| EN | digital in | 0 / VDD | high: on; low: power-down (every block's current off, VOTA and the references pulled to VSS) |
+| TAP_EN_H, TAP_EN_M, TAP_EN_L | digital in | 0 / VDD | high: the ladder tap drives its buffer's input (normal mode, reference read); from ketref_ctrl |
+| FRC_EN_H, FRC_EN_M, FRC_EN_L | digital in | 0 / VDD | high: ATEST_F reaches that buffer's input (offset test); from ketref_ctrl |
+| SNS_EN_H, SNS_EN_M, SNS_EN_L | digital in | 0 / VDD | high: that buffer's output reaches ATEST_S (offset test, reference read); from ketref_ctrl |
 
 ketref_ctrl (`rtl/ketref_ctrl.sv`), the test-mode controller, beside it:
 
@@ -77,37 +79,62 @@ ketref_ctrl (`rtl/ketref_ctrl.sv`), the test-mode controller, beside it:
 | RST_N | digital in | 0 / VDD | asynchronous reset, low active (the chip's power-on reset): normal mode |
 | TEN | digital in | 0 / VDD | high: TDI shifts in; the first TCK edge with TEN low applies the word |
 | TCK | digital in | 0 / VDD | test clock, rising edges |
-| TDI | digital in | 0 / VDD | the select word, 3 bits, MSB first {H, M, L} |
+| TDI | digital in | 0 / VDD | the select word, 4 bits, MSB first {R, H, M, L} |
 | TAP_EN[2:0] | digital out | 0 / VDD | to TAP_EN_H, _M, _L (bit 2 = H); 111 after reset |
-| TST_EN[2:0] | digital out | 0 / VDD | to TST_EN_H, _M, _L (bit 2 = H); 000 after reset |
+| FRC_EN[2:0] | digital out | 0 / VDD | to FRC_EN_H, _M, _L (bit 2 = H); 000 after reset |
+| SNS_EN[2:0] | digital out | 0 / VDD | to SNS_EN_H, _M, _L (bit 2 = H); 000 after reset |
 """
 
 TEST_PORT = """\
 After RST_N, ketref is in normal mode: every ladder tap drives its buffer (TAP_EN = 111) and every
-test path is open (TST_EN = 000). To read one buffer's offset:
+test path is open (FRC_EN = SNS_EN = 000). The test port has two uses, chosen by the word's first bit R:
+the offset test (R = 0) reads a buffer's offset, the reference read (R = 1) reads a reference itself.
 
-1. Hold TEN high and shift the select word into TDI on TCK's rising edges, MSB first, {H, M, L}:
-   100 selects the VRHIGH buffer, 010 VRMID's, 001 VRLOW's. A word with not exactly one bit set, or
-   fewer than three bits shifted, selects none; if more than three are shifted the last three count.
+1. Hold TEN high and shift the select word into TDI on TCK's rising edges, MSB first, {R, H, M, L}:
+   R, then one bit each for the VRHIGH, VRMID and VRLOW buffers (0100 tests the VRHIGH buffer's offset,
+   1100 reads VRHIGH itself; likewise x010 for VRMID and x001 for VRLOW). A word with not exactly one of
+   H, M, L set, or fewer than four bits shifted, selects none; if more than four are shifted the last
+   four count.
 2. Drop TEN. The first TCK edge with TEN low applies the word and changes no output; the next edges
-   step break-before-make, one step an edge: (1) every TST_EN low, (2) TAP_EN = 111 with the chosen
-   tap opened, (3) the chosen TST_EN high. Give four TCK cycles with TEN low after each word. Leaving
-   test mode (a word that selects none, or RST_N) runs the same steps the other way. Every state in
-   between is safe, so a sequence cut short by TEN or RST_N leaves no two paths conducting together.
-   The switch drivers also turn a path off within a gate delay and on only after a ~5 ns RC delay.
-3. Force ATEST_F to the chosen buffer's tap voltage + 20 mV (0.82, 0.62 or 0.42 V) from a low-
-   impedance source: the buffer's input follows it through two series transmission gates. The +20 mV
-   makes a force path that does not conduct show: the bench requires |V(INx) - V(ATEST_F)| < 0.05 mV.
-4. Read ATEST_S with a high-impedance meter (the specification's tester is 10 MOhm || 100 pF) after
-   it settles (the bench's hold window is a few us). The read offset is V(ATEST_S) - V(ATEST_F); it
-   matches the buffer's own offset V(OUTx) - V(INx) within 0.2 mV (row 4). The error is the sense
+   step break-before-make, one step an edge: (1) every FRC_EN and SNS_EN low, (2) TAP_EN set: the
+   chosen tap opened in the offset test, every tap closed in the reference read and for none, (3) the
+   chosen enables high: FRC_EN and SNS_EN in the offset test, SNS_EN alone in the reference read. Give
+   four TCK cycles with TEN low after each word. Leaving (a word that selects none, or RST_N) runs the
+   same steps the other way. Every state in between is safe, so a sequence cut short by TEN or RST_N
+   leaves no two paths conducting together. The switch drivers also turn a path off within a gate
+   delay and on only after a ~5 ns RC delay.
+3. Offset test: force ATEST_F to the chosen buffer's tap voltage + 20 mV (0.82, 0.62 or 0.42 V) from a
+   low-impedance source: the buffer's input follows it through two series transmission gates. The
+   +20 mV makes a force path that does not conduct show: the bench requires |V(INx) - V(ATEST_F)| <
+   0.05 mV. Read ATEST_S with a high-impedance meter (the specification's tester is 10 MOhm || 100 pF)
+   after it settles (the bench's hold window is a few us). The read offset is V(ATEST_S) - V(ATEST_F);
+   it matches the buffer's own offset V(OUTx) - V(INx) within 0.2 mV (row 4). The error is the sense
    path's resistance (pad rppd and two gates, <= 1.5 kOhm at slow) times the tester's current
    (0.8 V / 10 MOhm = 80 nA: 0.12 mV), plus what the off branches and the clamps leak into the on
    path (<= 30 nA at fast).
+4. Reference read: the tap stays closed, so the buffer keeps following its ladder tap and its output
+   is the reference itself; ATEST_S carries it through the same sense path, with the same error
+   (rows "Reference read: ..." in the results). The tester's current comes out of the reference: it
+   moves the reference by that current times the follower's DC output resistance (about 1/gm_eff,
+   ~1 kOhm), which the row "Reference read: the reference's move" shows. ATEST_F is not connected in
+   the read. To trim, a tester reads VRHIGH and VRLOW in turn (words 1100 and 1001) and takes the
+   difference.
 
-While a buffer is in test, its reference carries the forced voltage plus its offset, so the SAR must
-not convert. The other two references keep working. ATEST_F and ATEST_S are unbonded in the product's
-use; their clamps and the off switches hold them.
+While a buffer is in the offset test, its reference carries the forced voltage plus its offset, so the
+SAR must not convert. In the reference read every reference keeps working. In normal mode ATEST_F and
+ATEST_S may be left unbonded or held anywhere from VSS to VDD by a tester channel (about 100 Ohm): the
+off sense and force paths' middle nodes are held by small followers of their own reference, so the
+pad's leakage is not drawn from the reference (DR18; the row "Pads held at a rail" in the results).
+
+### Power-down
+
+EN low turns every block's current off: IBIAS is held at VSS by an NMOS switch (the chip's bias
+current sinks there), each bias diode's gate is pulled to its off rail, VOTA and the three references
+are pulled to VSS, and the OTA's second-stage gate is held at VDD (DR16). When EN rises, a start-up
+boost charges the bias filters for about a microsecond, and each reference comes back to within 0.2 mV
+of its settled value without overshoot. The rows "Power-down: ..." in the results give the supply
+current with EN low, the wake-up time and the overshoot at each corner; POWER_DOWN_FIGURES below adds
+what the pd bench printed at every corner of the run.
 """
 
 DESIGN = """\
