@@ -14,7 +14,7 @@ set_input_delay -min 40.0 -clock TCK $in_ports
 set_input_transition 2.0 [concat $in_ports [get_ports TCK]]
 
 # the outputs drive the mux's switch drivers (a few fF of gate, 100 um of wire); settled within half a period
-set out_ports [get_ports {TAP_EN[*] TST_EN[*]}]
+set out_ports [get_ports {TAP_EN[*] FRC_EN[*] SNS_EN[*]}]
 set_load 0.02 $out_ports
 set_output_delay -max 50.0 -clock TCK $out_ports
 set_output_delay -min 0.0 -clock TCK $out_ports

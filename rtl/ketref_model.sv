@@ -1,4 +1,5 @@
-// ketref real-number model: OTA and ladder, three class-AB followers on their Cdec, the test mux (Icarus 13, -g2012).
+// ketref real-number model: OTA and ladder, three class-AB followers on their Cdec, the test mux, power-down
+// (Icarus 13, -g2012).
 `timescale 1ns / 1ps
 
 module ketref_model #(
@@ -75,6 +76,12 @@ module ketref_model #(
   // below these the bias and the followers are off
   parameter real VDD_MIN   = 0.9,
   parameter real IBIAS_MIN = 1.0e-6,
+  // power-down (EN low): ketref's own supply current (A), and the wake-up time (s) from EN rising until
+  // every reference is within 0.2 mV (row 3's band) of its settled value. Defaults: the plan's bounds at
+  // typ (1 uA, 10 us), until the power-down bench (benches/pd.sp) gives its idle current with EN low and
+  // its wake_us at typ; the model bench will then take both from that bench at each corner
+  parameter real IDD_PD    = 1.0e-6,
+  parameter real T_WAKE    = 10.0e-6,
   // the tables, one row a point of the 12.5 mV grid from -100 to +100 mV: e (V); I(e) of H, M, L (A,
   // sourced out of OUT positive, OUT held, from the buffer block benches); PA(e) of H, M, L; PB(e) of H,
   // M, L (rad/s); X(e) of H, M, L (A); PX(e) of H, M, L (rad/s); "" keeps the typ tables below
@@ -85,7 +92,10 @@ module ketref_model #(
   output real  VRHIGH, VRMID, VRLOW,
   input  real  ATEST_F,         // the voltage the tester forces
   output real  ATEST_S,         // the voltage the tester reads, into its own load
-  input  logic TAP_EN_H, TAP_EN_M, TAP_EN_L, TST_EN_H, TST_EN_M, TST_EN_L);
+  input  logic EN,              // high = on; low = power-down: VOTA and the references at VSS
+  input  logic TAP_EN_H, TAP_EN_M, TAP_EN_L,   // tap switches (high = closed)
+  input  logic FRC_EN_H, FRC_EN_M, FRC_EN_L,   // force paths ATEST_F -> INx
+  input  logic SNS_EN_H, SNS_EN_M, SNS_EN_L);  // sense paths OUTx -> ATEST_S
 
   localparam int NPT = 17;            // -100 mV to +100 mV in 12.5 mV steps
   localparam real DV_STEP = 12.5e-3;  // V
@@ -105,8 +115,10 @@ module ketref_model #(
   real r_tap [0:2], r_src [0:2], r_force [0:2], r_sense [0:2];
   real i_out [0:2];                    // each follower's output current (A)
   real idd;                            // supply current (A), for reading
-  logic powered, known;
-  logic [2:0] tap_en, tst_en;
+  real t_en;                           // time since EN rose (s); 0 while EN is low
+  real wake;                           // VOTA's share of its settled value after EN rose, 0 to 1
+  logic powered, known, pd;
+  logic [2:0] tap_en, frc_en, sns_en;
   bit started = 0;
   real nan;                            // what an unknown switch control makes of the outputs
 
@@ -242,23 +254,33 @@ module ketref_model #(
     // the taps' own source resistance: the OTA holds VOTA and, through its loop, MID; T06 sits between
     r_src = '{0.0, RU / 2.0, 0.0};
     dv_vota = 0.0;
+    t_en = 1.0;   // s: a model that starts with EN high starts settled (EN rose long ago)
     load_tables();
     forever #(DT * 1e9) step();
   end
 
   // one time step of every equation
   task step;
-    real g_tap, g_force, g_sum, gs_sum, gsv_sum, v_inf, tau, i_sense, scale, e, i_h;
+    real g_tap, g_force, g_sum, gs_sum, gsv_sum, v_inf, tau, i_sense, scale, e, i_h, tau_wake;
     real dz [0:3];
     tap_en = {TAP_EN_H, TAP_EN_M, TAP_EN_L};
-    tst_en = {TST_EN_H, TST_EN_M, TST_EN_L};
-    known = !(^{tap_en, tst_en} === 1'bx);
-    powered = (VDD - VSS >= VDD_MIN) && (IBIAS >= IBIAS_MIN);
+    frc_en = {FRC_EN_H, FRC_EN_M, FRC_EN_L};
+    sns_en = {SNS_EN_H, SNS_EN_M, SNS_EN_L};
+    known = !(^{EN, tap_en, frc_en, sns_en} === 1'bx);
+    pd = (EN !== 1'b1);                 // power-down: every block off, VOTA and the references pulled to VSS
+    powered = (VDD - VSS >= VDD_MIN) && (IBIAS >= IBIAS_MIN) && !pd;
     scale = powered ? IBIAS / IBIAS_NOM : 0.0;
+    // wake-up: VOTA = wake x its settled value, wake = 1 - exp(-t_en / tau_wake), with tau_wake such that
+    // 0.8 V comes within 0.2 mV at T_WAKE: tau_wake = T_WAKE / ln(0.8 V / 0.2 mV); the followers track it
+    t_en = powered ? t_en + DT : 0.0;
+    tau_wake = T_WAKE / $ln(0.8 / 0.2e-3);
+    wake = 1.0 - $exp(-t_en / tau_wake);
     // OTA and ladder at rest, and VOTA's move under the current VRHIGH's input returns through its tap
     // switch, through VOTA's impedance (controllable canonical form in u = s Z_T)
-    vota = powered ? VSS + A0_OTA * (VBG - VSS + VOS_OTA) / (1.0 + A0_OTA * BETA) : VSS;
-    if (started) begin
+    vota = powered ? VSS + wake * A0_OTA * (VBG - VSS + VOS_OTA) / (1.0 + A0_OTA * BETA) : VSS;
+    if (pd) begin
+      zx = '{0.0, 0.0, 0.0, 0.0};  dv_vota = 0.0;
+    end else if (started) begin
       i_h = TAP_EN_H === 1'b1 ? (v_in[0] - vota - dv_vota) / r_tap[0] : 0.0;
       dz = '{zx[1], zx[2], zx[3], i_h - Z_A0 * zx[0] - Z_A1 * zx[1] - Z_A2 * zx[2] - Z_A3 * zx[3]};
       for (int j = 0; j < 4; j = j + 1) zx[j] = zx[j] + DT / Z_T * dz[j];
@@ -267,10 +289,11 @@ module ketref_model #(
     vota = vota + dv_vota;
     v_tap = '{vota, VSS + K06 * (vota - dv_vota - VSS), VSS + BETA * (vota - dv_vota - VSS)};
     // the first step starts at rest: each reference on its tap plus its offset, the sense node at VSS
+    // (powered: settled, as if EN had risen long ago; in power-down: everything at VSS)
     if (!started) begin
       for (int k = 0; k < 3; k = k + 1) begin
         v_in[k] = v_tap[k];  i_x[k] = 0.0;  i_a[k] = 0.0;  i_b[k] = 0.0;  i_out[k] = 0.0;  i_net[k] = 0.0;  shared[k] = 0;
-        v_c[k] = v_tap[k] + vos[k];  v_out[k] = v_c[k];  v_out_last[k] = v_out[k];
+        v_c[k] = v_tap[k] + (powered ? vos[k] : 0.0);  v_out[k] = v_c[k];  v_out_last[k] = v_out[k];
       end
       v_s = VSS;
       zx = '{0.0, 0.0, 0.0, 0.0};  dv_vota = 0.0;
@@ -285,7 +308,7 @@ module ketref_model #(
         v_in[k] = v_in[k] + c_cpl[k] / (c_in[k] + c_cpl[k]) * (v_out[k] - v_out_last[k]);
         v_out_last[k] = v_out[k];
         g_tap = tap_en[2-k] ? 1.0 / (r_tap[k] + r_src[k]) : 0.0;
-        g_force = tst_en[2-k] ? 1.0 / r_force[k] : 0.0;
+        g_force = frc_en[2-k] ? 1.0 / r_force[k] : 0.0;
         g_sum = g_tap + g_force;
         if (g_sum > 0.0) begin
           v_inf = (g_tap * v_tap[k] + g_force * ATEST_F) / g_sum;
@@ -302,14 +325,21 @@ module ketref_model #(
                  * ((powered ? lookup(0, k, e) + lookup(3, k, e) : 0.0) - i_x[k] - i_a[k]);
         i_b[k] = i_b[k] + DT * pole_at(2, k, i_b[k]) * (i_a[k] - i_b[k]);
         i_out[k] = i_b[k];
-        i_sense = tst_en[2-k] ? (v_out[k] - v_s) / r_sense[k] : 0.0;
-        if (!shared[k]) begin
+        // the sense path (offset test and reference read alike): OUT feeds the tester's R || C through
+        // R_SENSE; at DC the follower sources that current at the input error where its curve gives it,
+        // so the reference drops by about i / (dI/de at rest), its output resistance
+        i_sense = sns_en[2-k] ? (v_out[k] - v_s) / r_sense[k] : 0.0;
+        if (pd) begin
+          // power-down: the follower is off and its pull-down holds OUT and Cdec at VSS
+          i_x[k] = 0.0;  i_a[k] = 0.0;  i_b[k] = 0.0;  i_out[k] = 0.0;
+          v_c[k] = VSS;  v_out[k] = VSS;
+        end else if (!shared[k]) begin
           v_c[k] = v_c[k] + DT * i_net[k] / cdec[k];
           v_out[k] = v_c[k] + rdec[k] * (i_out[k] - i_sense);
         end
         i_net[k] = i_out[k] - i_sense;
         shared[k] = 0;
-        if (tst_en[2-k]) begin
+        if (sns_en[2-k]) begin
           gs_sum = gs_sum + 1.0 / r_sense[k];  gsv_sum = gsv_sum + v_out[k] / r_sense[k];
         end
       end
@@ -317,7 +347,7 @@ module ketref_model #(
       v_inf = gsv_sum / gs_sum;  tau = C_TESTER / gs_sum;
       v_s = v_inf + (v_s - v_inf) * $exp(-DT / tau);
     end
-    idd = scale * (IQ_BIAS + IQ_OTA + IQ_H + IQ_M + IQ_L) + (powered ? (vota - VSS) / (4.0 * RU) : 0.0);
+    idd = pd ? IDD_PD : scale * (IQ_BIAS + IQ_OTA + IQ_H + IQ_M + IQ_L) + (powered ? (vota - VSS) / (4.0 * RU) : 0.0);
     VRHIGH = known ? v_out[0] : nan;
     VRMID = known ? v_out[1] : nan;
     VRLOW = known ? v_out[2] : nan;

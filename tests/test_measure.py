@@ -242,3 +242,218 @@ def test_sequence_params_are_read_with_their_suffixes(tmp_path):
     inc.write_text(".param t_h_start=8x00n\n")
     with pytest.raises(WaveformError):
         post.inc_params(inc)
+
+
+
+PAD_T0, PAD_TW = 16e-6, 2e-6
+PAD_MOVES = {"f_vss": (1.0, 0.5, 0.2), "f_vdd": (0.0, 0.0, 0.0), "s_vss": (-30.0, -40.0, 12.0), "s_vdd": (2.0, 1.0, 1.0)}
+PAD_IPAD = {"f_vss": 0.07e-6, "f_vdd": -0.003e-6, "s_vss": 2.6e-6, "s_vdd": -0.05e-6}
+
+
+def in_window(t, k):
+    """Window k of the pads bench, whose switches move 1 ns after each boundary, as the deck's."""
+    return (t > PAD_T0 + k * PAD_TW + 1e-9) & (t <= PAD_T0 + (k + 1) * PAD_TW + 1e-9)
+
+
+def pads_run(moves=PAD_MOVES, drift=2.0, base=(-100.0, -50.0, 20.0)):
+    """A pads bench's waveform: each reference at nominal + base (uV), drifting by drift uV/us, stepping
+    by each case's moves (uV) in its window; the pad's current in its case's window."""
+    t = np.arange(0, PAD_T0 + 9 * PAD_TW + 1e-9, 20e-9)
+    v = {"time": t}
+    for j, r in enumerate(measure.REFS):
+        y = measure.NOMINAL[r] + (base[j] + drift * t * 1e6) * 1e-6
+        for k, case in enumerate(measure.PAD_WINDOWS):
+            if case != "base":
+                y = y + np.where(in_window(t, k), moves[case][j] * 1e-6, 0)
+        v[r] = y
+    v["ipf"], v["ips"] = np.zeros_like(t), np.zeros_like(t)
+    for k, case in enumerate(measure.PAD_WINDOWS):
+        if case != "base":
+            on = in_window(t, k)
+            v["ipf" if case[0] == "f" else "ips"][on] = PAD_IPAD[case]
+    v["i_vdd"] = np.full_like(t, 250e-6)
+    return v
+
+
+def test_pads_known_moves_under_a_drift(tmp_path):
+    """The worst |move| covers each reference and VRHIGH - VRLOW (here s_vss: -30 - 12 = -42 uV); a
+    linear drift of the whole run cancels against the base windows either side."""
+    v = pads_run()
+    fig = measure.pads_figures(v["time"], v, PAD_T0, PAD_TW)
+    assert fig["move_uv"] == pytest.approx(42.0, abs=0.05)
+    assert fig["rows"]["s_vss"]["vdiff"] == pytest.approx(-42.0, abs=1e-3)
+    assert fig["rows"]["f_vss"]["vrmid"] == pytest.approx(0.5, abs=0.05)
+    assert fig["ipad_ua"] == pytest.approx(2.6)
+    # and through the post, from the files of a run
+    names = ["time", "vrhigh", "vrmid", "vrlow", "ipf", "ips", "i_vdd"]
+    write_wav(tmp_path / "pads.wav", names, [v[n] for n in names])
+    (tmp_path / "run.sp").write_text("* run\n.param vdd=1.2\n.param t0=16u tw=2u\n")
+    assert post.main(["pads", "--dir", str(tmp_path)]) == 0
+
+
+def test_pads_garbled_or_unsettled_run_fails(tmp_path):
+    # a reference that still moves in a window (20 uV/us: 20 uV peak-to-peak in its last 1 us) gives no figure
+    v = pads_run(drift=25.0)
+    with pytest.raises(WaveformError, match="not settled"):
+        measure.pads_figures(v["time"], v, PAD_T0, PAD_TW)
+    # a run that stops before the last base window gives no figure
+    v = pads_run()
+    cut = v["time"] < PAD_T0 + 8.5 * PAD_TW
+    with pytest.raises(WaveformError, match="outside the waveform"):
+        measure.pads_figures(v["time"][cut], {k: x[cut] for k, x in v.items()}, PAD_T0, PAD_TW)
+    # a dead baseline (VRLOW at 0.35 V) gives no figure
+    v = pads_run(base=(0.0, 0.0, -50e3))
+    with pytest.raises(WaveformError, match="baseline off"):
+        measure.pads_figures(v["time"], v, PAD_T0, PAD_TW)
+    # a garbled waveform file, and a deck without its windows' line, fail the post
+    names = ["time", "vrhigh", "vrmid", "vrlow", "ipf", "ips", "i_vdd"]
+    v = pads_run()
+    write_wav(tmp_path / "pads.wav", names, [v[n] for n in names])
+    (tmp_path / "run.sp").write_text("* run\n.param vdd=1.2\n")
+    assert post.main(["pads", "--dir", str(tmp_path)]) == 1
+    (tmp_path / "run.sp").write_text(".param t0=16u tw=2u\n")
+    text = (tmp_path / "pads.wav").read_text().splitlines()
+    text[1500] = text[1500].replace("e", "x", 1)
+    (tmp_path / "pads.wav").write_text("\n".join(text) + "\n")
+    assert post.main(["pads", "--dir", str(tmp_path)]) == 1
+
+
+# ---- power-down bench (measure.wake_figures, post.post_pd) ----
+
+WAKE_TAU, BUMP_MV, BUMP_AT, BUMP_W = 0.2e-6, 30.0, 2e-6, 0.1e-6
+FINAL = {"vrhigh": 0.8, "vrmid": 0.6, "vrlow": 0.4}
+
+
+def wake_wave(t, t_rise, final=FINAL, bump_mv=BUMP_MV):
+    """Each reference rises from 0 at t_rise with time constant WAKE_TAU, plus a Gaussian bump of
+    bump_mv at BUMP_AT after t_rise: overshoot bump_mv, wake where the bump falls below 0.2 mV."""
+    x = np.clip(t - t_rise, 0, None)
+    bump = bump_mv * 1e-3 * np.exp(-(((x - BUMP_AT) / BUMP_W) ** 2)) * (t > t_rise)
+    return {r: final[r] * (1 - np.exp(-x / WAKE_TAU)) + bump for r in final}
+
+
+def test_wake_known_waveform():
+    t = np.arange(0, 12e-6, 1e-9)
+    v = wake_wave(t, 1e-6)
+    fig = measure.wake_figures(t, v, 1e-6, t[-1])
+    # the bump is the last to leave the band: (x - BUMP_AT)^2 = BUMP_W^2 ln(BUMP_MV / 0.2)
+    expect = BUMP_AT + BUMP_W * np.sqrt(np.log(BUMP_MV / 0.2))
+    assert fig["wake_s"] == pytest.approx(expect, abs=2e-9)
+    assert fig["overshoot_v"] * 1e3 == pytest.approx(BUMP_MV, abs=0.05)
+    assert fig["settled"]["vrmid"] == pytest.approx(0.6, abs=1e-6)
+
+
+def test_wake_unsettled_or_cut_waveform_gives_no_figure():
+    t = np.arange(0, 12e-6, 1e-9)
+    v = wake_wave(t, 1e-6)
+    # VRLOW still creeping 0.2 mV/us at the end of the run: not settled
+    drifting = dict(v, vrlow=v["vrlow"] + 200.0 * np.clip(t - 1e-6, 0, None))
+    with pytest.raises(WaveformError, match="not settled"):
+        measure.wake_figures(t, drifting, 1e-6, t[-1])
+    # a window past the waveform's end
+    with pytest.raises(WaveformError, match="outside the waveform"):
+        measure.wake_figures(t, v, 1e-6, 13e-6)
+    # a reference that never moved (no wake to measure)
+    flat = dict(v, vrmid=np.full_like(t, 0.6))
+    with pytest.raises(WaveformError, match="never left"):
+        measure.wake_figures(t, flat, 1e-6, t[-1])
+
+
+PD_NAMES = ["time", "vrhigh", "vrmid", "vrlow", "vota", "en", "o1", "bst", "idd"]
+
+
+def pd_run(o1_start, vdd=1.2, t_on=4e-6, t_off=14e-6, t_on2=15e-6, t_end=25e-6):
+    t = np.arange(0, t_end, 5e-9)
+    en = np.where((t >= t_on) & (t < t_off) | (t >= t_on2), vdd, 0.0)
+    # each wake from 0: wake 1 from t_on, wake 2 from t_on2; EN low pulls every reference to 0
+    w1, w2 = wake_wave(t, t_on), wake_wave(t, t_on2)
+    v = {r: np.where(t < t_off, w1[r], w2[r]) for r in FINAL}
+    v["vota"] = v["vrhigh"]
+    v["en"] = en
+    v["o1"] = np.where(t < 0.5e-6, o1_start, vdd)
+    v["bst"] = np.zeros_like(t)
+    v["idd"] = np.where(en > 0, 240e-6, 0.12e-6)
+    v["time"] = t
+    return v
+
+
+def test_pd_post_known_runs_and_garbled_run(tmp_path, capsys):
+    for name, start in (("vss", 0.0), ("vdd", 1.2)):
+        v = pd_run(start)
+        write_wav(tmp_path / f"pd_o1_{name}.wav", PD_NAMES, [v[n] for n in PD_NAMES])
+    assert post.main(["pd", "--dir", str(tmp_path)]) == 0
+    figs = dict(ln.split(" = ") for ln in capsys.readouterr().out.splitlines() if not ln.startswith("#"))
+    assert float(figs["idd_off_ua"]) == pytest.approx(0.12)
+    assert float(figs["overshoot_mv"]) == pytest.approx(BUMP_MV, abs=0.05)
+    assert float(figs["wake_us"]) == pytest.approx((BUMP_AT + BUMP_W * np.sqrt(np.log(BUMP_MV / 0.2))) * 1e6, abs=0.01)
+    # O1 that did not start at its rail fails the run
+    v = pd_run(1.2)
+    write_wav(tmp_path / "pd_o1_vss.wav", PD_NAMES, [v[n] for n in PD_NAMES])
+    assert post.main(["pd", "--dir", str(tmp_path)]) == 1
+    # a garbled line fails the run
+    v = pd_run(0.0)
+    write_wav(tmp_path / "pd_o1_vss.wav", PD_NAMES, [v[n] for n in PD_NAMES])
+    text = (tmp_path / "pd_o1_vss.wav").read_text().splitlines()
+    text[2000] = text[2000].replace("e", "x", 1)
+    (tmp_path / "pd_o1_vss.wav").write_text("\n".join(text) + "\n")
+    assert post.main(["pd", "--dir", str(tmp_path)]) == 1
+    # a run cut short (EN never rises a second time) fails the run
+    v = pd_run(0.0)
+    cut = v["time"] < 14.5e-6
+    write_wav(tmp_path / "pd_o1_vss.wav", PD_NAMES, [v[n][cut] for n in PD_NAMES])
+    assert post.main(["pd", "--dir", str(tmp_path)]) == 1
+
+
+# ---- atest: the hold windows of the controller's sequence and the reference read (benches/atest.sp) ----
+
+def atest_run(states=None, hold=5e-6, tck=100e-9, vdd=1.2, dt=10e-9):
+    """A waveform of the atest sequence: per selection 8 TCK cycles, then TCK low for hold, the
+    controller's nine lines in the state given for that selection (default: post.ATEST_STATES)."""
+    states = states or [s[1:] for s in post.ATEST_STATES]
+    t = np.arange(0, len(states) * (8 * tck + hold) + 100e-9, dt)
+    v = {"time": t, "tck": np.zeros_like(t), **{line: np.zeros_like(t) for line in post.ATEST_LINES}}
+    for k, bits in enumerate(states):
+        t_k = k * (8 * tck + hold)
+        for c in range(8):
+            v["tck"][(t >= t_k + (c + 0.5) * tck) & (t < t_k + (c + 1) * tck)] = vdd
+        for line, bit in zip(post.ATEST_LINES, "".join(bits)):
+            v[line][t >= t_k + 8 * tck] = vdd * int(bit)
+    return v
+
+
+def test_atest_hold_windows_in_order():
+    w = post.hold_windows(atest_run())
+    assert list(w) == [s[0] for s in post.ATEST_STATES]
+    assert all(b - a > 4.5e-6 for a, b in w.values())
+
+
+def test_atest_force_path_on_in_the_read_fails():
+    """A reference read with its force path on (FRC_EN_H high, every tap closed) yields no figure."""
+    states = [s[1:] for s in post.ATEST_STATES]
+    states[1] = ("111", "100", "100")
+    with pytest.raises(WaveformError, match="h_read hold window"):
+        post.hold_windows(atest_run(states))
+
+
+def test_atest_missing_window_fails():
+    with pytest.raises(WaveformError, match="hold windows"):
+        post.hold_windows(atest_run([s[1:] for s in post.ATEST_STATES][:-1]))
+
+
+def test_atest_refread_known_drop_and_move():
+    """VRHIGH 58 uV below its normal value, read through 0.8 kOhm into 10 MOhm: 0.064 mV, 58 uV."""
+    t = np.linspace(0, 5e-6, 2001)
+    v_out = np.full_like(t, 0.8 - 58e-6)
+    v_s = v_out - v_out / 10e6 * 800
+    fig = post.atest_refread(t, v_s, v_out, (0.0, 5e-6), 0.8)
+    assert fig["refread_err_mv"] == pytest.approx(0.064, rel=0.01)
+    assert fig["refread_dist_uv"] == pytest.approx(58.0, rel=1e-3)
+
+
+def test_atest_refread_on_its_way_counts_at_its_worst():
+    """A reference still recovering in the window's last microsecond counts at its farthest point."""
+    t = np.linspace(0, 5e-6, 2001)
+    v_out = 0.6 - 100e-6 * np.exp(-t / 1e-6)
+    fig = post.atest_refread(t, v_out.copy(), v_out, (0.0, 5e-6), 0.6)
+    assert fig["refread_dist_uv"] == pytest.approx(100 * np.exp(-4), rel=0.01)
+    assert fig["refread_err_mv"] == 0.0

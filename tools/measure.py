@@ -279,3 +279,87 @@ def settle_error_pct(model_rows, ref_rows, max_skew=1e-9):
             raise WaveformError(f"kick at {r['t_kick'] * 1e9:.1f} ns: reference settling time {r['settle_s']}")
         errs.append(abs(m["settle_s"] - r["settle_s"]) / r["settle_s"] * 100)
     return max(errs), errs
+
+
+
+# the pads bench's windows, in order: each case between two baselines (both pads unbonded)
+PAD_WINDOWS = ("base", "f_vss", "base", "f_vdd", "base", "s_vss", "base", "s_vdd", "base")
+NOMINAL = {"vrhigh": 0.8, "vrmid": 0.6, "vrlow": 0.4}
+
+
+def pads_figures(t, v, t0, tw, avg=1e-6, max_pp=20e-6, tol=0.02):
+    """Test pads parked at a rail (pads bench, DR18). The run steps through PAD_WINDOWS, each tw long
+    from t0; each window's value is its last avg, which must be settled within max_pp. A case's move is
+    its value minus the mean of the base windows either side of it, for each reference and for VRHIGH -
+    VRLOW; its pad current is the mean of ipf (F cases) or ips (S cases), out of the pad. The first
+    base must be a live operating point (each reference within tol of nominal).
+
+    Returns move_uv (the worst |move| over the cases), ipad_ua (the worst |pad current|) and the rows."""
+    mean = {}
+    for k in range(len(PAD_WINDOWS)):
+        start, end = t0 + (k + 1) * tw - avg, t0 + (k + 1) * tw
+        mean[k] = {r: settled(t, v[r], start, end, max_pp) for r in REFS}
+        mean[k]["ipf"] = float(window(t, v["ipf"], start, end).mean())
+        mean[k]["ips"] = float(window(t, v["ips"], start, end).mean())
+    dead = [f"{r} = {mean[0][r]:.4f} V" for r in REFS if abs(mean[0][r] - NOMINAL[r]) > tol]
+    if dead:
+        raise WaveformError("pads: baseline off: " + ", ".join(dead))
+    rows = {}
+    for k, case in enumerate(PAD_WINDOWS):
+        if case == "base":
+            continue
+        mv = {r: (mean[k][r] - 0.5 * (mean[k - 1][r] + mean[k + 1][r])) * 1e6 for r in REFS}
+        mv["vdiff"] = mv["vrhigh"] - mv["vrlow"]
+        mv["ipad_ua"] = mean[k]["ipf" if case.startswith("f") else "ips"] * 1e6
+        rows[case] = mv
+    return {
+        "move_uv": max(abs(row[k]) for row in rows.values() for k in (*REFS, "vdiff")),
+        "ipad_ua": max(abs(row["ipad_ua"]) for row in rows.values()),
+        "rows": rows,
+    }
+
+
+def wake_figures(t, v, t_rise, t_end, band=0.2e-3, drift_span=2e-6, max_drift=0.1e-3, refs=REFS):
+    """Wake-up of the references after EN rises at t_rise, up to t_end (pd bench, DR16).
+
+    Each reference's settled value is its value at t_end; it must have moved by no more than max_drift
+    over the last drift_span, or the run is too short to call it settled and yields no figure. wake is
+    the time from t_rise after which every reference stays within band of its settled value; overshoot
+    the largest excursion beyond the settled value in the direction of the reference's travel from
+    t_rise. A reference that never leaves the band (it did not start from elsewhere) gives no figure.
+    Returns {"wake_s", "overshoot_v", "drift_v", "settled": {ref: V}, "rows": {ref: (wake, overshoot)}}.
+    """
+    t = np.asarray(t, dtype=float)
+    if len(t) < 2 or not np.all(np.isfinite(t)) or not np.all(np.diff(t) > 0):
+        raise WaveformError("the time axis does not rise on every sample")
+    if not t_rise + drift_span < t_end:
+        raise WaveformError(f"wake window {t_rise:.4g}..{t_end:.4g} s shorter than the drift span")
+    window(t, t, t_rise, t_end)  # refuses a window that the waveform does not cover
+    mask = (t >= t_rise) & (t <= t_end)
+    ts = t[mask]
+    wake, over, drift, settled_v, rows = 0.0, 0.0, 0.0, {}, {}
+    for r in refs:
+        y = np.asarray(v[r], dtype=float)[mask]
+        if not np.all(np.isfinite(y)):
+            raise WaveformError(f"{r}: not a number in the wake window")
+        final = float(np.interp(t_end, t, v[r]))
+        moved = abs(final - float(np.interp(t_end - drift_span, t, v[r])))
+        if moved > max_drift:
+            raise WaveformError(f"{r} not settled: it moved {moved * 1e3:.3f} mV in the last "
+                                f"{drift_span * 1e6:.2g} us of the wake window")
+        dev = y - final
+        out = np.nonzero(np.abs(dev) > band)[0]
+        if len(out) == 0:
+            raise WaveformError(f"{r} never left {band * 1e3:.2g} mV of its settled value after EN rose")
+        i = out[-1]
+        if i == len(ts) - 1:
+            raise WaveformError(f"{r} is outside the band at the end of the wake window")
+        # the crossing of the band between the last sample outside and the next one
+        d0, d1 = abs(dev[i]), abs(dev[i + 1])
+        t_in = ts[i] + (d0 - band) / (d0 - d1) * (ts[i + 1] - ts[i])
+        sign = 1.0 if final >= y[0] else -1.0
+        o = max(0.0, float(np.max(sign * dev)))
+        rows[r] = (t_in - t_rise, o)
+        settled_v[r] = final
+        wake, over, drift = max(wake, t_in - t_rise), max(over, o), max(drift, moved)
+    return {"wake_s": wake, "overshoot_v": over, "drift_v": drift, "settled": settled_v, "rows": rows}

@@ -421,10 +421,16 @@ def model_params(runs):
     p["VOS_OTA"] = (vbg + ota["offset_mv"] * 1e-3) * (1 + 1 / (a0 * p["BETA"])) - vbg
     p["IQ_OTA"] = ota["iq_ua"] * 1e-6
     p["IQ_BIAS"] = runs["bias"][2]["own_ua"] * 1e-6
+    # the mux: tap switches; the sense path (T-switch and pad rppd) in the offset test, which the model
+    # also takes for the reference read: the same devices at the same level (OUTx), the read's own value
+    # printed beside it
     mux = runs["tmux"][1]
-    for name, table in (("R_TAP", hash_list(mux, "ron_tap_kohm")), ("R_SENSE", hash_list(mux, "ron_sense_kohm"))):
+    read = hash_list(mux, "ron_read_kohm")
+    for name, table in (("R_TAP", hash_list(mux, "ron_tap_kohm")), ("R_SENSE", hash_list(mux, "ron_test_kohm"))):
         for k, value in table.items():
             p[f"{name}_{k}"] = value * 1e3
+    note("sense path (kOhm), offset test against reference read: "
+         + ", ".join(f"{k} {p[f'R_SENSE_{k}'] / 1e3:.4g} / {read[k]:.4g}" for k in "HML"))
     top = (ROOT / "spice/ketref.spice").read_text()
     for k in "HML":
         p[f"R_FORCE_{k}"] = pas[f"r_force_{k.lower()}"]

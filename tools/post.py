@@ -88,15 +88,24 @@ def inc_params(path):
     return params
 
 
-# the atest sequence (benches/atest.sp): the controller's (TAP_EN, TST_EN) in each hold window, bit 2 = H
-ATEST_STATES = (("h", "011", "100"), ("m", "101", "010"), ("l", "110", "001"), ("none", "111", "000"))
-ATEST_LINES = ("tap_en_h", "tap_en_m", "tap_en_l", "tst_en_h", "tst_en_m", "tst_en_l")
-ATEST_HOLD_MIN = 5e-6   # s: TCK low this long is a hold window (its cycles are 100 ns)
+# the atest sequence (benches/atest.sp): the controller's (TAP_EN, FRC_EN, SNS_EN) in each hold window,
+# bit 2 = H: each buffer in the offset test (its tap open, its force and sense on) and in the reference read
+# (every tap closed, no force, its sense on), then none (normal mode)
+ATEST_STATES = (("h", "011", "100", "100"), ("h_read", "111", "000", "100"),
+                ("m", "101", "010", "010"), ("m_read", "111", "000", "010"),
+                ("l", "110", "001", "001"), ("l_read", "111", "000", "001"),
+                ("none", "111", "000", "000"))
+ATEST_LINES = ("tap_en_h", "tap_en_m", "tap_en_l", "frc_en_h", "frc_en_m", "frc_en_l",
+               "sns_en_h", "sns_en_m", "sns_en_l")
+ATEST_HOLD_MIN = 3e-6   # s: TCK low this long is a hold window (its cycles are 100 ns, its holds 5 us)
+ATEST_SPAN = 1e-6       # s: the figures come from the last ATEST_SPAN of each hold window
+ATEST_NORMAL_PP = 5e-6  # V: the references' peak-to-peak allowed in the none window (a tenth of 50 uV)
 
 
 def hold_windows(v):
     """The atest hold windows, found in the run's own waveform: TCK low for ATEST_HOLD_MIN or more, the
-    controller's outputs steady through each, in the states the sequence selects (H, M, L, none)."""
+    controller's outputs steady through each, in the states the sequence selects (each buffer's offset test
+    and reference read, then none)."""
     t, tck = v["time"], v["tck"]
     level = 0.5 * float(np.max(tck))
     if level < 0.4:
@@ -115,29 +124,60 @@ def hold_windows(v):
     if len(holds) != len(ATEST_STATES):
         raise WaveformError(f"{len(holds)} hold windows in the waveform, expected {len(ATEST_STATES)}")
     windows = {}
-    for (i, j), (key, tap, tst) in zip(holds, ATEST_STATES):
+    for (i, j), (key, tap, frc, sns) in zip(holds, ATEST_STATES):
         bits = ""
         for line in ATEST_LINES:
             high = v[line][i:j + 1] > level
             if high.any() and not high.all():
                 raise WaveformError(f"{line} changes inside the {key} hold window")
             bits += "1" if high[0] else "0"
-        if bits != tap + tst:
-            raise WaveformError(f"in the {key} hold window TAP_EN TST_EN = {bits[:3]} {bits[3:]}, expected {tap} {tst}")
+        if bits != tap + frc + sns:
+            raise WaveformError(f"in the {key} hold window TAP_EN FRC_EN SNS_EN = {bits[:3]} {bits[3:6]} {bits[6:]}, "
+                                f"expected {tap} {frc} {sns}")
         windows[key] = (float(t[i]), float(t[j]))
     return windows
+
+
+def atest_refread(t, v_s, v_out, window, normal, span=ATEST_SPAN):
+    """The reference read of one buffer in its hold window: refread_err_mv, the largest |V(ATEST_S) -
+    V(OUTx)| over the window's last span (the read against the reference at its pin, as row 4 counts a
+    reading on its way at its worst); refread_dist_uv, the largest |V(OUTx) - normal| there, normal being
+    the reference's value in normal mode."""
+    a, b = window[1] - span, window[1]
+    err = measure.window(t, v_s - v_out, a, b)
+    out = measure.window(t, v_out, a, b)
+    return {"refread_err_mv": float(np.max(np.abs(err))) * 1e3, "read_mv": float(err.mean()) * 1e3,
+            "refread_dist_uv": float(np.max(np.abs(out - normal))) * 1e6, "dist_uv": float(out.mean() - normal) * 1e6}
 
 
 def post_atest(d, args):
     names = ["time", "atest_s", "atest_f", "outh", "inh", "outm", "inm", "outl", "inl", "tck", *ATEST_LINES]
     v = waveform.read(d / "atest.wav", names, min_rows=1000)
+    t = v["time"]
     windows = hold_windows(v)
-    for key, out, inn in (("h", "outh", "inh"), ("m", "outm", "inm"), ("l", "outl", "inl")):
+    buffers = (("h", "outh", "inh"), ("m", "outm", "inm"), ("l", "outl", "inl"))
+    # row 4, the offset test: read offset against pin offset
+    for key, out, inn in buffers:
         start, end = windows[key]
-        fig = measure.readout_figure(v["time"], v["atest_s"], v["atest_f"], v[out], v[inn], start, end)
+        fig = measure.readout_figure(t, v["atest_s"], v["atest_f"], v[out], v[inn], start, end, span=ATEST_SPAN)
         print(f"# buffer {key}: hold {start * 1e9:.0f} to {end * 1e9:.0f} ns, read {fig['read_mv']:.4f} mV, "
               f"pin {fig['pin_mv']:.4f} mV, force error {fig['force_err_mv'] * 1e3:.2f} uV")
         emit("read_err_mv", fig["read_err_mv"])
+    # the reference read, against each reference's value in normal mode (the none window, settled)
+    none = windows["none"]
+    normal = {out: measure.settled(t, v[out], none[1] - ATEST_SPAN, none[1], ATEST_NORMAL_PP) for _, out, _ in buffers}
+    figs = {}
+    for key, out, inn in buffers:
+        w = windows[f"{key}_read"]
+        figs[key] = atest_refread(t, v["atest_s"], v[out], w, normal[out])
+        force = float(measure.window(t, v[inn] - v["atest_f"], w[1] - ATEST_SPAN, w[1]).mean())
+        print(f"# buffer {key} reference read: hold {w[0] * 1e9:.0f} to {w[1] * 1e9:.0f} ns, reference "
+              f"{normal[out]:.6f} V in normal mode, ATEST_S - OUT {figs[key]['read_mv']:.4f} mV, reference moved "
+              f"{figs[key]['dist_uv']:.2f} uV, IN - ATEST_F {force * 1e3:.3f} mV (the force pad's offset)")
+    for key, _, _ in buffers:
+        emit("refread_err_mv", figs[key]["refread_err_mv"])
+    for key, _, _ in buffers:
+        emit("refread_dist_uv", figs[key]["refread_dist_uv"])
 
 
 def checked_op(d):
@@ -271,30 +311,97 @@ def post_bias(d, args, nominal_ua=5.0):
 
 def post_tmux(d, args):
     """Block bench of the test mux (benches/blocks/tmux.sp): leakage into each tap and into the on
-    sense path, and the worst on-resistance of the tap switches and of the sense path, each buffer."""
+    sense path, and the worst on-resistance of the tap switches and of the sense path, each buffer, in
+    the offset test (TAP off, FRC on, SNS on) and in the reference read (TAP on, FRC off, SNS on). The
+    rows' leak_on_na and ron_sense_kohm are the worst of both uses; each use is printed as well."""
     op = read_values(d / "block.txt")
     for name in ("leak_mid_na", "leak_t06_na", "leak_vota_na"):
         emit(name, abs(op[name]))
+    # DR18: every off middle node held at its own OUTx in normal mode (the followers' offset and load)
+    holds = {f"{p}{b}": op[f"hold_{p}_{b}"] * 1e3 for b in "hml" for p in "fs"}
+    print("# hold (mV): " + ", ".join(f"{k} {x:+.3f}" for k, x in holds.items()))
+    emit("hold_mv", max(abs(x) for x in holds.values()))
+    emit("idd_ua", op["idd_normal"] * 1e6)
     figures = {
-        "leak_on_na": [abs(op[f"isense0_{b}"]) * 1e9 for b in "hml"],
+        "leak_test_na": [abs(op[f"isense0_{b}"]) * 1e9 for b in "hml"],
+        "leak_read_na": [abs(op[f"iread0_{b}"]) * 1e9 for b in "hml"],
         "ron_tap_kohm": [(op[f"dtap1_{b}"] - op[f"dtap0_{b}"]) / 1e-6 / 1e3 for b in "hml"],
-        "ron_sense_kohm": [0.01 / (op[f"isense1_{b}"] - op[f"isense0_{b}"]) / 1e3 for b in "hml"],
+        "ron_test_kohm": [0.01 / (op[f"isense1_{b}"] - op[f"isense0_{b}"]) / 1e3 for b in "hml"],
+        "ron_read_kohm": [0.01 / (op[f"iread1_{b}"] - op[f"iread0_{b}"]) / 1e3 for b in "hml"],
     }
     for name, values in figures.items():
         if name.startswith("ron") and min(values) <= 0:
             raise WaveformError(f"{name}: a switch does not conduct ({values})")
         print(f"# {name}: " + ", ".join(f"{b.upper()} {x:.4g}" for b, x in zip("hml", values)))
         emit(name, max(values))
+    emit("leak_on_na", max(figures["leak_test_na"] + figures["leak_read_na"]))
+    emit("ron_sense_kohm", max(figures["ron_test_kohm"] + figures["ron_read_kohm"]))
+
+
+PD_STARTS = (("vss", False), ("vdd", True))   # O1 started at VSS, then at VDD (benches/pd.sp)
 
 
 def post_pd(d, args):
-    """Power-down bench (benches/pd.sp): not built yet."""
-    raise WaveformError("the pd bench is not built yet")
+    """Power-down bench (benches/pd.sp, DR16): each run (O1 started at VSS, then at VDD) holds EN low,
+    raises it (wake 1), drops it and raises it again (wake 2). idd_off_ua: the supply's mean current over
+    the last microsecond before EN first rises, worst of the runs; wake_us and overshoot_mv: worst of
+    the references, both wakes and both runs (measure.wake_figures). EN's edges are found in the run's
+    own waveform; O1 must have started at its rail."""
+    names = ["time", "vrhigh", "vrmid", "vrlow", "vota", "en", "o1", "bst", "idd"]
+    idd_off, wake, over = [], [], []
+    for start, high in PD_STARTS:
+        v = waveform.read(d / f"pd_o1_{start}.wav", names, min_rows=1000)
+        t, en = v["time"], v["en"]
+        vdd = float(np.max(en))
+        if vdd < 0.9:
+            raise WaveformError(f"O1 at {start}: EN never rises (its maximum is {vdd:.3f} V)")
+        o1_0 = float(v["o1"][0])
+        if (o1_0 < vdd - 0.05) if high else (o1_0 > 0.05):
+            raise WaveformError(f"O1 did not start at {start}: {o1_0:.3f} V at t = 0")
+        rises = waveform.rising_edges(t, en, vdd / 2)
+        falls = waveform.falling_edges(t, en, vdd / 2)
+        if len(rises) != 2 or len(falls) != 1 or not rises[0] < falls[0] < rises[1]:
+            raise WaveformError(f"O1 at {start}: EN rises at {rises} and falls at {falls}; expected rise, fall, rise")
+        off = waveform.window(t, v["idd"], rises[0] - 1e-6, rises[0] - 10e-9)
+        print(f"# O1 at {start}: supply current with EN low {off.mean() * 1e6:.4f} uA mean, "
+              f"{off.max() * 1e6:.4f} uA at most, O1 at {float(np.interp(rises[0], t, v['o1'])):.3f} V")
+        idd_off.append(float(off.mean()) * 1e6)
+        # wake 1 ends 50 ns before EN's fall crosses mid-supply (its edge takes 10 ns)
+        for k, (a, b) in enumerate(((rises[0], falls[0] - 50e-9), (rises[1], float(t[-1]))), start=1):
+            fig = measure.wake_figures(t, v, a, b)
+            print(f"# O1 at {start}, wake {k} at {a * 1e6:.2f} us: "
+                  + ", ".join(f"{r} {w * 1e6:.3f} us, {o * 1e3:.2f} mV over, settled {fig['settled'][r]:.5f} V"
+                              for r, (w, o) in fig["rows"].items())
+                  + f"; drift {fig['drift_v'] * 1e6:.2f} uV over the last 2 us")
+            wake.append(fig["wake_s"] * 1e6)
+            over.append(fig["overshoot_v"] * 1e3)
+    emit("idd_off_ua", max(idd_off))
+    emit("wake_us", max(wake))
+    emit("overshoot_mv", max(over))
 
 
 def post_pads(d, args):
-    """Pads bench (benches/pads.sp): not built yet."""
-    raise WaveformError("the pads bench is not built yet")
+    """Pads bench (benches/pads.sp, DR18): the references' moves with each test pad held at VSS and at
+    VDD through 100 Ohm against both pads unbonded, and the pad's current. The windows' t0 and tw are
+    read from the deck's own '.param t0=... tw=...' line in the run's run.sp."""
+    deck = d / "run.sp"
+    if not deck.is_file():
+        raise WaveformError(f"{deck}: missing")
+    lines = [ln for ln in deck.read_text().splitlines() if re.match(r"\.param\s+t0\s*=", ln.strip(), re.I)]
+    if len(lines) != 1:
+        raise WaveformError(f"{deck}: {len(lines)} lines '.param t0=...', expected one")
+    params = dict((k.lower(), spice_number(x)) for k, x in re.findall(r"(\w+)\s*=\s*(\S+)", lines[0]))
+    if "tw" not in params:
+        raise WaveformError(f"{deck}: no tw on the line {lines[0].strip()}")
+    names = ["time", "vrhigh", "vrmid", "vrlow", "ipf", "ips", "i_vdd"]
+    v = waveform.read(d / "pads.wav", names, min_rows=1000)
+    t0, tw = params["t0"], params["tw"]
+    fig = measure.pads_figures(v["time"], v, t0, tw)
+    for case, row in fig["rows"].items():
+        print(f"# {case}: VRHIGH {row['vrhigh']:+.3f} uV, VRMID {row['vrmid']:+.3f} uV, VRLOW {row['vrlow']:+.3f} uV, "
+              f"VRHIGH - VRLOW {row['vdiff']:+.3f} uV, pad current {row['ipad_ua']:+.4g} uA")
+    emit("move_uv", fig["move_uv"])
+    emit("ipad_ua", fig["ipad_ua"])
 
 
 def main(argv=None):

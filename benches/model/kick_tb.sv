@@ -21,8 +21,8 @@ module kick_tb #(
   ketref_model #(
 `include "model_params.svh"
   ) dut (.VDD(vdd), .VSS(vss), .VBG(vbg), .IBIAS(ibias), .VRHIGH(vrhigh), .VRMID(vrmid), .VRLOW(vrlow),
-         .ATEST_F(atest_f), .ATEST_S(atest_s), .TAP_EN_H(1'b1), .TAP_EN_M(1'b1), .TAP_EN_L(1'b1),
-         .TST_EN_H(1'b0), .TST_EN_M(1'b0), .TST_EN_L(1'b0));
+         .ATEST_F(atest_f), .ATEST_S(atest_s), .EN(1'b1), .TAP_EN_H(1'b1), .TAP_EN_M(1'b1), .TAP_EN_L(1'b1),
+         .FRC_EN_H(1'b0), .FRC_EN_M(1'b0), .FRC_EN_L(1'b0), .SNS_EN_H(1'b0), .SNS_EN_M(1'b0), .SNS_EN_L(1'b0));
 
   // one PULSE(0 vdd td tr tr tpw 6 tp 2) of the deck: its value at time tt
   function automatic real pulse(input real tt, input real td);

@@ -4,8 +4,9 @@ module model_share_tb;
   real vdd = 1.2, vss = 0.0, vbg = 0.4, ibias = 0.0, atest_f = 0.0;
   real vrhigh, vrmid, vrlow, atest_s, v_dac, v0, c_dac;
   ketref_model dut (.VDD(vdd), .VSS(vss), .VBG(vbg), .IBIAS(ibias), .VRHIGH(vrhigh), .VRMID(vrmid),
-                    .VRLOW(vrlow), .ATEST_F(atest_f), .ATEST_S(atest_s), .TAP_EN_H(1'b1), .TAP_EN_M(1'b1),
-                    .TAP_EN_L(1'b1), .TST_EN_H(1'b0), .TST_EN_M(1'b0), .TST_EN_L(1'b0));
+                    .VRLOW(vrlow), .ATEST_F(atest_f), .ATEST_S(atest_s), .EN(1'b1), .TAP_EN_H(1'b1),
+                    .TAP_EN_M(1'b1), .TAP_EN_L(1'b1), .FRC_EN_H(1'b0), .FRC_EN_M(1'b0), .FRC_EN_L(1'b0),
+                    .SNS_EN_H(1'b0), .SNS_EN_M(1'b0), .SNS_EN_L(1'b0));
   initial begin
     c_dac = 4.0e-12;
     v_dac = 0.4;
