@@ -49,7 +49,8 @@ buffer's input and reads its output, under a small SystemVerilog controller (ket
  IBIAS (5 uA) -> ketref_bias             +- T02                             +-- ATEST_F / ATEST_S pads
    -> 5 uA into each block's diode       Ru                                     (series rppd, sg13_hv clamps)
                                          BOT (own lead to the VSS pin)
- RST_N, TEN, TCK, TDI -> ketref_ctrl (rtl/ketref_ctrl.sv) -> TAP_EN[2:0], TST_EN[2:0] -> ketref_tmux
+ RST_N, TEN, TCK, TDI -> ketref_ctrl (rtl/ketref_ctrl.sv) -> TAP_EN, FRC_EN, SNS_EN [2:0] -> ketref_tmux
+ EN -> ketref_pd: power-down (bias off, VOTA and the references to VSS), start-up boost
 ```
 """
 
@@ -278,35 +279,43 @@ stays under the plan's 200 uA (results above; design note "Buffers: peak output 
 ### Test mux (spice/ketref_tmux.spice)
 
 Normal mode: each tap reaches its buffer's input through a transmission gate, and every test path is
-off. Test mode for buffer x: ATEST_F forces INx through two series gates and OUTx is read on ATEST_S
-through two series gates (T-switches). The middle node of every off T-switch is held at its own
-buffer's output OUTx, in both modes, never at VSS (DR1): an off gate then sees Vds ~0 (the buffer's
-offset) or a gate drive of -0.4 V or less, and leaks next to nothing into the ladder taps or the on
-path. What reaches the taps is mostly the tunnelling gate current of the on tap gates' NMOS: the
+off. Offset test for buffer x: ATEST_F forces INx through two series gates (the force path, FRC_EN_x)
+and OUTx is read on ATEST_S through two series gates (the sense path, SNS_EN_x); reference read: the
+sense path alone, with the tap closed. The middle node of every off T-switch is held by a small
+follower of its own buffer's output OUTx (one a buffer, for both of its middle nodes, through a shunt
+gate), in every mode, never at VSS (DR1): an off gate then sees Vds ~0 or a gate drive of -0.4 V or
+less, and leaks next to nothing into the ladder taps or the on path. The follower, not the reference,
+carries what the pad-side gate leaks when a tester channel holds a pad at a rail in normal mode (up to
+~1 uA at fast with ATEST_S at VSS): held at OUTx itself, that current moved VRMID by 0.89 mV through
+the buffer's ~1 kOhm of DC output resistance (DR18; design note "tmux: a test pad parked at a rail
+pulled the references through the off middle nodes' holds"). The followers are two-stage Miller
+amplifiers in unity gain, NMOS input for VRHIGH and VRMID, PMOS input for VRLOW, 2.5 to 3.5 uA each from
+the bias block's IBT (off with EN low). What reaches the taps is mostly the tunnelling gate current of the on tap gates' NMOS: the
 VRLOW tap's NMOS is 1u x 1u, because at ff, 95 C an on NMOS with its channel at 0.4 V tunnels
-~0.6 nA/um2 onto MID, where the OTA turns it into 50 uV/nA on VRHIGH - VRLOW (design note "tmux: gate
+~0.6 nA/um2 onto MID, where the OTA turns it into 25 uV/nA on VRHIGH - VRLOW (DR19) (design note "tmux: gate
 current of the VRLOW tap switch leaked into MID"). Every switch passing 0.4 to 0.8 V is a
 transmission gate with L = 1 um (DR8: long-channel thresholds), sized at slow for the 0.6 to 0.7 V
 levels where short-channel devices barely conduct; the PMOS is drawn twice as wide as the NMOS.
 Force-side gates carry no DC current and are small (leakage, kick coupling); the width goes into the
 sense gates (40u/80u: two of them and the pad rppd are ~1.1 kOhm at slow, under 1.5 kOhm) and the
-tap gates (Ron x C(INx) ~1.3 ns). Each control input drives its switches through a driver that turns
-a path off within a gate delay and on only after a ~5 ns RC delay (25 kOhm rppd, 0.3 pF), so no two
-paths conduct together, RST_N included. The pads: sg13_hv grounded-gate NMOS and gate-to-VDD PMOS
+tap gates (Ron x C(INx) ~1.3 ns). Each control input (TAP_EN_x, FRC_EN_x, SNS_EN_x) drives its
+switches through a driver of its own that turns a path off within a gate delay and on only after a
+~5 ns RC delay (25 kOhm rppd, 0.3 pF), so no two paths conduct together, RST_N included. The pads: sg13_hv grounded-gate NMOS and gate-to-VDD PMOS
 clamps (off, leaking far below the 30 nA budget at fast), then an 8u x 9u rppd (~300 Ohm) that limits
-ESD current into the lv switches behind it, which are the second protection stage. No static current.
+ESD current into the lv switches behind it, which are the second protection stage. Static current: the
+followers' and their bias diode's, about 13 uA at typ.
 
 ### Controller (rtl/ketref_ctrl.sv)
 
-A 3-bit shift register, a one-hot decode and a break-before-make sequencer, synthesisable
+A 4-bit shift register {R, H, M, L}, a one-hot decode and a break-before-make sequencer, synthesisable
 SystemVerilog clocked by TCK with RST_N as its asynchronous reset; its protocol is the test port's
 above. Its outputs come straight from flops, so no decode glitch reaches the switch drivers.
 `make logic` (tb/run_logic.sh) runs two Icarus benches and prints the sum of their failed checks: the
 self-checking bench (tb/ketref_ctrl_tb.sv), which checks break-before-make on every TCK edge and output
 change, garbled and long words, a word switched straight to another and RST_N in every state, and,
 around the real-number model, that a voltage forced on ATEST_F reads back on ATEST_S through the
-selected buffer within its offset and the sense path's drop, and that normal mode restores the
-references; and the reset test (tb/ketref_ctrl_reset_tb.sv), which first shows that its detector sees
+selected buffer within its offset and the sense path's drop, that the reference read gives the
+selected reference on ATEST_S, and that normal mode restores the references; and the reset test (tb/ketref_ctrl_reset_tb.sv), which first shows that its detector sees
 the outputs unknown before any reset, then fails on any X or Z on an output after RST_N, checked on
 every output change and on a 1 ns grid with RST_N asserted and released at every step of the
 sequence. In the atest bench the controller itself drives the mux through ngspice's d_cosim.
@@ -352,7 +361,7 @@ no such cell, no layer the rule needs). Cdec, Cu and Cf are not drawn yet.
 MODEL = """\
 rtl/ketref_model.sv is a real-number SystemVerilog model of ketref for the chip's simulations (Icarus
 13, `iverilog -g2012`), with ketref's pins: VDD, VSS, VBG, IBIAS, VRHIGH, VRMID, VRLOW, ATEST_F and
-ATEST_S as reals, TAP_EN_* and TST_EN_* as logic. It steps its equations every DT = 0.1 ns:
+ATEST_S as reals, EN, TAP_EN_*, FRC_EN_* and SNS_EN_* as logic. It steps its equations every DT = 0.1 ns:
 
 - OTA and ladder: VOTA = A0 (VBG + Vos_OTA - beta VOTA), the taps at the ladder's measured ratios
   (beta = MID/VOTA, K06 = T06/VOTA). VOTA also moves under the current that bufh's input returns
@@ -421,7 +430,9 @@ non-rising file) prints no figure, so the run fails.
 |---|---|---|
 | dc | the whole circuit in normal mode, DAC idle, powered up by a 1 us ramp; averages over the last 2 us and refuses a reference that moves more than 50 uV peak-to-peak there (DR9) | rows 1, 2, 7 |
 | kick | a 4 pF cap_cmim, pre-charged on VRLOW through 3 us of idle, switched by sg13_lv transmission gates (sized at slow for 0.6 V) onto VRHIGH, VRMID and VRLOW back to back at 4 MHz with 2 ns non-overlap, through every transition twice (12 kicks); every reference measured after every kick against its idle value, in the last 10 ns before 250 ns (150 ns); a kick that delivers under 90 % of its step fails the run (DR6) | row 3, the 150 ns stretch, V(VOTA) |
-| atest | the whole circuit in test mode, each buffer in turn, TAP_EN and TST_EN driven by the controller itself (rtl/ketref_ctrl.sv in Icarus through ngspice's d_cosim, one input vector RST_N, TEN, TCK, TDI and one output vector); tester as in the test port's use | row 4 |
+| atest | the whole circuit in test mode, each buffer in the offset test and in the reference read, then none (words 0100, 1100, 0010, 1010, 0001, 1001, 0000), TAP_EN, FRC_EN and SNS_EN driven by the controller itself (rtl/ketref_ctrl.sv in Icarus through ngspice's d_cosim, one input vector RST_N, TEN, TCK, TDI and one output vector); tester as in the test port's use | row 4, the reference read's error and its move of the reference |
+| pd | the whole circuit with EN low, then rising, falling and rising again, the OTA's second-stage gate started at VSS and at VDD in turn; supply current from the transient | power-down current, wake-up time, overshoot |
+| pads | the whole circuit in normal mode, each pad held at VSS and at VDD through 100 Ohm in turn between windows with both unbonded; transient | the references' worst move, the pad's current |
 | psrr | .ac of VDD, VRHIGH - VRLOW from 1 Hz to 100 kHz; ideal VBG and IBIAS | row 5 |
 | pm | each loop broken at its INN by the 0 V source that closes it: the three followers with Cdec alone, the OTA in its ladder loop; exactly one unity crossing per loop | row 6, DC loop gains |
 | noise | .noise of v(VRHIGH, VRLOW), 10 Hz to 1 MHz (no KLU), with a ladder of its own that shows the rppd bars make their thermal noise | noise stretch |

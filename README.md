@@ -23,7 +23,8 @@ and crossing, the test port's use, and the design of each block.
  IBIAS (5 uA) -> ketref_bias             +- T02                             +-- ATEST_F / ATEST_S pads
    -> 5 uA into each block's diode       Ru                                     (series rppd, sg13_hv clamps)
                                          BOT (own lead to the VSS pin)
- RST_N, TEN, TCK, TDI -> ketref_ctrl (rtl/ketref_ctrl.sv) -> TAP_EN[2:0], TST_EN[2:0] -> ketref_tmux
+ RST_N, TEN, TCK, TDI -> ketref_ctrl (rtl/ketref_ctrl.sv) -> TAP_EN, FRC_EN, SNS_EN [2:0] -> ketref_tmux
+ EN -> ketref_pd: power-down (bias off, VOTA and the references to VSS), start-up boost
 ```
 
 The three buffers and the ladder are drawn (the core, `make layout`; bufh top left, bufl top right,
