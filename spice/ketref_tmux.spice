@@ -49,6 +49,14 @@ XSOH smh ats snsh_on snsh_onb VDD VSS ketref_tmux_tg wn=40u wp=80u ngn=4 ngp=8
 * with ATEST_S at VSS; 2u/4u keeps the middle within ~5 mV of hlh there (1u/2u: ~9 mV). Its own gate
 * current lands on hlh, not on the reference.
 XSSH smh hlh sshh_on sshh_onb VDD VSS ketref_tmux_tg wn=2u wp=4u ngn=1 ngp=1
+* load swap (doc/attempts/refread-dist-3.md): while its sense path is off, OUTH feeds a dummy sink of
+* half the tester's current, which stops as the sense path closes, so a reference read changes the
+* buffer's output current by half the tester's (its ~1/gm_eff: doc/notes/refread-dist.md), and a read
+* with ATEST_S unloaded moves it as much the other way. Switched at its gate, between IBT and VSS: a
+* series switch on the reference would leak from it at fast when off.
+XDKH OUTH gdh VSS VSS sg13_lv_nmos w=0.5u l=44u ng=1 m=1   ; 41 nA at typ, 38 at fast, 46 at slow (op of the mirror alone): half the tester's 80 nA at 0.8 V
+XGDH IBT gdh sshh_on sshh_onb VDD VSS ketref_tmux_tg wn=0.5u wp=1u ngn=1 ngp=1 ; the sink's gate on IBT while the shunt is on
+XGOH gdh sshh_onb VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1 ; and at VSS while the sense path conducts
 XDTH TAP_EN_H taph_on taph_onb VDD VSS ketref_tmux_drvtap
 XDFH FRC_EN_H frch_on frch_onb fshh_on fshh_onb VDD VSS ketref_tmux_drvfrc
 XDSH SNS_EN_H snsh_on snsh_onb sshh_on sshh_onb VDD VSS ketref_tmux_drvsns
@@ -61,6 +69,14 @@ XFSM fmm hlm fshm_on fshm_onb VDD VSS ketref_tmux_tg wn=1u wp=2u ngn=1 ngp=1
 XSIM OUTM smm snsm_on snsm_onb VDD VSS ketref_tmux_tg wn=40u wp=80u ngn=4 ngp=8
 XSOM smm ats snsm_on snsm_onb VDD VSS ketref_tmux_tg wn=40u wp=80u ngn=4 ngp=8
 XSSM smm hlm sshm_on sshm_onb VDD VSS ketref_tmux_tg wn=2u wp=4u ngn=1 ngp=1
+* load swap (doc/attempts/refread-dist-3.md): while its sense path is off, OUTM feeds a dummy sink of
+* half the tester's current, which stops as the sense path closes, so a reference read changes the
+* buffer's output current by half the tester's (its ~1/gm_eff: doc/notes/refread-dist.md), and a read
+* with ATEST_S unloaded moves it as much the other way. Switched at its gate, between IBT and VSS: a
+* series switch on the reference would leak from it at fast when off.
+XDKM OUTM gdm VSS VSS sg13_lv_nmos w=0.5u l=60u ng=1 m=1   ; 31 nA at typ, 28 at fast, 36 at slow: half the tester's 60 nA at 0.6 V
+XGDM IBT gdm sshm_on sshm_onb VDD VSS ketref_tmux_tg wn=0.5u wp=1u ngn=1 ngp=1 ; the sink's gate on IBT while the shunt is on
+XGOM gdm sshm_onb VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1 ; and at VSS while the sense path conducts
 XDTM TAP_EN_M tapm_on tapm_onb VDD VSS ketref_tmux_drvtap
 XDFM FRC_EN_M frcm_on frcm_onb fshm_on fshm_onb VDD VSS ketref_tmux_drvfrc
 XDSM SNS_EN_M snsm_on snsm_onb sshm_on sshm_onb VDD VSS ketref_tmux_drvsns
@@ -79,6 +95,9 @@ XFSL fml hll fshl_on fshl_onb VDD VSS ketref_tmux_tg wn=1u wp=2u ngn=1 ngp=1
 XSIL OUTL sml snsl_on snsl_onb VDD VSS ketref_tmux_tg wn=40u wp=80u ngn=4 ngp=8
 XSOL sml ats snsl_on snsl_onb VDD VSS ketref_tmux_tg wn=40u wp=80u ngn=4 ngp=8
 XSSL sml hll sshl_on sshl_onb VDD VSS ketref_tmux_tg wn=2u wp=4u ngn=1 ngp=1
+* no load swap on VRLOW: its read moves it 13 to 24 uV with the tester (its 40 nA, and the off
+* branches' leakage into the on sense path flows the other way at fast), and a sink would only add to
+* its move under an unloaded ATEST_S (doc/attempts/refread-dist-3.md)
 XDTL TAP_EN_L tapl_on tapl_onb VDD VSS ketref_tmux_drvtap
 XDFL FRC_EN_L frcl_on frcl_onb fshl_on fshl_onb VDD VSS ketref_tmux_drvfrc
 XDSL SNS_EN_L snsl_on snsl_onb sshl_on sshl_onb VDD VSS ketref_tmux_drvsns
