@@ -16,4 +16,18 @@ XMP0 PM    PM    VDD VDD sg13_lv_pmos w=16u l=8u ng=1 m=1
 XMP1 IBH   PM    VDD VDD sg13_lv_pmos w=16u l=8u ng=1 m=1
 XMP2 IBM   PM    VDD VDD sg13_lv_pmos w=16u l=8u ng=1 m=1
 XMP3 IBT   PM    VDD VDD sg13_lv_pmos w=16u l=8u ng=1 m=1      ; 5 uA into the mux's follower bias diode
+* --- power-down (EN low, ENB high): every diode's gate to its off rail. IBIAS to VSS sinks the chip's
+*     bias current and turns the NMOS mirror off; PM to VDD turns the PMOS mirror off; the far ends are
+*     the blocks' own diodes, switched from here because the drawn buffers must not change: the OTA's
+*     and bufl's PMOS diodes (IOTA, IBL) to VDD, bufh's, bufm's and the mux's NMOS diodes (IBH, IBM,
+*     IBT) to VSS. Each carries no more than the 5 uA of its port. Off, at fast, 95 C with 0.55 V
+*     across, the PMOS 1u/0.5u and the NMOS 0.3u/0.13u each leak 0.46 nA (1u/0.5u: 12 nA, the ff
+*     model's longer NMOS leak more), < 0.01% of 5 uA ---
+XSN0 IBIAS ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1  ; the chip's bias current sinks here
+XSPM PM    EN  VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 m=1
+XSPO IOTA  EN  VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 m=1
+XSPL IBL   EN  VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 m=1
+XSNH IBH   ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XSNM IBM   ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XSNT IBT   ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 .ends ketref_bias

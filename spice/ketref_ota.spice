@@ -53,4 +53,50 @@ XCC  F2  OUT cap_cmim w=50u l=100u m=1
 *     at slow_hot). XCX draws 0.7 of that current from F1 and the mirror cancels it; at Cc's full value the
 *     F1 pole cost the OTA loop 4 deg of PM (59.98 at fast_cold) ---
 XCX  F1  VSS cap_cmim w=50u l=70u m=1
+
+* --- power-down (EN low, ENB high): IB is pulled to VDD by ketref_bias, so the tail and the bias feeds
+*     carry nothing. O1 is held by no diode: XSO1 holds it at VDD, else M7's 6 x 5u/1u could drive up
+*     to ~1 mA into VOTA's pull-down (DR16). VBN and VBC are diodes, but with no current they would
+*     drift down for milliseconds: XSBN and XSBC hold them at VSS so that every wake starts from
+*     the same state. Each only holds a gate: PMOS 1u/0.5u and NMOS 0.3u/0.13u, the least leaky off at
+*     fast, 95 C (< 0.6 nA, against 1.15 and 1.25 uA in the diodes) ---
+XSO1 O1  EN  VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 m=1
+XSO2 O1  BSTB VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 m=1     ; O1 held through the boost as well (below)
+XSBN VBN ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XSBC VBC ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+* --- start-up boost (DR16): while BST is high (1.1 to 1.8 us from EN's rise, ketref_pd) the VBN and VBC
+*     diodes are fed 1 + k times their current, so that each charges its filter (XCBN and the sinks'
+*     gates, ~17 pF; XCBC and the cascodes' gates, ~6 pF) 1 + k times faster. VBC's diode becomes a
+*     scaled copy of itself (k diode units onto SNC, RNC / k beside RNC), so it heads for its own
+*     settled voltage, not past it (a plain extra current took it to 0.8 V for 0.52, and its
+*     RC tail of ~1.5 us then held the references off for microseconds). VBN's diode grows to 2 units
+*     for 5 units of current: the sinks run at 2.5 times their current through the boost and on while
+*     VBN relaxes (~0.5 us), which keeps the mirror alive while VOTA slews up from VSS: at their own
+*     10.6 uA against the tail's 10 uA the mirror's gate G1 (~24 pF) starves and O1, left low, drove
+*     VOTA to 1.15 V. O1 is held at VDD through the boost (XSO2), so VOTA only starts once the bias
+*     has settled ---
+XBIP BSTB BST VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1   ; BSTB = not BST
+XBIN BSTB BST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+* boost feeds: 4 units of MPN (4.6 uA) into VBN and 3 units of MPC (3.75 uA) into VBC, each through an
+*     NMOS switch driven by BST itself: with PMOS switches on BSTB (or the units' gates switched between
+*     IB and VDD) the feeds were on wherever the operating point's gmin stepping pulled BSTB low, and the
+*     op of the psrr and pm benches failed (doc/notes/pd-boost-op.md). XSBF2 passes VBC up to ~BST - Vt:
+*     at slow the last tens of mV of VBC come from its own feed, after BST ---
+XMBN BN1 IB  VDD VDD sg13_lv_pmos w=9u l=4u ng=1 m=4
+XSBF1 BN1 BST VBN VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMBC BC1 IB  VDD VDD sg13_lv_pmos w=10u l=4u ng=1 m=3
+XSBF2 BC1 BST VBC VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+* VBN: 1 unit of MNB more as a diode (gate to VBN while BST is high, to VSS otherwise)
+XMNBX VBN GXN VSS VSS sg13_lv_nmos w=8u l=8u ng=1 m=1
+XTXN GXN BST  VBN VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XGXN GXN BSTB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+* VBC: 3 units of MNC more as diodes onto SNC (their gate through a transmission gate: VBC sits near
+*     0.55 V), and RNC / 3 beside RNC through XSRB (4u/0.13u: ~1 kOhm, 1.5% of RNC / 3, so SNC rests
+*     within ~3 mV of its level through the boost)
+XMNCX VBC GXC SNC VSS sg13_lv_nmos w=6u l=2u ng=1 m=3
+XTXC1 GXC BST  VBC VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XTXC2 GXC BSTB VBC VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XGXC GXC BSTB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XSRB SNC BST RB1 VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XRNB RB1 VSS VSS rppd w=1u l=266.7u b=0 m=1                ; ~69 kOhm, RNC / 3
 .ends ketref_ota
