@@ -21,7 +21,7 @@ CONFIGS := $(foreach c,$(DRAWN),signoff/$(c).toml) $(CONFIG)
 help:
 	@echo "make typ      dc and kick benches at typ, references, settling, supply current, kick plot"
 	@echo "make corners  every bench at every corner (nominal)"
-	@echo "make crossings every block bench and dc, kick, pm, psrr at every crossing: doc/crossings.md"
+	@echo "make crossings every block bench and dc, kick, pm, psrr, pd, pads, atest at every crossing: doc/crossings.md"
 	@echo "make mc       200 fixed-seed mismatch samples of the dc bench at slow, fast, fast_low: doc/mc.md"
 	@echo "make layout   the drawn core in KLayout (build/layout/*.gds); drc, lvs, pex check it"
 	@echo "make model    the real-number model against the transistors at typ, slow and fast"

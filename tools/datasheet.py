@@ -134,8 +134,9 @@ current sinks there), each bias diode's gate is pulled to its off rail, VOTA and
 are pulled to VSS, and the OTA's second-stage gate is held at VDD (DR16). When EN rises, a start-up
 boost charges the bias filters for about a microsecond, and each reference comes back to within 0.2 mV
 of its settled value without overshoot. The rows "Power-down: ..." in the results give the supply
-current with EN low, the wake-up time and the overshoot at each corner; POWER_DOWN_FIGURES below adds
-what the pd bench printed at every corner of the run.
+current with EN low, the wake-up time and the overshoot at each corner; the section "The modes in the
+sign-off run" below gives what the pd bench printed at every corner that the run ran it, the supply
+current with EN low at fast included (the plan bounds it at typ alone).
 """
 
 DESIGN = """\
@@ -451,10 +452,48 @@ corner, below the Cu pole) with the thermal noise of 25 kOhm || 25 kOhm.
 
 Every .ac and .noise bench first checks its operating point (references within 20 mV, supply
 current plausible) or prints no figure (DR9). `make crossings` (tools/crossings.py) runs every block
-bench and the dc, kick, pm, psrr and headroom benches at the ten crossings into doc/crossings.md;
+bench and the dc, kick, pm, psrr, headroom, pd, pads and atest benches at the ten crossings into
+doc/crossings.md;
 `make mc` (tools/mc.py) runs 200 mismatch samples of the dc bench at slow, fast and fast_low into
 doc/mc.md.
 """
+
+
+MODE_BENCHES = [
+    ("pd", "Power-down (bench pd: EN low, then rising, falling and rising again; O1 started at each rail)",
+     ["idd_off_ua", "wake_us", "overshoot_mv"]),
+    ("atest", "Test port (bench atest: each buffer in the offset test and in the reference read; H / M / L)",
+     ["read_err_mv", "refread_err_mv", "refread_dist_uv"]),
+    ("pads", "Pads held at VSS or VDD through 100 Ohm in normal mode (bench pads)", ["move_uv", "ipad_ua"]),
+]
+RUN_CORNERS = [("typ", "typ"), ("slow", "slow"), ("fast", "fast"), ("fast_vdd_1.08", "fast_low")]
+
+
+def mode_tables(run):
+    """What the modes' benches printed in the run, at every corner folder it ran them in (post.log)."""
+    out = []
+    for bench, title, names in MODE_BENCHES:
+        cols = [(d, label) for d, label in RUN_CORNERS if (run / "spec" / bench / d / "post.log").is_file()]
+        if not cols:
+            raise SystemExit(f"{run}/spec/{bench}: the run holds no post.log of the bench {bench}")
+        vals = {}
+        for d, _ in cols:
+            for ln in (run / "spec" / bench / d / "post.log").read_text().splitlines():
+                m = re.fullmatch(r"(\w+) = ([-+0-9.eE]+)", ln.strip())
+                if m and m.group(1) in names:
+                    vals.setdefault((m.group(1), d), []).append(float(m.group(2)))
+        out += [f"**{title}.**", "", "| figure | " + " | ".join(label for _, label in cols) + " |",
+                "|---" * (len(cols) + 1) + "|"]
+        for name in names:
+            cells = []
+            for d, _ in cols:
+                v = vals.get((name, d))
+                if not v:
+                    raise SystemExit(f"{run}/spec/{bench}/{d}/post.log: no {name}")
+                cells.append(" / ".join(num(x) for x in v))
+            out.append(f"| {name} | " + " | ".join(cells) + " |")
+        out.append("")
+    return "\n".join(out)
 
 
 def git_commit():
@@ -793,7 +832,10 @@ def main():
     for png, caption, source, line in curves:
         figure = f" It printed: `{line}`." if line else ""
         md += [f"![{Path(png).stem}]({Path(png).name})", "", f"*{caption}. {source}.{figure}*", ""]
-    md += ["## Test port", "", TEST_PORT,
+    md += ["## Test port and modes", "", TEST_PORT,
+           "### The modes in the sign-off run", "",
+           f"From the run in `{args.run}`: each bench's post.log at every corner where the run ran it "
+           "(fast_low: fast at 1.08 V).", "", mode_tables(run),
            "## Design", "", DESIGN,
            "### Real-number model (rtl/ketref_model.sv)", "", MODEL,
            "### The controller's layout (flow/)", "", FLOW,

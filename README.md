@@ -5,11 +5,15 @@ housekeeping monitor ADC. From a 0.4 V bandgap voltage it makes VRHIGH = 0.8 V, 
 VRLOW = 0.4 V, holding VRHIGH - VRLOW at 400 mV within 10 mV (mean +-3 sigma) without trim, for a
 supply of 1.08 to 1.32 V and -40 to 95 C, on sg13_lv devices (sg13_hv pad clamps). Each reference has
 its own class-AB follower decoupled by 20 pF, so the SAR DAC's kick (4 pF flipped between the
-references every 250 ns) settles within 0.2 mV in 250 ns. A production test port (ATEST_F, ATEST_S)
-forces each buffer's input and reads its output, under a small SystemVerilog controller (ketref_ctrl).
-A real-number SystemVerilog model (rtl/ketref_model.sv) stands in for the circuit in the chip's
-simulations. The datasheet is [doc/datasheet.md](doc/datasheet.md): pins, results at every corner
-and crossing, the test port's use, and the design of each block.
+references every 250 ns) settles within 0.2 mV in 250 ns. A production test port (ATEST_F, ATEST_S),
+under a small SystemVerilog controller (ketref_ctrl), either forces a buffer's input and reads its
+output (the offset test) or reads a reference itself (the reference read, for the trim to come); in
+normal mode a tester channel may hold either pad anywhere from VSS to VDD without moving a reference.
+EN low powers ketref down (well under 1 uA at typ); when EN rises the references are back within
+0.2 mV in a few microseconds. A real-number SystemVerilog model (rtl/ketref_model.sv) stands in for
+the circuit in the chip's simulations. The datasheet is [doc/datasheet.md](doc/datasheet.md): pins,
+results at every corner and crossing, the test port's two uses and power-down, and the design of each
+block.
 
 ```
  VBG --10k--+--[Cf 10p]                     ladder (rppd, 4 x 12.5k,       ketref_tmux        buffers + Cdec 20p
@@ -28,7 +32,8 @@ and crossing, the test port's use, and the design of each block.
 ```
 
 The three buffers and the ladder are drawn (the core, `make layout`; bufh top left, bufl top right,
-bufm bottom left, the ladder bottom right); the bias, the OTA and the test mux are schematic. The
+bufm bottom left, the ladder bottom right); the bias, the OTA, the test mux and the power-down
+control ketref_pd are schematic. The
 controller is laid out by the kit's stock ORFS flow (`make flow`).
 
 ![the drawn core](doc/ketref_core.png)
@@ -158,7 +163,7 @@ Python packages and checks the rest). The make targets:
 | `make typ` | dc and kick benches of the whole circuit at typ; `doc/kick_typ.png` |
 | `make corners` | every whole-circuit bench at typ, slow and fast, nominal |
 | `make mc` | 200 fixed-seed mismatch samples of the dc bench at slow, fast and fast_low: `doc/mc.md` |
-| `make crossings` | every block bench and the dc, kick, pm, psrr and headroom benches at the ten crossings: `doc/crossings.md` |
+| `make crossings` | every block bench and the dc, kick, pm, psrr, headroom, pd, pads and atest benches at the ten crossings: `doc/crossings.md` |
 | `make layout` | draws ketref_bufh, ketref_bufm, ketref_bufl, ketref_ladder and ketref_core in KLayout from the kit's PCells into `build/layout/`; prints the ladder foot's drop (DR15) |
 | `make drc`, `make lvs`, `make pex` | that check of `signoff run` on each drawn cell and on the core |
 | `make rules` | the project's LU.b and wide-metal check of the core (`layout/rules.py`), which the kit's deck does not flag |
@@ -173,12 +178,12 @@ Python packages and checks the rest). The make targets:
 
 | where | what |
 |---|---|
-| `spice/` | one block a file: `ketref_bias`, `ketref_ota`, `ketref_ladder`, `ketref_bufh`, `ketref_bufm`, `ketref_bufl`, `ketref_tmux`; `ketref_core.spice` (the drawn core: the buffers and the ladder) and the top `ketref.spice`, which wires them with Cdec, Cu, Cf and the wire estimates (neither is a listed cell) |
+| `spice/` | one block a file: `ketref_bias`, `ketref_ota`, `ketref_ladder`, `ketref_bufh`, `ketref_bufm`, `ketref_bufl`, `ketref_tmux`, `ketref_pd` (EN's buffer, the start-up boost, the pull-downs); `ketref_core.spice` (the drawn core: the buffers and the ladder) and the top `ketref.spice`, which wires them with Cdec, Cu, Cf and the wire estimates (neither is a listed cell) |
 | `layout/` | `ketref_core.py` (the entry and the core), one script a drawn leaf, `draw.py` (the few shared primitives), `rules.py` (LU.b and wide-metal spacing) |
 | `rtl/` | `ketref_ctrl.sv`, the test-mode controller; `ketref_model.sv`, the real-number model |
 | `tb/` | the controller's self-checking bench, its reset test, `run_logic.sh` (prints `failures = N`) |
 | `flow/` | the controller's ORFS configuration, its SDC, `run.sh` (the flow, OpenSTA, the kit's DRC) and the report parser `figures.py` |
-| `benches/` | plain ngspice decks of the whole circuit: `dc`, `kick`, `atest` (the controller through d_cosim), `psrr`, `pm`, `noise`, `headroom`; `blocks/`, one short deck a block, each printing its plan figures; `model/`, the model bench's decks and its Icarus kick bench |
+| `benches/` | plain ngspice decks of the whole circuit: `dc`, `kick`, `atest` (the controller through d_cosim; offset test and reference read), `psrr`, `pm`, `noise`, `headroom`, `pd` (power-down and wake-up), `pads` (pads held at a rail); `blocks/`, one short deck a block, each printing its plan figures; `model/`, the model bench's decks and its Icarus kick bench |
 | `tools/` | the measurements in Python (`post.py` after each deck, `measure.py`, `waveform.py`), the model bench (`model_bench.py`, `model_defaults.py`), `crossings.py`, `mc.py`, the datasheet and its plots |
 | `tests/` | pytest cases of the measurements, the model bench's measurement, the flow's report parsing and the rule check; `cases/` holds their inputs; `faults/` the planted faults that sign-off applies to a copy |
 | `signoff/` | `ketref.limits.toml` (locked copy of the specification's limits), `ketref.toml` (the whole circuit: rows, faults), `cells.toml`, `benches.toml`, `blocks.toml` (included lists), `ketref_crossings.toml` (the own-corner crossings), one configuration per drawn cell and `ketref_core.toml`, `corners.toml`, `pending` |
