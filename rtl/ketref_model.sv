@@ -6,20 +6,20 @@ module ketref_model #(
   // explicit time step (s): PA DT and PB DT stay below 0.1 with the block benches' values
   parameter real DT        = 0.1e-9,
   // OTA in its ladder loop: VOTA = A0 (VBG + VOS_OTA - BETA VOTA)
-  parameter real A0_OTA    = 4.5575e+03,      // its open-loop gain (V/V)
-  parameter real VOS_OTA   = 1.1168e-04, // V, its input offset (the bench's MID - VBG less the finite-gain part)
+  parameter real A0_OTA    = 4.5660e+03,      // its open-loop gain (V/V)
+  parameter real VOS_OTA   = 1.1102e-04, // V, its input offset (the bench's MID - VBG less the finite-gain part)
   // VOTA's impedance to a current from VRHIGH's buffer input (the OTA's loop, the ladder's Cu chain):
   // Z = (B0 + B1 u + B2 u^2 + B3 u^3) / (A0 + A1 u + A2 u^2 + A3 u^3 + u^4) Ohm, u = s Z_T; a
   // resonance near 14 MHz at typ, which the buffer's kick-back rings (defaults: fit at typ)
   parameter real Z_T       = 1.0000e-08,   // s
-  parameter real Z_B0      = 5.7799e-02,
-  parameter real Z_B1      = 1.7771e+01,
-  parameter real Z_B2      = 3.5848e+02,
-  parameter real Z_B3      = 9.1496e+02,
-  parameter real Z_A0      = 3.1359e-03,
-  parameter real Z_A1      = 6.7582e-02,
-  parameter real Z_A2      = 9.2369e-01,
-  parameter real Z_A3      = 4.6690e-01,
+  parameter real Z_B0      = 5.7267e-02,
+  parameter real Z_B1      = 1.7680e+01,
+  parameter real Z_B2      = 3.5708e+02,
+  parameter real Z_B3      = 9.1500e+02,
+  parameter real Z_A0      = 3.1128e-03,
+  parameter real Z_A1      = 6.7086e-02,
+  parameter real Z_A2      = 9.1768e-01,
+  parameter real Z_A3      = 4.6559e-01,
   // ladder: four units Ra (VOTA-T06), Rb (T06-MID), Rc (MID-T02), Rd (T02-BOT) and their ratios
   parameter real RU        = 1.2506e+04,   // Ohm, mean unit (sets the tap's source resistance and its current)
   parameter real BETA      = 5.0000e-01,       // MID / VOTA = (Rc + Rd) / (Ra + Rb + Rc + Rd)
@@ -33,15 +33,17 @@ module ketref_model #(
   // (Gm(e, s) = (dI/de + gx s/PX / (1 + s/PX)) / ((1 + s/PA)(1 + s/PB)), X = integral of gx from rest)
   // each follower's offset, V(OUT) - V(IN) at rest (finite gain included)
   // (the defaults here and the tables below: the model bench at typ, tt, 1.2 V, 27 C, written by
-  // tools/model_defaults.py from the run named at the tables)
-  parameter real VOS_H     = -3.0418e-05, // V
-  parameter real VOS_M     = -1.4349e-04,
-  parameter real VOS_L     = 1.1032e-04,
-  // quiescent currents at 5 uA into IBIAS (A), each block bench's own supply current
-  parameter real IQ_H      = 6.7332e-05,
-  parameter real IQ_M      = 6.2889e-05,
-  parameter real IQ_L      = 5.4641e-05,
-  parameter real IQ_OTA    = 2.8401e-05,
+  // tools/model_defaults.py from the run named at the tables; every follower figure is taken with its IB
+  // at the current ketref_bias gives it from 5 uA into IBIAS, not the block benches' ideal 5 uA)
+  parameter real VOS_H     = -3.0788e-05, // V
+  parameter real VOS_M     = -1.4225e-04,
+  parameter real VOS_L     = 1.0894e-04,
+  // quiescent currents at 5 uA into IBIAS (A), each block bench's own supply current (the followers' at their
+  // bias from ketref_bias, as above)
+  parameter real IQ_H      = 6.8062e-05,
+  parameter real IQ_M      = 6.3542e-05,
+  parameter real IQ_L      = 5.5789e-05,
+  parameter real IQ_OTA    = 2.8372e-05,
   parameter real IQ_BIAS   = 5.0381e-06,
   parameter real IBIAS_NOM = 5.0e-6,    // the mirrors scale every block current with IBIAS
   // capacitances on each reference (F): Cdec (cap_cmim 57.7 um square x 4), and the resistor in series
@@ -54,12 +56,12 @@ module ketref_model #(
   parameter real RDEC_L    = 0.0000e+00,
   // each buffer's input node (F): its capacitance (INP's own, the mux's, the wiring) and the input pair's
   // coupling of OUT (its INN) onto it, which the tap switch then drains: the kick-back
-  parameter real C_IN_H    = 3.2798e-13,
-  parameter real C_IN_M    = 3.6938e-13,
-  parameter real C_IN_L    = 2.3501e-13,
-  parameter real C_CPL_H   = 9.8449e-14,
-  parameter real C_CPL_M   = 1.6855e-13,
-  parameter real C_CPL_L   = 1.1509e-13,
+  parameter real C_IN_H    = 3.2840e-13,
+  parameter real C_IN_M    = 3.7037e-13,
+  parameter real C_IN_L    = 2.3610e-13,
+  parameter real C_CPL_H   = 9.8825e-14,
+  parameter real C_CPL_M   = 1.6950e-13,
+  parameter real C_CPL_L   = 1.1615e-13,
   // test mux (Ohm): tap switch, force path (pad rppd + T-switch), sense path (T-switch + pad rppd)
   parameter real R_TAP_H   = 2.2020e+03,
   parameter real R_TAP_M   = 1.5290e+03,
@@ -77,11 +79,11 @@ module ketref_model #(
   parameter real VDD_MIN   = 0.9,
   parameter real IBIAS_MIN = 1.0e-6,
   // power-down (EN low): ketref's own supply current (A), and the wake-up time (s) from EN rising until
-  // every reference is within 0.2 mV (row 3's band) of its settled value. Defaults: the plan's bounds at
-  // typ (1 uA, 10 us), until the power-down bench (benches/pd.sp) gives its idle current with EN low and
-  // its wake_us at typ; the model bench will then take both from that bench at each corner
-  parameter real IDD_PD    = 1.0e-6,
-  parameter real T_WAKE    = 10.0e-6,
+  // every reference is within 0.2 mV (row 3's band) of its settled value: the power-down bench's
+  // (benches/pd.sp) idd_off_ua and wake_us at the corner, the worst of its two O1 starts and two wakes.
+  // The wake is VOTA's exponential approach (below), without the transistors' overshoot
+  parameter real IDD_PD    = 1.2497e-07,
+  parameter real T_WAKE    = 4.3233e-06,
   // the tables, one row a point of the 12.5 mV grid from -100 to +100 mV: e (V); I(e) of H, M, L (A,
   // sourced out of OUT positive, OUT held, from the buffer block benches); PA(e) of H, M, L; PB(e) of H,
   // M, L (rad/s); X(e) of H, M, L (A); PX(e) of H, M, L (rad/s); "" keeps the typ tables below
@@ -186,42 +188,42 @@ module ketref_model #(
     int fd, n, j;
     real e, ih, im, il, pah, pam, pal, pbh, pbm, pbl, xh, xm, xl, pxh, pxm, pxl;
     if (CURVE_FILE == "") begin
-      // the model bench's tables at typ (tt, 1.2 V, 27 C): signoff sim signoff/ketref.toml model --corner typ --samples 0 on bd054e1 with the fast path of doc/attempts/model-5.md
-      curve = '{-1.0525e-04, -1.0145e-04, -9.5941e-05, -8.7950e-05, -7.6329e-05, -5.9550e-05, -3.8312e-05, -1.7933e-05,
-                0.0000e+00, 1.7794e-05, 3.7807e-05, 5.8372e-05, 7.4092e-05, 8.4607e-05, 9.1680e-05, 9.6511e-05,
-                9.9842e-05, -8.7143e-05, -8.1982e-05, -7.5152e-05, -6.6442e-05, -5.5824e-05, -4.3473e-05, -2.9760e-05,
-                -1.5136e-05, 0.0000e+00, 1.5307e-05, 3.0429e-05, 4.4923e-05, 5.8166e-05, 6.9089e-05, 7.6546e-05,
-                8.1075e-05, 8.3813e-05, -1.1216e-04, -1.0615e-04, -9.7850e-05, -8.6711e-05, -7.2431e-05, -5.5387e-05,
-                -3.6863e-05, -1.8267e-05, 0.0000e+00, 1.8270e-05, 3.6912e-05, 5.5654e-05, 7.3059e-05, 8.7592e-05,
-                9.8767e-05, 1.0694e-04, 1.1278e-04};
-      pole_a = '{1.0919e+08, 1.0427e+08, 1.0427e+08, 1.1434e+08, 1.0919e+08, 1.1434e+08, 2.1786e+08, 1.3746e+08,
-                9.5100e+07, 1.5783e+08, 1.7305e+08, 1.3127e+08, 1.3127e+08, 1.3127e+08, 1.3127e+08, 1.2537e+08,
+      // the model bench's tables at typ (tt, 1.2 V, 27 C): model --corner typ, build/hE/final_typ (circuit of df7b416)
+      curve = '{-1.0675e-04, -1.0289e-04, -9.7311e-05, -8.9226e-05, -7.7486e-05, -6.0537e-05, -3.8986e-05, -1.8246e-05,
+                0.0000e+00, 1.8103e-05, 3.8467e-05, 5.9322e-05, 7.5186e-05, 8.5795e-05, 9.2937e-05, 9.7819e-05,
+                1.0119e-04, -8.8204e-05, -8.3004e-05, -7.6107e-05, -6.7290e-05, -5.6534e-05, -4.4021e-05, -3.0131e-05,
+                -1.5324e-05, 0.0000e+00, 1.5495e-05, 3.0806e-05, 4.5482e-05, 5.8884e-05, 6.9872e-05, 7.7286e-05,
+                8.1762e-05, 8.4459e-05, -1.1503e-04, -1.0892e-04, -1.0047e-04, -8.9112e-05, -7.4500e-05, -5.7001e-05,
+                -3.7943e-05, -1.8801e-05, 0.0000e+00, 1.8805e-05, 3.7996e-05, 5.7280e-05, 7.5144e-05, 9.0000e-05,
+                1.0137e-04, 1.0967e-04, 1.1559e-04};
+      pole_a = '{1.0919e+08, 1.0427e+08, 1.0427e+08, 1.0427e+08, 1.0919e+08, 1.1434e+08, 2.1786e+08, 1.3746e+08,
+                9.5100e+07, 1.5783e+08, 1.8121e+08, 1.3127e+08, 1.2537e+08, 1.3127e+08, 1.3127e+08, 1.3127e+08,
                 1.2537e+08, 3.2975e+08, 3.2975e+08, 3.2975e+08, 3.2975e+08, 3.1491e+08, 3.1491e+08, 3.0073e+08,
-                2.7427e+08, 2.6193e+08, 2.1786e+08, 1.5783e+08, 1.3127e+08, 1.1434e+08, 1.1434e+08, 1.1972e+08,
-                1.1972e+08, 1.1434e+08, 1.0919e+08, 1.1434e+08, 3.6156e+08, 2.6193e+08, 1.9869e+08, 1.7305e+08,
-                1.8121e+08, 2.2813e+08, 2.5014e+08, 2.5014e+08, 2.6193e+08, 2.8720e+08, 3.7860e+08, 4.9909e+08,
-                5.7303e+08, 1.8975e+08, 1.6526e+08};
-      pole_b = '{3.7860e+08, 3.9644e+08, 4.1513e+08, 4.5518e+08, 4.9909e+08, 5.7303e+08, 5.2261e+08, 1.0427e+09,
-                6.0004e+08, 1.6526e+08, 1.8121e+08, 1.3746e+08, 1.3746e+08, 1.3127e+08, 1.3127e+08, 1.3127e+08,
-                1.3127e+08, 3.4529e+08, 3.4529e+08, 3.4529e+08, 3.2975e+08, 3.2975e+08, 3.1491e+08, 3.0073e+08,
-                2.8720e+08, 2.7427e+08, 3.0073e+08, 4.3469e+08, 5.7303e+08, 7.9101e+08, 9.0820e+08, 9.9582e+08,
-                1.0427e+09, 1.1972e+09, 1.0919e+09, 9.9582e+08, 3.7860e+08, 4.9909e+08, 7.9101e+08, 1.0919e+09,
-                8.2829e+08, 5.4724e+08, 5.7303e+08, 7.5540e+08, 8.6732e+08, 8.2829e+08, 5.7303e+08, 4.9909e+08,
+                2.8720e+08, 2.6193e+08, 2.1786e+08, 1.5783e+08, 1.3127e+08, 1.1434e+08, 1.1434e+08, 1.1972e+08,
+                1.1972e+08, 1.1972e+08, 1.0919e+08, 1.1434e+08, 3.6156e+08, 2.7427e+08, 1.9869e+08, 1.8121e+08,
+                1.8121e+08, 2.2813e+08, 2.5014e+08, 2.5014e+08, 2.6193e+08, 2.8720e+08, 3.9644e+08, 4.9909e+08,
+                5.7303e+08, 1.6526e+08, 1.8121e+08};
+      pole_b = '{3.7860e+08, 4.1513e+08, 4.1513e+08, 4.5518e+08, 4.9909e+08, 5.7303e+08, 5.2261e+08, 1.0427e+09,
+                6.0004e+08, 1.6526e+08, 1.8121e+08, 1.3746e+08, 1.3127e+08, 1.3127e+08, 1.3127e+08, 1.3127e+08,
+                1.3127e+08, 3.2975e+08, 3.4529e+08, 3.4529e+08, 3.2975e+08, 3.2975e+08, 3.1491e+08, 3.0073e+08,
+                2.8720e+08, 2.7427e+08, 3.0073e+08, 4.3469e+08, 5.7303e+08, 7.9101e+08, 9.5100e+08, 1.0427e+09,
+                1.1434e+09, 1.0427e+09, 1.0427e+09, 9.9582e+08, 3.7860e+08, 4.7663e+08, 7.9101e+08, 9.5100e+08,
+                8.2829e+08, 5.4724e+08, 6.0004e+08, 7.5540e+08, 8.6732e+08, 8.2829e+08, 5.4724e+08, 5.2261e+08,
                 5.7303e+08, 9.0820e+08, 1.0427e+09};
-      curve_x = '{-1.2467e-04, -1.0865e-04, -8.7593e-05, -6.3473e-05, -3.6914e-05, -1.1325e-05, 0.0000e+00, 0.0000e+00,
-                0.0000e+00, 0.0000e+00, 0.0000e+00, 1.4595e-05, 4.5684e-05, 7.7662e-05, 1.0567e-04, 1.2795e-04,
-                1.4491e-04, 0.0000e+00, 0.0000e+00, 0.0000e+00, 0.0000e+00, 0.0000e+00, 0.0000e+00, 0.0000e+00,
+      curve_x = '{-1.3192e-04, -1.1554e-04, -9.3973e-05, -6.7317e-05, -3.8112e-05, -1.1708e-05, 0.0000e+00, 0.0000e+00,
+                0.0000e+00, 0.0000e+00, 0.0000e+00, 1.5104e-05, 4.9759e-05, 8.5198e-05, 1.1391e-04, 1.3652e-04,
+                1.5366e-04, 0.0000e+00, 0.0000e+00, 0.0000e+00, 0.0000e+00, 0.0000e+00, 0.0000e+00, 0.0000e+00,
                 0.0000e+00, 0.0000e+00, 0.0000e+00, 0.0000e+00, 0.0000e+00, 0.0000e+00, 0.0000e+00, 0.0000e+00,
-                0.0000e+00, 0.0000e+00, -9.6840e-06, -3.3539e-06, 0.0000e+00, 0.0000e+00, 0.0000e+00, 0.0000e+00,
+                0.0000e+00, 0.0000e+00, -1.0283e-05, -3.5564e-06, 0.0000e+00, 0.0000e+00, 0.0000e+00, 0.0000e+00,
                 0.0000e+00, 0.0000e+00, 0.0000e+00, 0.0000e+00, 0.0000e+00, 0.0000e+00, 0.0000e+00, 0.0000e+00,
-                0.0000e+00, 3.7758e-06, 1.1833e-05};
-      pole_x = '{1.1173e+08, 1.1173e+08, 1.1173e+08, 9.9582e+07, 1.1173e+08, 1.2537e+08, 6.2832e+07, 6.2832e+07,
-                6.2832e+07, 6.2832e+07, 6.2832e+07, 1.4066e+08, 1.2537e+08, 1.2537e+08, 1.2537e+08, 1.2537e+08,
+                0.0000e+00, 4.9569e-06, 1.3702e-05};
+      pole_x = '{1.1173e+08, 1.1173e+08, 1.1173e+08, 1.1173e+08, 1.1173e+08, 1.2537e+08, 6.2832e+07, 6.2832e+07,
+                6.2832e+07, 6.2832e+07, 6.2832e+07, 1.4066e+08, 1.4066e+08, 1.2537e+08, 1.2537e+08, 1.2537e+08,
                 1.2537e+08, 6.2832e+07, 6.2832e+07, 6.2832e+07, 6.2832e+07, 6.2832e+07, 6.2832e+07, 6.2832e+07,
                 6.2832e+07, 6.2832e+07, 6.2832e+07, 6.2832e+07, 6.2832e+07, 6.2832e+07, 6.2832e+07, 6.2832e+07,
                 6.2832e+07, 6.2832e+07, 1.1173e+08, 1.1173e+08, 6.2832e+07, 6.2832e+07, 6.2832e+07, 6.2832e+07,
                 6.2832e+07, 6.2832e+07, 6.2832e+07, 6.2832e+07, 6.2832e+07, 6.2832e+07, 6.2832e+07, 6.2832e+07,
-                6.2832e+07, 1.5783e+08, 1.7708e+08};
+                6.2832e+07, 1.7708e+08, 1.5783e+08};
     end else begin
       fd = $fopen(CURVE_FILE, "r");
       if (fd == 0) $fatal(1, "ketref_model: can't open %0s", CURVE_FILE);

@@ -136,9 +136,29 @@ def test_a_post_line_that_does_not_parse_fails():
         model_bench.figures("isrc_ua = 93.2\nsomething odd\n")
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
+@pytest.mark.parametrize("name", model_bench.BUFFERS)
+def test_bias_edits_set_both_sources_of_each_buffer_bench(name):
+    """The model bench runs each buffer block bench at the bias ketref_bias gives it: both of the bench's
+    5 uA sources (the follower's and its twin's, which holds the curve) take the new value."""
+    text = (ROOT / f"benches/blocks/{name}.sp").read_text()
+    edits = model_bench.bias_edits(text, 5.16e-6, name)
+    assert sorted(old.split()[0] for old, new in edits) == ["IIB", "IIB2"]
+    for old, new in edits:
+        assert text.count(old) == 1
+        text = text.replace(old, new)
+        assert new.endswith("DC 5.160000e-06")
+    assert not [ln for ln in text.splitlines() if ln.startswith("IIB") and ln.endswith("5u")]
+
+
+def test_bias_edits_refuse_a_bench_without_both_sources():
+    with pytest.raises(model_bench.BenchError, match="bias sources"):
+        model_bench.bias_edits("IIB ib 0 DC 5u\nIIB2 ib2 0 DC 4u\n", 5.1e-6, "case")
+
+
 def test_share_keeps_charge(tmp_path):
-    """Unpowered followers (no current): a DAC at 0.4 V on VRHIGH ends at the charge-weighted mean."""
+    """Unpowered followers (no current): a DAC at 0.4 V on VRHIGH ends at the charge-weighted mean. Needs
+    Icarus Verilog: without it the case fails, it is not skipped."""
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog (iverilog, vvp) is not on PATH"
     out = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "tb.vvp"), str(ROOT / "rtl/ketref_model.sv"),
                           str(ROOT / "tests/cases/model_share_tb.sv")], capture_output=True, text=True)
     assert out.returncode == 0, out.stderr

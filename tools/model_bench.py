@@ -156,12 +156,44 @@ class Corner:
 
 # ---- the runs -------------------------------------------------------------------------------------------
 
-def block(c, name):
-    """A block bench (benches/blocks/NAME.sp) at the corner and its figures."""
+def block(c, name, ib=None):
+    """A block bench (benches/blocks/NAME.sp) at the corner and its figures; a buffer's with its IB (and its
+    twin's, the held curve's) at ib (A), the current ketref_bias gives it, in place of the bench's 5 uA."""
     kind = "buffer" if name in BUFFERS else name
-    d = c.ngspice(c.deck(ROOT / f"benches/blocks/{name}.sp", name))
+    src = ROOT / f"benches/blocks/{name}.sp"
+    edits = [] if ib is None else bias_edits(src.read_text(), ib, src.name)
+    d = c.ngspice(c.deck(src, name, edits))
     out = c.post(kind, d)
     return name, (d, out, figures(out))
+
+
+def bias_edits(text, ib, what):
+    """The (old, new) lines that set a buffer block bench's two bias sources, IIB (the follower's) and IIB2
+    (its twin's, which holds the curve), from the bench's 5 uA to ib (A)."""
+    lines = re.findall(r"^IIB2?\s+\S+\s+\S+\s+DC\s+5u$", text, re.M)
+    if sorted(ln.split()[0] for ln in lines) != ["IIB", "IIB2"]:
+        raise BenchError(f"{what}: bias sources {lines}, expected 'IIB ... DC 5u' and 'IIB2 ... DC 5u'")
+    return [(ln, ln[:-2] + f"{ib:.6e}") for ln in lines]
+
+
+def bias_currents(c):
+    """The current ketref_bias gives each follower's own diode with 5 uA into IBIAS, the followers at rest
+    (benches/model/bias.sp): the mean of the last microsecond of its transient, which must be at rest. The
+    buffer block benches and gm.sp then run at these currents, as the chip's followers do."""
+    d = c.ngspice(c.deck(ROOT / "benches/model/bias.sp", "bias_in"))
+    if re.search(r"transient op", (d / "run.log").read_text(errors="replace"), re.I):
+        raise BenchError("bias_in: the operating point fell back to a transient one")
+    v = waveform.read(d / "bias.wav", ["time", "ib_h", "ib_m", "ib_l"], min_rows=100)
+    last = v["time"] >= v["time"][-1] - 1e-6
+    out = {}
+    for b in BUFFERS:
+        i = v[f"ib_{KEY[b].lower()}"][last]
+        if not (np.all(i > 2.5e-6) and np.all(i < 10e-6)) or np.ptp(i) > 1e-3 * abs(i.mean()):
+            raise BenchError(f"bias_in: {b}'s bias is not at rest near 5 uA ({i.min():.4g} to {i.max():.4g} A)")
+        out[b] = float(i.mean())
+    note("bias from ketref_bias (5 uA into IBIAS), each follower at rest: "
+         + ", ".join(f"{KEY[b]} {out[b] * 1e6:.4g} uA" for b in BUFFERS))
+    return out
 
 
 def passives(c):
@@ -247,9 +279,19 @@ def vota_impedance(c):
     return "zota", (c.ngspice(c.deck(ROOT / "benches/model/zota.sp", "zota")), "", None)
 
 
-def gm_sweep(c):
-    """Each buffer's transconductance against frequency at each input error (benches/model/gm.sp)."""
-    return "gm", (c.ngspice(c.deck(ROOT / "benches/model/gm.sp", "gm")), "", None)
+def gm_sweep(c, ib):
+    """Each buffer's transconductance against frequency at each input error (benches/model/gm.sp), each IB
+    at ib[buffer] (A)."""
+    edits = [(".param ib_h=5u ib_m=5u ib_l=5u\n",
+              ".param " + " ".join(f"ib_{KEY[b].lower()}={ib[b]:.6e}" for b in BUFFERS) + "\n")]
+    return "gm", (c.ngspice(c.deck(ROOT / "benches/model/gm.sp", "gm", edits)), "", None)
+
+
+def power_down(c):
+    """benches/pd.sp on the transistors (DR16): the supply current with EN low and the wake-up time."""
+    d = c.ngspice(c.deck(ROOT / "benches/pd.sp", "pd"))
+    out = c.post("pd", d)
+    return "pd", (d, out, figures(out))
 
 
 def transistor_kick(c):
@@ -447,6 +489,9 @@ def model_params(runs):
     note(f"VOTA impedance: fit error {zerr:.2%}, poles "
          + ", ".join(f"{q.real:.3g}{q.imag:+.3g}j" for q in poles) + " MHz")
     p["Z_T"] = Z_T
+    # power-down: ketref's supply current with EN low and its wake-up time, the pd bench's worst
+    pd = runs["pd"][2]
+    p["IDD_PD"], p["T_WAKE"] = pd["idd_off_ua"] * 1e-6, pd["wake_us"] * 1e-6
     for k in range(4):
         p[f"Z_B{k}"] = zb[k]
         p[f"Z_A{k}"] = za[k]
@@ -469,14 +514,29 @@ def model_kick(c, p, curves, pas):
     tb = [f"-Pkick_tb.VDD_V={c.vdd}", f"-Pkick_tb.C_DAC={pas['c_dacnode']:.9e}",
           f"-Pkick_tb.R_SW_H={pas['r_sw_h']:.6e}", f"-Pkick_tb.R_SW_M={pas['r_sw_m']:.6e}",
           f"-Pkick_tb.R_SW_L={pas['r_sw_l']:.6e}"]
-    for cmd in (["iverilog", "-g2012", "-I", str(d), *tb, "-o", str(d / "kick.vvp"),
-                 str(ROOT / "rtl/ketref_model.sv"), str(ROOT / "benches/model/kick_tb.sv")],
-                ["vvp", "-n", str(d / "kick.vvp")]):
-        r = subprocess.run(cmd, cwd=d, capture_output=True, text=True, timeout=SIM_TIMEOUT)
-        (d / f"{Path(cmd[0]).name}.log").write_text(r.stdout + r.stderr)
-        if r.returncode != 0 or re.search(r"error|fatal|warning", r.stdout + r.stderr, re.I):
-            raise BenchError(f"{cmd[0]} failed (exit {r.returncode}): {(r.stdout + r.stderr).strip()[:300]}")
+    icarus(d, "kick", tb)
     return d
+
+
+def icarus(d, name, params):
+    """benches/model/NAME_tb.sv around rtl/ketref_model.sv in Icarus, in d with d/model_params.svh; a
+    compile or run that fails or warns fails."""
+    for cmd in (["iverilog", "-g2012", "-I", str(d), *params, "-o", str(d / f"{name}.vvp"),
+                 str(ROOT / "rtl/ketref_model.sv"), str(ROOT / f"benches/model/{name}_tb.sv")],
+                ["vvp", "-n", str(d / f"{name}.vvp")]):
+        r = subprocess.run(cmd, cwd=d, capture_output=True, text=True, timeout=SIM_TIMEOUT)
+        (d / f"{name}.{Path(cmd[0]).name}.log").write_text(r.stdout + r.stderr)
+        if r.returncode != 0 or re.search(r"error|fatal|warning", r.stdout + r.stderr, re.I):
+            raise BenchError(f"{name}: {cmd[0]} failed (exit {r.returncode}): {(r.stdout + r.stderr).strip()[:300]}")
+
+
+def model_power_down(c, d, p):
+    """ketref_model with the corner's parameters through benches/model/pd_tb.sv: EN low for 2 us, then
+    high for 1.5 T_WAKE + 3 us (the wake window must hold its settling and the drift check's 2 us)."""
+    t_en = 2e-6
+    t_stop = t_en + 1.5 * p["T_WAKE"] + 3e-6
+    icarus(d, "pd", [f"-Ppd_tb.VDD_V={c.vdd}", f"-Ppd_tb.T_EN={t_en:.6e}", f"-Ppd_tb.T_STOP={t_stop:.6e}"])
+    return d / "pd.wav", t_en
 
 
 # ---- the one measurement of both ------------------------------------------------------------------------
@@ -493,12 +553,26 @@ def measure_kick(path):
     return {"rows": rows, "idle": fig["idle"], "settle_mv": fig["worst_mv"][250e-9], "idd": idd}
 
 
+def measure_power_down(path, t_en):
+    """The model's power-down as the pd bench measures the transistors': the mean supply current over the
+    last microsecond before EN rises (from 10 ns before it), the wake-up time and overshoot after it."""
+    v = waveform.read(path, ["time", "vrhigh", "vrmid", "vrlow", "en", "idd"], min_rows=1000)
+    t = v["time"]
+    rises = waveform.rising_edges(t, v["en"], float(np.max(v["en"])) / 2)
+    if len(rises) != 1 or abs(rises[0] - t_en) > 2e-9:
+        raise BenchError(f"the model's EN rises at {rises}, once at {t_en:.4g} s expected")
+    off = waveform.window(t, v["idd"], rises[0] - 1e-6, rises[0] - 10e-9)
+    fig = measure.wake_figures(t, v, rises[0], float(t[-1]))
+    return {"idd_off": float(off.mean()), "wake": fig["wake_s"], "overshoot": fig["overshoot_v"]}
+
+
 def main():
     try:
         c = Corner()
-        jobs = [lambda: transistor_kick(c)] + [lambda n=n: block(c, n) for n in
-                                               ("bufh", "bufm", "bufl", "ota", "ladder", "tmux", "bias")]
-        jobs += [lambda: passives(c), lambda: gm_sweep(c), lambda: vota_impedance(c)]
+        ib = bias_currents(c)
+        jobs = [lambda: transistor_kick(c)] + [lambda n=n: block(c, n, ib[n]) for n in BUFFERS]
+        jobs += [lambda n=n: block(c, n) for n in ("ota", "ladder", "tmux", "bias")]
+        jobs += [lambda: passives(c), lambda: gm_sweep(c, ib), lambda: vota_impedance(c), lambda: power_down(c)]
         pool = ThreadPoolExecutor(max_workers=JOBS)
         try:
             runs = dict(f.result() for f in [pool.submit(j) for j in jobs])
@@ -509,6 +583,7 @@ def main():
         tr = measure_kick(runs["kick"][0] / "kick.wav")
         mo = measure_kick(dm / "kick.wav")
         worst, errs = measure.settle_error_pct(mo["rows"], tr["rows"])
+        pd_tr, pd_mo = runs["pd"][2], measure_power_down(*model_power_down(c, dm, p))
     except (BenchError, WaveformError, OSError, KeyError, subprocess.SubprocessError) as e:
         print(f"error: model: {type(e).__name__}: {e}")
         print("\n".join(NOTES))
@@ -528,6 +603,15 @@ def main():
         print(f"{r}_err_model_mv = {(mo['idle'][r] - NOMINAL[r]) * 1e3:.6g}")
     print(f"idd_tr_ua = {tr['idd'] * 1e6:.6g}")
     print(f"idd_model_ua = {mo['idd'] * 1e6:.6g}")
+    # power-down: the model's IDD_PD and T_WAKE come from the pd bench; the model's own run, measured as the
+    # bench measures the transistors, stands beside it (its wake is VOTA's exponential: no overshoot)
+    print(f"# power-down: transistors (benches/pd.sp) {pd_tr['idd_off_ua']:.4g} uA with EN low, wake "
+          f"{pd_tr['wake_us']:.4g} us, overshoot {pd_tr['overshoot_mv']:.4g} mV; model {pd_mo['idd_off'] * 1e6:.4g} "
+          f"uA, wake {pd_mo['wake'] * 1e6:.4g} us, overshoot {pd_mo['overshoot'] * 1e3:.4g} mV")
+    print(f"idd_pd_tr_ua = {pd_tr['idd_off_ua']:.6g}")
+    print(f"idd_pd_model_ua = {pd_mo['idd_off'] * 1e6:.6g}")
+    print(f"wake_tr_us = {pd_tr['wake_us']:.6g}")
+    print(f"wake_model_us = {pd_mo['wake'] * 1e6:.6g}")
     print(f"settle_err_pct = {worst:.6g}")
     return 0
 

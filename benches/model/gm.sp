@@ -1,17 +1,19 @@
 * ketref model bench: each buffer's transconductance from INN against frequency at each input error, OUT held.
+* Each IB at the current ketref_bias gives it (benches/model/bias.sp; tools/model_bench.py sets the values).
+.param ib_h=5u ib_m=5u ib_l=5u
 VDD vdd 0 DC {vdd}
 XGH vdd 0 inph innh outh ibh ketref_bufh
-IIBH vdd ibh DC 5u
+IIBH vdd ibh DC {ib_h}
 VOUTH outh 0 DC 0.8
 VINNH innh 0 DC 0.8 AC 1
 VINPH inph 0 DC 0.8
 XGM vdd 0 inpm innm outm ibm ketref_bufm
-IIBM vdd ibm DC 5u
+IIBM vdd ibm DC {ib_m}
 VOUTM outm 0 DC 0.6
 VINNM innm 0 DC 0.6 AC 1
 VINPM inpm 0 DC 0.6
 XGL vdd 0 inpl innl outl ibl ketref_bufl
-IIBL ibl 0 DC 5u
+IIBL ibl 0 DC {ib_l}
 VOUTL outl 0 DC 0.4
 VINNL innl 0 DC 0.4 AC 1
 VINPL inpl 0 DC 0.4
