@@ -381,14 +381,25 @@ ATEST_S as reals, EN, TAP_EN_*, FRC_EN_* and SNS_EN_* as logic. It steps its equ
   and T-switch), sense path (T-switch and pad rppd) into the tester's 10 MOhm || 100 pF, so ATEST_S
   carries the sense path's drop; a tap and a test path on together settle at their resistive divider.
   An unknown (X or Z) switch control makes the outputs NaN.
-- Supply current: each block's quiescent current, scaled with IBIAS, plus the ladder's.
+- The reference read: with a tap closed and its sense path on, ATEST_S is the reference through the
+  sense path into the tester's R || C, and the reference itself sags by the tester's current over the
+  follower's output resistance, the inverse of its dI/de at rest.
+- Power-down: with EN low VOTA and the references sit at VSS and the supply current is IDD_PD; when EN
+  rises, VOTA and so every reference come back as 1 - exp(-t / tau) of their settled values, with tau
+  = T_WAKE / ln(0.8 V / 0.2 mV), so that each is within 0.2 mV of its value after T_WAKE. IDD_PD and
+  T_WAKE are the pd bench's idd_off_ua and wake_us at the same corner; the model has no overshoot.
+- Supply current: each block's quiescent current, scaled with IBIAS, plus the ladder's (the test mux's
+  followers, about 13 uA with their bias, are not in it).
 - The DAC load enters through the task share(k, c_dac, v_dac, r_sw, t_on), which steps the DAC's
   capacitance, the switch and OUT's network (Cdec and its resistor) exactly over t_on while the
   follower drives; a DAC model calls it once a step while its switch is closed.
 
 The model bench (`make model`, the command bench `model`) runs at each corner: it runs the block
 benches of bias, OTA, ladder, the three buffers and the mux through $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST (the same extracted leaves as every row), a passives deck (Cdec, Cu, Cf, the DAC's
+$SIGNOFF_NETLIST (the same extracted leaves as every row), each buffer's at the bias current that
+ketref_bias gives it at that corner (benches/model/bias.sp: 4.94 to 5.16 uA, and bufl's settling moves
+by ~7 ns at fast between 5.00 and 5.16 uA; design note "model-bias-current"), the pd bench for the
+power-down figures, a passives deck (Cdec, Cu, Cf, the DAC's
 capacitance and its switches, the rppd, read from the netlist at the corner: DR10), the buffers'
 transconductance with OUT held at each input error (gm.sp) and VOTA's impedance (zota.sp); it derives
 every parameter from them (never gm_eff at the kick's size: DR12; the model's GBW with Cdec + 4 pF must
