@@ -398,7 +398,7 @@ The model bench (`make model`, the command bench `model`) runs at each corner: i
 benches of bias, OTA, ladder, the three buffers and the mux through $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST (the same extracted leaves as every row), each buffer's at the bias current that
 ketref_bias gives it at that corner (benches/model/bias.sp: 4.94 to 5.16 uA, and bufl's settling moves
-by ~7 ns at fast between 5.00 and 5.16 uA; design note "model-bias-current"), the pd bench for the
+by ~7 ns at fast between 5.00 and 5.16 uA; design note "Model: the followers' tables taken at 5 uA while the chip's bias gives them more"), the pd bench for the
 power-down figures, a passives deck (Cdec, Cu, Cf, the DAC's
 capacitance and its switches, the rppd, read from the netlist at the corner: DR10), the buffers'
 transconductance with OUT held at each input error (gm.sp) and VOTA's impedance (zota.sp); it derives
