@@ -9,7 +9,10 @@ IIB 0 ibias PWL(0 0 1u 5u)
 .save v(vrhigh) v(vrmid) v(vrlow) v(xk.vota) i(vdd)
 
 .control
-tran 20n 16u
+* steps of at most 10 ns: EN rises with the supply, and at 20 ns the transient stopped in 3 of 90
+* mismatch samples where the power-down one-shot's boost ends (design note "Power-down: the transient
+* stopped where the boost ended")
+tran 20n 16u 0 10n
 linearize
 let vrhigh = v(vrhigh)
 let vrmid = v(vrmid)
