@@ -22,7 +22,19 @@ copy with bufh's bias starved the kick bench's op then converges at slow, and th
 fast (settle_mv 0.380 mV against 0.2; `signoff sim signoff/ketref.toml kick --corner slow,fast` in a
 scratch copy with tests/faults/starve_bufh_bias.patch applied).
 
+**Not enough.** The next sign-off run (on a clean clone of dd8e79b, in `.ci/run`) stopped the dc bench
+once more, in typ sample 8 at 1.947 us ("trouble with node atest_f"), with 10 ns steps; with 5 ns
+steps and with itl4 = 100 it stopped at the same instant, so it is a fold the solver can't cross, not a
+step size. With `.option cshunt=1e-15` (1 fF from every node to ground) or `.option rshunt=1e12` in the
+dc deck, sample 8 ran through (scratch copies, `signoff sim signoff/ketref.toml dc --corner typ
+--samples 30 --out build/dc_typ30`); the dc bench keeps cshunt, which moves no DC figure. Those scratch
+runs also showed the pd bench at slow_bcs, once it runs through (5 ns steps, or a 0.7 pF capacitor on
+the Schmitt trigger's output), overshooting by 175 to 197 mV: at ss with bcs passives the one-shot
+(RT CT, -10%) ends before the slow bias has settled. That is a miss of the design, not of the solver.
+
 **Left open.** The one-shot's snap is still a fold in the circuit's DC curve that a transient must step
 across: the pd bench at the crossing slow_bcs (ss, 1.08 V, -40 C, bcs passives) still stops there at 5.2 us
-(make crossings on 4dd9aea; signoff/pending). A boost that ends smoothly (a differentiator on EN instead
+(make crossings on 4dd9aea; signoff/pending), and there the wake overshoots by 175 to 197 mV when the
+transient runs through. A boost that ends smoothly, and lasts until the bias has settled rather than for
+an RC time, (a differentiator on EN instead
 of a threshold) would remove the fold; it is a change of ketref_pd and the OTA's boost for the next step.
