@@ -2,10 +2,13 @@ ketref design review table
 ==========================
 
 One row for each finding of the reviews of the plan (DR1 to DR10 of the first round, the cases 1 to 3
-filed on their own after it, DR11 to DR15 of the second round), for each crossing or run that broke a
-block or missed a row (X1 to X7), for the model's agreement (M1), for the two planted faults added
-with the model and the controller (P1, P2), and for the faults that the layout and the flow found in
-the tools (T1 to T3). Severity: high, a binding row fails or can't be judged; medium, a plan figure or
+filed on their own after it, DR11 to DR15 of the second round, DR16 and DR18 of the modes), for the
+review of 68262c5 (R1) and what the modes' step found itself (R2), for each crossing or run that broke
+a block or missed a row (X1 to X8), for the model's agreement (M1, M2), for the planted faults added
+with the model, the controller and the power-down (P1 to P3), and for the faults that the layout and
+the flow found in the tools (T1 to T3). The rows DR16 to M2 and P3 quote "the modes' run":
+``signoff run signoff/ketref.toml`` on a clean clone of 7befad1 (the run ``.ci/run`` makes), and
+crossings on 4dd9aea, whose netlists it shares. Severity: high, a binding row fails or can't be judged; medium, a plan figure or
 a stretch row, or a check that would pass a fault; low, margin only. "The release run" is ``signoff
 run signoff/ketref.toml --release`` on commit b506bb9 (2026-12-25), with bufh, bufm, bufl and the
 ladder extracted from their drawn cells; "crossings" is ``make crossings`` (doc/crossings.md) and "mc"
@@ -125,9 +128,11 @@ is ``make mc`` (doc/mc.md), both on 6845a32, whose netlists the release commit s
    * - case 3
      - Two opposite levels for an off T-switch's middle node in the plan.
      - high
-     - The OUTx hold is built; the plan's VSS sentence is void.
-     - Planted fault tests/faults/middle_node_to_vss.patch, caught by row vdiff (signoff run,
-       faults).
+     - The OUTx hold is built; the plan's VSS sentence is void. Since DR18 the hold is a follower of
+       OUTx, which feeds such a shunt and leaves the references where they were (dc at typ on the
+       patched copy: 399.80 mV).
+     - Planted fault tests/faults/middle_node_to_vss.patch, caught by row vdiff until DR18, now by row
+       mux_hold (546.6 mV on the patched copy at typ against 0.30 mV; the modes' run, faults).
    * - DR11
      - With the core listed flat, the block benches and the model would lose the buffers.
      - high
@@ -281,3 +286,70 @@ is ``make mc`` (doc/mc.md), both on 6845a32, whose netlists the release commit s
        density rules are left to the chip's fill (doc/notes/flow-density-chip-level.md).
      - Row drc of the release run: 0 violations by every other rule; the exclusion stands in
        signoff/pending (flow-drc-density).
+   * - R1
+     - Review of 68262c5: a tester channel holding ATEST_S at 0 V through 100 Ohm in normal mode moved
+       VRMID by 0.88 mV and VRHIGH - VRLOW by 0.22 mV at fast (0.99 and 0.33 mV at fast_low).
+     - high
+     - See DR18: each off middle node held by a follower of its own reference.
+     - Bench pads (rows pads_move, pads_move_fast_low): 0.0059 uV worst (slow) and 0.0029 uV at fast_low, with 2.59 uA out of ATEST_S at fast; at every crossing 0.006 uV or less
+       (doc/crossings.md on 4dd9aea). The same bench on a copy with the mux before the mend: 890 uV
+       at fast (design note "tmux: a test pad parked at a rail pulled the references through the off
+       middle nodes' holds").
+   * - DR16
+     - Power-down left the OTA's second-stage gate O1 floating against VOTA's pull-down, and on wake
+       the references overshot while VBN charged from 1.15 uA.
+     - high
+     - ketref_pd (EN's buffer, pull-downs of VOTA and the references, a one-shot BST of ~1.1 to 1.8
+       us after EN rises); ketref_bias pulls every diode to its off rail and IBIAS to VSS; the OTA
+       holds O1 at VDD with EN low and through the boost, holds VBN and VBC at VSS, and feeds them a
+       scaled copy of their own bias through the boost (design notes "Power-down: the references
+       overshot by up to 0.36 V on waking" and "Power-down: the boost's switches broke the benches'
+       operating point").
+     - Bench pd (rows pd_current at typ, pd_wake, pd_overshoot, and their fast_low rows): 0.125 uA with EN low at typ (2.50 uA at fast, printed); wake-up 4.32 to 5.70 us and overshoot 5.4 to 27.0 mV over typ, slow, fast, 4.95 us and 5.4 mV at fast_low (limits 1 uA, 10 us, 50 mV). At the crossing slow_bcs the bench stops where the boost ends (X8).
+       Planted fault P3.
+   * - DR18
+     - Test pads at a rail: sizing can't meet 50 uV while the off middle nodes sit on OUTx.
+     - high
+     - One two-stage follower of its own reference per buffer (NMOS input for VRHIGH and VRMID, PMOS
+       for VRLOW, 2.5 to 3.5 uA from IBT) holds both of its middle nodes through their shunts; the
+       sense shunts 2u/4u.
+     - Row mux_hold (every off middle node against its own reference): 0.30 to 0.58 mV (limit 5 mV); rows pads_move (R1);
+       the mux's leakage rows unchanged (into MID 0.947 nA, into T06 0.906 nA, into the on sense path 14.4 nA at fast; sense path 1.03 kOhm at slow).
+   * - R2
+     - The reference read (this step) moved VRHIGH by 58 uV at typ and 77 uV at fast: the tester's
+       80 nA over the single-stage follower's ~1/gm_eff (design note "Reference read: why the
+       tester's current moves the reference by ~60 uV").
+     - medium
+     - A dummy sink of half the tester's current on VRHIGH and VRMID while their sense paths are off
+       (doc/attempts/refread-dist-1..3.md: more bias in the read failed on the offset it moves; 5/8
+       of the current on all three met the row but moved VRMID and VRLOW by 53 and 70 uV with
+       ATEST_S unloaded).
+     - Rows refread_dist (13.3 to 41.9 uV over typ, slow and fast; limit 50) and refread_err (0.0137 to 0.0816 mV; limit 0.2); with ATEST_S unloaded 49 uV worst at fast
+       (doc/attempts/refread-dist-3.md). At fast_low 54.3 uV (make crossings on 4dd9aea): pending,
+       refread-dist-fast-low.
+   * - X8
+     - make crossings on 4dd9aea: the pd bench stops at slow_bcs where the one-shot's boost ends,
+       and the same snap stopped the dc bench in 3 of 120 mismatch samples and the kick bench's
+       operating point on the planted fault P2's copy.
+     - high
+     - The dc bench steps at most 10 ns and the normal-mode benches give the one-shot's state as a
+       nodeset (design note "Power-down: the one-shot's snap stopped the dc bench and the kick
+       bench's operating point"); the smooth boost that would remove the snap is left for the next
+       step.
+     - Rows 1 and 2 at fast and fast_low: 30 of 30 samples each with 10 ns steps (build/lead/dc_mc_fast);
+       the modes' run: row 1 395.84 to 403.32 mV, row 2 -3.99 to 3.59 mV (mean +-3 sigma, fast; every sample gave a value). pd at slow_bcs stands in signoff/pending (pd-slow-bcs).
+   * - M2
+     - The model took its followers' tables at 5 uA while ketref_bias gives them 4.94 to 5.16 uA:
+       after the mux's change the model row missed at fast (16.19 %).
+     - high
+     - The model bench runs the buffers' block benches at the bias current that ketref_bias gives
+       them at the corner (benches/model/bias.sp; design note "Model: the followers' tables taken at
+       5 uA while the chip's bias gives them more"); the model's power-down figures come from the pd
+       bench at the same corner.
+     - Row model: settle_err_pct 5.80 to 14.49 % over typ, slow and fast in the modes' run (14.49 at slow; limit 15; 16.19 at fast before the mend, helper run build/hC/model2_fast).
+   * - P3
+     - The power-down's planted fault: O1's hold at VDD removed.
+     - high
+     - tests/faults/pd_o1_hold_removed.patch deletes XSO1 in a copy.
+     - Caught by row pd_current (the modes' run, faults); on a patched copy at typ the pd bench gives idd_off_ua 138 uA
+       (O1 rests at 0.22 V).
