@@ -5,6 +5,7 @@ import numpy as np
 from waveform import WaveformError, falling_edges, rising_edges, window
 
 REFS = ("vrhigh", "vrmid", "vrlow")
+NOMINAL = {"vrhigh": 0.8, "vrmid": 0.6, "vrlow": 0.4}   # V, each reference's nominal value
 
 
 def settled(t, y, start, end, max_pp):
@@ -172,8 +173,7 @@ def psrr_figure(f, re, im, f_max=1e5):
 def op_check(op, vdd_lo=10e-6, vdd_hi=1e-3, tol=0.02):
     """DR9: an .ac or .noise figure stands only on a live operating point (each reference within tol of
     nominal and a plausible supply current). op maps vrhigh, vrmid, vrlow and i_vdd to values."""
-    nominal = {"vrhigh": 0.8, "vrmid": 0.6, "vrlow": 0.4}
-    bad = [f"{r} = {op[r]:.4f} V" for r in REFS if abs(op[r] - nominal[r]) > tol]
+    bad = [f"{r} = {op[r]:.4f} V" for r in REFS if abs(op[r] - NOMINAL[r]) > tol]
     if not vdd_lo <= op["i_vdd"] <= vdd_hi:
         bad.append(f"supply current {op['i_vdd'] * 1e6:.1f} uA")
     if bad:
@@ -284,7 +284,6 @@ def settle_error_pct(model_rows, ref_rows, max_skew=1e-9):
 
 # the pads bench's windows, in order: each case between two baselines (both pads unbonded)
 PAD_WINDOWS = ("base", "f_vss", "base", "f_vdd", "base", "s_vss", "base", "s_vdd", "base")
-NOMINAL = {"vrhigh": 0.8, "vrmid": 0.6, "vrlow": 0.4}
 
 
 def pads_figures(t, v, t0, tw, avg=1e-6, max_pp=20e-6, tol=0.02):
