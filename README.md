@@ -149,8 +149,8 @@ Open beside it, outside this configuration's verdict:
 - `signoff/ketref_core.toml`: the rows lu_b and wide_metal can't run under signoff (it refuses a
   command bench that reads no netlist: `tool:` in `signoff/pending`); `make rules` measures them on
   the core's GDS in `make test` (0 and 0).
-- The noise stretch row: 76.4 uVrms at fast (the run above) against 60, after three recorded attempts
-  (doc/attempts/noise-stretch-1..3.md). A stretch row gates nothing.
+- The noise stretch row: 76.4 uVrms at fast (the run above) against 60, after six recorded attempts
+  (doc/attempts/noise-stretch-1..6.md). A stretch row gates nothing.
 - The OTA's A0 at the crossing fast_low, 69.84 dB against the plan's 70 (the row ota_a0 is met at typ,
   slow and fast); three recorded attempts.
 - The flow's DRC runs without the kit's chip-level density rules, which a 140 um die alone can't meet

@@ -6,7 +6,8 @@ cap_cmim 57.7u x 57.7u m=8). The OTA unchanged. Noise (copies of the fast run de
 R and C): 58.8 uVrms; with Cc 12 pF as well 57.4. In the tree: `signoff sim signoff/ketref.toml noise
 --corner typ --samples 0`: 50.35 uVrms; `--corner fast`: 60.51 (res bcs: Rf lower, the pole higher).
 Densities at fast, before -> after: 10 kHz 119 -> 122 nV/rtHz, 100 kHz 71 -> 64, 316 kHz 71 -> 58,
-1 MHz 64 -> 38. Balanced alone (Rf 10k and 20k, no larger pole) read 67.9 and 66.3.
+1 MHz 64 -> 38. At 0.2 us (Rf 10k with 40 pF each, Rf 20k with 20 pF each) the same network read
+67.9 and 66.3 uVrms.
 `signoff sim signoff/ketref.toml pd --corner slow --samples 0`: no value, VRHIGH moved 1.409 mV in the
 last 2 us of the wake window (VRLOW still 5.8 mV high 7 us after EN). `signoff sim signoff/ketref.toml
 kick --corner slow --samples 0`: no value at slow, 1240.6 uV peak-to-peak in the bench's settle
