@@ -23,5 +23,10 @@ attempt 5 removes it but settles in microseconds. Best figure: the signoff run's
 the wake-up has settled (a switch timed from EN, ~8 us at slow; ketref_pd gives no such signal today,
 and its boost ends before VOTA slews), which could then be slower: the same network with Rf 50 kOhm
 read 53.9 uVrms at fast, and separate RCs of 100 kOhm and 20 pF to VSS 55.5 (ideal R and C, copies of
-the fast run deck). It would still meet the transient op above: a bench whose operating point falls
-back to it starts off the filter's rest. Or quieter buffers (bufl and bufh alone: 45.6 uVrms at fast).
+the fast run deck). A sketch of it in a copy of the pd bench's slow deck (Rf 50 kOhm, ideal switches of
+2 kOhm across both Rf, on until an ideal 1 MOhm, 8 pF RC from EN crosses VDD/2, ~5.5 us): wake_us
+9.20 (limit 10; 5.67 without the filter) and VRHIGH still drifting 52 to 69 uV over the last 2 us,
+because the switches opened before the ladder had settled and the filter's 2.6 RC mode (~5 us) took
+the rest. A longer timer pushes the wake-up toward its limit, and it ties the filter to the wake-up's
+timing, which ketref_pd sets. It would also still meet the transient op above: a bench whose
+operating point falls back to it starts off the filter's rest. Or quieter buffers (bufl and bufh alone: 45.6 uVrms at fast).
