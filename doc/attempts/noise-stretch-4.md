@@ -27,4 +27,7 @@ from power-down (pd bench, 5.7 us of 10 at slow) cannot carry ~8 x 1 us more. At
 R + C on MID, not matched on the ladder's upper half, raises VOTA - MID around the pole (10k, 40p: the
 OTA's part 80 nV/rtHz at 200 kHz against 48, rbg's 24.5 against 14.6), which eats the filter's gain.
 The force path of the offset test would also charge C through ~20 kOhm (row 4 reads 4 us into a 5 us
-hold).
+hold). Balanced instead, before the tap switches (VOTA -> 25k -> VOTA_F -> 20p -> VSS, MID -> 25k ->
+MID_F -> 20p -> VSS, and a twin 25k + 20p from VOTA to MID so that the ladder's halves stay loaded
+alike; a single 0.5 us pole, within the wake-up's reach): 61.7 uVrms, and 60.6 with Cc at 12 pF
+(XCC 50u x 160u, XCX 50u x 112u); the filters' own resistors then add 350 uV^2.
