@@ -171,13 +171,26 @@ The kick at typ (`make typ` on commit 97cab75, which wrote `doc/kick_typ.png`, b
     make typ     # the main job: dc and kick benches of the whole circuit at typ, and the kick plot
     make test    # the tests: pytest, the layout rule check, then every sign-off configuration
 
+These two set up and run a fresh machine. The Python packages the project imports (NumPy, pytest,
+matplotlib, the klayout module) go into a virtual environment of its own, `build/venv`: a system Python
+such as Debian's is externally managed, and `pip install` refuses a system-wide install. Every target
+that runs Python makes `build/venv` first where it is missing (`make venv`: `python3 -m venv`, then `pip
+install` from PyPI into it), and its recipes run with `build/venv/bin` first on PATH, so every `python3`
+they call is the venv's, the posts that signoff runs (`python3 tools/post.py ...`) included; signoff itself
+runs on its own Python. `make venv` needs python3's venv module (Debian: `apt-get install python3-venv`);
+`VENV=` (empty, e.g. `make pytest VENV=`) runs on the python3 on PATH as it stands, with no virtual
+environment. `make layout` runs the layout scripts in KLayout's own Python (`klayout -zz`, `pya`), not in
+the venv; `make rules` and pytest use the venv's klayout module. `.ci/run` (the CI: it must pass with an
+empty HOME and no standard input) installs Debian's `make` and `python3-venv` where they are missing, makes
+the venv, puts its `bin` first on PATH, checks the tools below and runs `make test`; `.ci/run setup` stops
+before `make test`.
+
 The project needs `signoff` (on PATH; `signoff help`), which loads the kit's models for each corner
 and judges every row of the specification. Its last line is the verdict, and only **SIGNOFF PASS**
 is signed off; SIGNOFF OPEN means that all that failed is on the pending list (`signoff/pending`,
 which `make test` prints). It also needs ngspice (with d_cosim), KLayout, Magic and netgen with the
 IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` (for
-`make flow`), and Python 3 with NumPy, pytest, matplotlib and the klayout module (`.ci/run` installs the
-Python packages and checks the rest). The make targets:
+`make flow`), and Python 3 (3.11 or later) with its venv module. The make targets:
 
 | target | what it does |
 |---|---|
@@ -194,6 +207,7 @@ Python packages and checks the rest). The make targets:
 | `make datasheet` | `doc/datasheet.md` and its curves from a named signoff run (`RUN=build/signoff/ketref` by default), running the curves' simulations itself |
 | `make test` | pytest, `make rules`, then `signoff run` of every configuration (prints `signoff/pending`) |
 | `make pytest`, `make signoff` | those two parts of `make test` alone |
+| `make venv` | `build/venv` with the Python packages the project imports (the targets that run Python make it where it is missing) |
 
 ## Files
 
