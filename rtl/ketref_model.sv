@@ -38,13 +38,16 @@ module ketref_model #(
   parameter real VOS_H     = -3.0788e-05, // V
   parameter real VOS_M     = -1.4225e-04,
   parameter real VOS_L     = 1.0894e-04,
-  // quiescent currents at 5 uA into IBIAS (A), each block bench's own supply current (the followers' at their
-  // bias from ketref_bias, as above)
+  // quiescent currents at 5 uA into IBIAS (A), each block bench's own supply current (the followers' and the
+  // mux's at their bias from ketref_bias, as above): IQ_BIAS less what its ports source into the followers'
+  // and the mux's bias diodes, which their own currents hold; IQ_TMUX the test mux in normal mode, IBT into
+  // its follower bias diode, the off middle nodes' followers and the load swap's sinks on the references
   parameter real IQ_H      = 6.8062e-05,
   parameter real IQ_M      = 6.3542e-05,
   parameter real IQ_L      = 5.5789e-05,
   parameter real IQ_OTA    = 2.8372e-05,
   parameter real IQ_BIAS   = 5.0381e-06,
+  parameter real IQ_TMUX   = 1.4000e-05,
   parameter real IBIAS_NOM = 5.0e-6,    // the mirrors scale every block current with IBIAS
   // capacitances on each reference (F): Cdec (cap_cmim 57.7 um square x 4), and the resistor in series
   // with it (Ohm; VRHIGH's rppd, none on the others): the DAC lands on OUT, Cdec is behind it
@@ -349,7 +352,8 @@ module ketref_model #(
       v_inf = gsv_sum / gs_sum;  tau = C_TESTER / gs_sum;
       v_s = v_inf + (v_s - v_inf) * $exp(-DT / tau);
     end
-    idd = pd ? IDD_PD : scale * (IQ_BIAS + IQ_OTA + IQ_H + IQ_M + IQ_L) + (powered ? (vota - VSS) / (4.0 * RU) : 0.0);
+    idd = pd ? IDD_PD : scale * (IQ_BIAS + IQ_OTA + IQ_H + IQ_M + IQ_L + IQ_TMUX)
+                        + (powered ? (vota - VSS) / (4.0 * RU) : 0.0);
     VRHIGH = known ? v_out[0] : nan;
     VRMID = known ? v_out[1] : nan;
     VRLOW = known ? v_out[2] : nan;

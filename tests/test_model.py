@@ -1,4 +1,5 @@
-"""Cases for the model bench's measurements: settling times, settle_err_pct, the Gm fit, the model's share."""
+"""Cases for the model bench's measurements: settling times, settle_err_pct, the Gm fit, the bias edits, the
+model's share and its supply current."""
 
 import math
 import shutil
@@ -155,17 +156,52 @@ def test_bias_edits_refuse_a_bench_without_both_sources():
         model_bench.bias_edits("IIB ib 0 DC 5u\nIIB2 ib2 0 DC 4u\n", 5.1e-6, "case")
 
 
-def test_share_keeps_charge(tmp_path):
-    """Unpowered followers (no current): a DAC at 0.4 V on VRHIGH ends at the charge-weighted mean. Needs
-    Icarus Verilog: without it the case fails, it is not skipped."""
+def test_ibt_edit_sets_the_mux_bench_bias():
+    """The model bench runs the mux's block bench at the IBT ketref_bias gives it: its one 5 uA source."""
+    text = (ROOT / "benches/blocks/tmux.sp").read_text()
+    edits = model_bench.ibt_edits(text, 5.057e-6, "tmux.sp")
+    assert len(edits) == 1 and text.count(edits[0][0]) == 1
+    assert edits[0][0].split()[0] == "IBT" and edits[0][1].endswith("DC 5.057000e-06")
+
+
+def test_ibt_edit_refuses_a_bench_without_its_source():
+    with pytest.raises(model_bench.BenchError, match="bias sources"):
+        model_bench.ibt_edits("IIB vdd ib DC 5u\n", 5.1e-6, "case")
+
+
+def icarus_case(tmp_path, tb):
+    """rtl/ketref_model.sv with tests/cases/TB in Icarus, its output lines. Needs Icarus Verilog: without
+    it the case fails, it is not skipped."""
     assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog (iverilog, vvp) is not on PATH"
     out = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "tb.vvp"), str(ROOT / "rtl/ketref_model.sv"),
-                          str(ROOT / "tests/cases/model_share_tb.sv")], capture_output=True, text=True)
+                          str(ROOT / "tests/cases" / tb)], capture_output=True, text=True)
     assert out.returncode == 0, out.stderr
     run = subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], capture_output=True, text=True, cwd=tmp_path)
     assert run.returncode == 0, run.stdout + run.stderr
-    line = [ln for ln in run.stdout.splitlines() if ln.startswith("share ")]
-    assert len(line) == 1, run.stdout
+    return run.stdout.splitlines()
+
+
+def test_supply_current_holds_every_block(tmp_path):
+    """The model's supply current is every block's quiescent current (bias, OTA, the three followers, the
+    test mux), scaled with IBIAS, plus the ladder's, VOTA over its four units; IDD_PD with EN low."""
+    keys = ("on", "half", "off", "idd_pd")
+    lines = {ln.split()[0]: [float(x) for x in ln.split()[1:]] for ln in icarus_case(tmp_path, "model_idd_tb.sv")
+             if ln.split() and ln.split()[0] in keys}
+    assert set(lines) == set(keys), lines
+    for what in ("on", "half"):
+        idd, ibias, vota, ru, *iq = lines[what]
+        assert len(iq) == 6 and all(i > 0 for i in iq)
+        assert vota == pytest.approx(0.8, abs=2e-3)
+        assert idd == pytest.approx(sum(iq) * ibias / 5e-6 + vota / (4 * ru), rel=1e-6)
+    assert lines["on"][-1] > 10e-6   # the mux's followers and their bias, about 13 uA at typ
+    assert lines["off"][0] == pytest.approx(lines["idd_pd"][0], rel=1e-9)
+
+
+def test_share_keeps_charge(tmp_path):
+    """Unpowered followers (no current): a DAC at 0.4 V on VRHIGH ends at the charge-weighted mean."""
+    out = icarus_case(tmp_path, "model_share_tb.sv")
+    line = [ln for ln in out if ln.startswith("share ")]
+    assert len(line) == 1, out
     v_ref, v_dac, v_expect = (float(x) for x in line[0].split()[1:])
     assert v_ref == pytest.approx(v_expect, abs=1e-6)
     assert v_dac == pytest.approx(v_expect, abs=1e-6)

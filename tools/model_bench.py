@@ -158,10 +158,16 @@ class Corner:
 
 def block(c, name, ib=None):
     """A block bench (benches/blocks/NAME.sp) at the corner and its figures; a buffer's with its IB (and its
-    twin's, the held curve's) at ib (A), the current ketref_bias gives it, in place of the bench's 5 uA."""
+    twin's, the held curve's) at ib (A), the current ketref_bias gives it, in place of the bench's 5 uA; the
+    mux's with its IBT at ib likewise."""
     kind = "buffer" if name in BUFFERS else name
     src = ROOT / f"benches/blocks/{name}.sp"
-    edits = [] if ib is None else bias_edits(src.read_text(), ib, src.name)
+    if ib is None:
+        edits = []
+    elif name == "tmux":
+        edits = ibt_edits(src.read_text(), ib, src.name)
+    else:
+        edits = bias_edits(src.read_text(), ib, src.name)
     d = c.ngspice(c.deck(src, name, edits))
     out = c.post(kind, d)
     return name, (d, out, figures(out))
@@ -176,23 +182,32 @@ def bias_edits(text, ib, what):
     return [(ln, ln[:-2] + f"{ib:.6e}") for ln in lines]
 
 
+def ibt_edits(text, ib, what):
+    """The (old, new) line that sets the mux block bench's IBT, its followers' bias, from 5 uA to ib (A)."""
+    lines = re.findall(r"^IBT\s+\S+\s+\S+\s+DC\s+5u$", text, re.M)
+    if len(lines) != 1:
+        raise BenchError(f"{what}: bias sources {lines}, expected one 'IBT ... DC 5u'")
+    return [(lines[0], lines[0][:-2] + f"{ib:.6e}")]
+
+
 def bias_currents(c):
-    """The current ketref_bias gives each follower's own diode with 5 uA into IBIAS, the followers at rest
-    (benches/model/bias.sp): the mean of the last microsecond of its transient, which must be at rest. The
-    buffer block benches and gm.sp then run at these currents, as the chip's followers do."""
+    """The current ketref_bias gives each follower's own diode and the test mux's follower bias (IBT) with
+    5 uA into IBIAS, the followers and the mux at rest (benches/model/bias.sp): the mean of the last
+    microsecond of its transient, which must be at rest. The buffer block benches, gm.sp and the mux's block
+    bench then run at these currents, as the chip's blocks do."""
     d = c.ngspice(c.deck(ROOT / "benches/model/bias.sp", "bias_in"))
     if re.search(r"transient op", (d / "run.log").read_text(errors="replace"), re.I):
         raise BenchError("bias_in: the operating point fell back to a transient one")
-    v = waveform.read(d / "bias.wav", ["time", "ib_h", "ib_m", "ib_l"], min_rows=100)
+    v = waveform.read(d / "bias.wav", ["time", "ib_h", "ib_m", "ib_l", "ib_t"], min_rows=100)
     last = v["time"] >= v["time"][-1] - 1e-6
     out = {}
-    for b in BUFFERS:
-        i = v[f"ib_{KEY[b].lower()}"][last]
+    for b, col in [(b, f"ib_{KEY[b].lower()}") for b in BUFFERS] + [("tmux", "ib_t")]:
+        i = v[col][last]
         if not (np.all(i > 2.5e-6) and np.all(i < 10e-6)) or np.ptp(i) > 1e-3 * abs(i.mean()):
             raise BenchError(f"bias_in: {b}'s bias is not at rest near 5 uA ({i.min():.4g} to {i.max():.4g} A)")
         out[b] = float(i.mean())
     note("bias from ketref_bias (5 uA into IBIAS), each follower at rest: "
-         + ", ".join(f"{KEY[b]} {out[b] * 1e6:.4g} uA" for b in BUFFERS))
+         + ", ".join(f"{KEY[b]} {out[b] * 1e6:.4g} uA" for b in BUFFERS) + f"; the mux's IBT {out['tmux'] * 1e6:.4g} uA")
     return out
 
 
@@ -462,7 +477,16 @@ def model_params(runs):
     p["A0_OTA"] = a0
     p["VOS_OTA"] = (vbg + ota["offset_mv"] * 1e-3) * (1 + 1 / (a0 * p["BETA"])) - vbg
     p["IQ_OTA"] = ota["iq_ua"] * 1e-6
+    # the bias block's own supply current: its master branch and the mirrors, less what its ports source
+    # into the followers' and the mux's diodes (IBH, IBM, IBT), which their benches count
     p["IQ_BIAS"] = runs["bias"][2]["own_ua"] * 1e-6
+    # the mux in normal mode at the IBT ketref_bias gives it: IBT into its follower bias diode, the off
+    # middle nodes' followers and the load swap's sinks, which draw from the references (their followers
+    # source it from VDD)
+    mux_op = post.read_values(runs["tmux"][0] / "block.txt")
+    p["IQ_TMUX"] = mux_op["idd_normal"] + mux_op["iref_normal"]
+    note(f"mux in normal mode: {mux_op['idd_normal'] * 1e6:.4g} uA from VDD (IBT included), "
+         f"{mux_op['iref_normal'] * 1e6:.4g} uA from the references")
     # the mux: tap switches; the sense path (T-switch and pad rppd) in the offset test, which the model
     # also takes for the reference read: the same devices at the same level (OUTx), the read's own value
     # printed beside it
@@ -571,7 +595,7 @@ def main():
         c = Corner()
         ib = bias_currents(c)
         jobs = [lambda: transistor_kick(c)] + [lambda n=n: block(c, n, ib[n]) for n in BUFFERS]
-        jobs += [lambda n=n: block(c, n) for n in ("ota", "ladder", "tmux", "bias")]
+        jobs += [lambda n=n: block(c, n) for n in ("ota", "ladder", "bias")] + [lambda: block(c, "tmux", ib["tmux"])]
         jobs += [lambda: passives(c), lambda: gm_sweep(c, ib), lambda: vota_impedance(c), lambda: power_down(c)]
         pool = ThreadPoolExecutor(max_workers=JOBS)
         try:

@@ -50,6 +50,8 @@ let hsm = v(xdut.smm) - v(outm)
 let hfl = v(xdut.fml) - v(outl)
 let hsl = v(xdut.sml) - v(outl)
 let idd0 = -i(vdd)
+* what the mux draws from the references in normal mode (the load swap's sinks), which their followers source
+let iref0 = -i(vouth) - i(voutm) - i(voutl)
 echo "hold_f_h $&hfh" >> block.txt
 echo "hold_s_h $&hsh" >> block.txt
 echo "hold_f_m $&hfm" >> block.txt
@@ -57,6 +59,7 @@ echo "hold_s_m $&hsm" >> block.txt
 echo "hold_f_l $&hfl" >> block.txt
 echo "hold_s_l $&hsl" >> block.txt
 echo "idd_normal $&idd0" >> block.txt
+echo "iref_normal $&iref0" >> block.txt
 alter ith dc = 1u
 alter itm dc = 1u
 alter itl dc = 1u
