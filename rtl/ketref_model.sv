@@ -35,7 +35,7 @@ module ketref_model #(
   // (the defaults here and the tables below: the model bench at typ, tt, 1.2 V, 27 C, written by
   // tools/model_defaults.py from the run named at the tables; every follower figure is taken with its IB
   // at the current ketref_bias gives it from 5 uA into IBIAS, not the block benches' ideal 5 uA)
-  parameter real VOS_H     = -3.0788e-05, // V
+  parameter real VOS_H     = -3.0789e-05, // V
   parameter real VOS_M     = -1.4225e-04,
   parameter real VOS_L     = 1.0894e-04,
   // quiescent currents at 5 uA into IBIAS (A), each block bench's own supply current (the followers' and the
@@ -47,7 +47,7 @@ module ketref_model #(
   parameter real IQ_L      = 5.5789e-05,
   parameter real IQ_OTA    = 2.8372e-05,
   parameter real IQ_BIAS   = 5.0381e-06,
-  parameter real IQ_TMUX   = 1.4000e-05,
+  parameter real IQ_TMUX   = 1.3109e-05,
   parameter real IBIAS_NOM = 5.0e-6,    // the mirrors scale every block current with IBIAS
   // capacitances on each reference (F): Cdec (cap_cmim 57.7 um square x 4), and the resistor in series
   // with it (Ohm; VRHIGH's rppd, none on the others): the DAC lands on OUT, Cdec is behind it
@@ -191,7 +191,7 @@ module ketref_model #(
     int fd, n, j;
     real e, ih, im, il, pah, pam, pal, pbh, pbm, pbl, xh, xm, xl, pxh, pxm, pxl;
     if (CURVE_FILE == "") begin
-      // the model bench's tables at typ (tt, 1.2 V, 27 C): model --corner typ, build/hE/final_typ (circuit of df7b416)
+      // the model bench's tables at typ (tt, 1.2 V, 27 C): model --corner typ, build/h/model_typ1 (bench of 7f61ca2)
       curve = '{-1.0675e-04, -1.0289e-04, -9.7311e-05, -8.9226e-05, -7.7486e-05, -6.0537e-05, -3.8986e-05, -1.8246e-05,
                 0.0000e+00, 1.8103e-05, 3.8467e-05, 5.9322e-05, 7.5186e-05, 8.5795e-05, 9.2937e-05, 9.7819e-05,
                 1.0119e-04, -8.8204e-05, -8.3004e-05, -7.6107e-05, -6.7290e-05, -5.6534e-05, -4.4021e-05, -3.0131e-05,
