@@ -4,7 +4,7 @@ ketref design review table
 One row for each finding of the reviews of the plan (DR1 to DR10 of the first round, the cases 1 to 3
 filed on their own after it, DR11 to DR15 of the second round, DR16 and DR18 of the modes), for the
 review of 68262c5 (R1) and what the modes' step found itself (R2), for each crossing or run that broke
-a block or missed a row (X1 to X8), for the model's agreement (M1, M2), for the planted faults added
+a block or missed a row (X1 to X8), for the model's agreement (M1 to M3), for the planted faults added
 with the model, the controller and the power-down (P1 to P3), and for the faults that the layout and
 the flow found in the tools (T1 to T3). The rows DR16 to M2 and P3 quote "the modes' run":
 ``signoff run signoff/ketref.toml`` on a clean clone of 7befad1 (the run ``.ci/run`` makes), and
@@ -353,3 +353,13 @@ is ``make mc`` (doc/mc.md), both on 6845a32, whose netlists the release commit s
      - tests/faults/pd_o1_hold_removed.patch deletes XSO1 in a copy.
      - Caught by row pd_current (the modes' run, faults); on a patched copy at typ the pd bench gives idd_off_ua 138 uA
        (O1 rests at 0.22 V).
+   * - M3
+     - The model's supply current left out the test mux (its followers and IBT into their bias
+       diode): idd_model_ua 236.79 against idd_tr_ua 250.49 at typ, 13.7 uA low.
+     - low
+     - IQ_TMUX in the model's sum, from the mux's block bench in normal mode at the IBT that
+       ketref_bias gives it (benches/model/bias.sp loads IBT with the mux itself); design note "Model:
+       the supply current left out the test mux".
+     - Model bench on 7f61ca2 (build/h/model_typ1, model_slow1, model_fast1): idd_tr_ua / idd_model_ua
+       250.49 / 249.90 (typ), 225.14 / 225.08 (slow), 271.35 / 270.38 (fast); settle_err_pct 11.58 /
+       14.49 / 5.80, unchanged. pytest tests/test_model.py (pass).

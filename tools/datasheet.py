@@ -388,8 +388,9 @@ ATEST_S as reals, EN, TAP_EN_*, FRC_EN_* and SNS_EN_* as logic. It steps its equ
   rises, VOTA and so every reference come back as 1 - exp(-t / tau) of their settled values, with tau
   = T_WAKE / ln(0.8 V / 0.2 mV), so that each is within 0.2 mV of its value after T_WAKE. IDD_PD and
   T_WAKE are the pd bench's idd_off_ua and wake_us at the same corner; the model has no overshoot.
-- Supply current: each block's quiescent current, scaled with IBIAS, plus the ladder's (the test mux's
-  followers, about 13 uA with their bias, are not in it).
+- Supply current: each block's quiescent current, scaled with IBIAS, plus the ladder's; the test mux's is
+  its block bench's in normal mode at the IBT that ketref_bias gives it (its followers, their bias diode
+  and the load swap's sinks, about 13 uA at typ).
 - The DAC load enters through the task share(k, c_dac, v_dac, r_sw, t_on), which steps the DAC's
   capacitance, the switch and OUT's network (Cdec and its resistor) exactly over t_on while the
   follower drives; a DAC model calls it once a step while its switch is closed.
@@ -398,7 +399,8 @@ The model bench (`make model`, the command bench `model`) runs at each corner: i
 benches of bias, OTA, ladder, the three buffers and the mux through $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST (the same extracted leaves as every row), each buffer's at the bias current that
 ketref_bias gives it at that corner (benches/model/bias.sp: 4.94 to 5.16 uA, and bufl's settling moves
-by ~7 ns at fast between 5.00 and 5.16 uA; design note "Model: the followers' tables taken at 5 uA while the chip's bias gives them more"), the pd bench for the
+by ~7 ns at fast between 5.00 and 5.16 uA; design note "Model: the followers' tables taken at 5 uA while the chip's bias gives them more"),
+the mux's at the IBT it gives (design note "Model: the supply current left out the test mux"), the pd bench for the
 power-down figures, a passives deck (Cdec, Cu, Cf, the DAC's
 capacitance and its switches, the rppd, read from the netlist at the corner: DR10), the buffers'
 transconductance with OUT held at each input error (gm.sp) and VOTA's impedance (zota.sp); it derives
