@@ -47,6 +47,8 @@ LIMITS = {
     "tmux.leak_on_na": (None, 30, "plan"), "tmux.ron_sense_kohm": (None, 1.5, "plan"),
     "headroom.min_headroom_v": (0, None, "plan: every tight device saturated"),
     "pd.wake_us": (None, 10, "plan, power-down: wake-up"), "pd.overshoot_mv": (None, 50, "plan, power-down"),
+    "pd.wake_pulse_us": (None, 10, "plan, power-down: wake after a 0.2 us pulse (DR21)"),
+    "pd.overshoot_pulse_mv": (None, 50, "plan, power-down: after a 0.2 us pulse (DR21)"),
     "pads.move_uv": (None, 50, "plan, DR18: a pad held at a rail"),
     "atest.read_err_mv": (None, 0.2, "row 4"), "atest.refread_err_mv": (None, 0.2, "plan, reference read"),
     "atest.refread_dist_uv": (None, 50, "plan, reference read"),

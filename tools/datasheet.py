@@ -473,8 +473,10 @@ doc/mc.md.
 
 
 MODE_BENCHES = [
-    ("pd", "Power-down (bench pd: EN low, then rising, falling and rising again; O1 started at each rail)",
-     ["idd_off_ua", "wake_us", "overshoot_mv"]),
+    ("pd", "Power-down (bench pd: EN low, then rising, falling for 1 us and rising, falling for a pulse of "
+           "0.2 us and rising; O1 started at each rail; the supply current with EN low in total and block by block)",
+     ["idd_off_ua", "idd_off_pd_ua", "idd_off_bias_ua", "idd_off_ota_ua", "idd_off_core_ua", "idd_off_tmux_ua",
+      "wake_us", "overshoot_mv", "wake_pulse_us", "overshoot_pulse_mv"]),
     ("atest", "Test port (bench atest: each buffer in the offset test and in the reference read; H / M / L)",
      ["read_err_mv", "refread_err_mv", "refread_dist_uv"]),
     ("pads", "Pads held at VSS or VDD through 100 Ohm in normal mode (bench pads)", ["move_uv", "ipad_ua"]),
@@ -651,7 +653,7 @@ def crossings(path="doc/crossings.md"):
     m = re.search(r"on commit (\S+?)\.", text)
     if not m:
         raise SystemExit(f"{path}: no commit named")
-    for need in ("dc", "kick", "pm", "psrr"):
+    for need in ("dc", "kick", "pm", "psrr", "pd"):
         if need not in tables:
             raise SystemExit(f"{path}: no table {need}")
 
@@ -664,6 +666,9 @@ def crossings(path="doc/crossings.md"):
     cols = [("row 1 nominal", "dc", "vdiff_mv", 390, 410, "mV"), ("row 2 nominal", "dc", "vmid_err_mv", -6, 6, "mV"),
             ("row 3", "kick", "settle_mv", None, 0.2, "mV"), ("150 ns stretch", "kick", "settle150_mv", None, 0.2, "mV"),
             ("row 5", "psrr", "psrr_db", 40, None, "dB"), ("row 6, four loops", "pm", "pm_deg", 50, None, "deg"),
+            ("wake-up", "pd", "wake_us", None, 10, "us"), ("wake after 0.2 us low", "pd", "wake_pulse_us", None, 10, "us"),
+            ("wake overshoot", "pd", "overshoot_mv", None, 50, "mV"),
+            ("overshoot after 0.2 us low", "pd", "overshoot_pulse_mv", None, 50, "mV"),
             ("supply current", "dc", "idd_ua", None, None, "uA")]
     data = [col(b, c) for _, b, c, _, _, _ in cols]
     names = list(data[0])
