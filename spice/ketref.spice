@@ -6,25 +6,33 @@
 .subckt ketref VDD VSS VBG IBIAS VRHIGH VRMID VRLOW ATEST_F ATEST_S EN
 + TAP_EN_H TAP_EN_M TAP_EN_L FRC_EN_H FRC_EN_M FRC_EN_L SNS_EN_H SNS_EN_M SNS_EN_L
 
-* power-down: EN (high = on) buffered into en_i and enb_i, the bias filters' start-up boost bst after EN
-* rises, and the pull-downs of VOTA and the three references while EN is low
-Xpd VDD VSS EN en_i enb_i bst vota VRHIGH VRMID VRLOW ketref_pd
+* each block's supply through a 0 V source of its own, so that a bench can read each block's current
+* (the pd bench's current with EN low, block by block); ngspice gives no subcircuit pin's current
+VS_pd VDD vdd_pd 0
+VS_bias VDD vdd_bias 0
+VS_ota VDD vdd_ota 0
+VS_core VDD vdd_core 0
+VS_tmux VDD vdd_tmux 0
+
+* power-down: EN (high = on) buffered into en_i and enb_i, and the pull-downs of VOTA and the three
+* references while EN is low
+Xpd vdd_pd VSS EN en_i enb_i vota VRHIGH VRMID VRLOW ketref_pd
 
 * bias: 5 uA from the bench into IBIAS, one 5 uA reference into each block's own diode (the mux's
 * pad followers' too); every mirror off and IBIAS held at VSS while EN is low
-Xbias VDD VSS IBIAS iota ibh ibm ibl ibt en_i enb_i ketref_bias
+Xbias vdd_bias VSS IBIAS iota ibh ibm ibl ibt en_i enb_i ketref_bias
 
 * Cf: 10 pF with the bench's 10 kOhm puts a 1.6 MHz pole on the bandgap's noise and holds the OTA's
 * input against its own kick-back
 XCf VBG VSS cap_cmim w=57.7u l=57.7u m=2
 
 * OTA, gain 2: INN takes the ladder's midpoint
-Xota VDD VSS VBG ota_inn vota iota en_i enb_i bst ketref_ota
+Xota vdd_ota VSS VBG ota_inn vota iota en_i enb_i ketref_ota
 VLOOP_O mid ota_inn 0
 
 * the drawn core (spice/ketref_core.spice): the three followers and the ladder, 4 x 12.5 kOhm; the
 * ladder's foot BOT meets VSS here, at the core's VSS pin (DR15)
-Xcore VDD VSS inh innh VRHIGH ibh inm innm VRMID ibm inl innl VRLOW ibl vota t06 mid t02 VSS ketref_core
+Xcore vdd_core VSS inh innh VRHIGH ibh inm innm VRMID ibm inl innl VRLOW ibl vota t06 mid t02 VSS ketref_core
 
 * each ladder unit bridged by Cu = 40 pF so that beta = 1/2 stays flat in frequency and the buffers'
 * kick-back on MID and T06 decays with Ru Cu = 500 ns (DR2)
@@ -35,7 +43,7 @@ XCu4 t02 VSS cap_cmim w=57.7u l=57.7u m=8
 
 * test mux: tap switches, guarded T-switches to the pads with their own force and sense enables,
 * switch drivers, the off middle nodes' followers, pad resistors and clamps
-Xtmux VDD VSS vota t06 mid inh inm inl VRHIGH VRMID VRLOW ATEST_F ATEST_S
+Xtmux vdd_tmux VSS vota t06 mid inh inm inl VRHIGH VRMID VRLOW ATEST_F ATEST_S
 + TAP_EN_H TAP_EN_M TAP_EN_L FRC_EN_H FRC_EN_M FRC_EN_L SNS_EN_H SNS_EN_M SNS_EN_L ibt ketref_tmux
 
 * followers, each closed OUT -> INN here (a strap outside the core in the layout)

@@ -5,8 +5,7 @@ RBG vbgs vbg 10k
 XCf vbg 0 cap_cmim w=57.7u l=57.7u m=2
 VEN en 0 DC {vdd}
 VENB enb 0 DC 0
-VBST bst 0 DC 0
-XDUT vdd 0 vbg inn vota ib en enb bst ketref_ota
+XDUT vdd 0 vbg inn vota ib en enb ketref_ota
 IIB ib 0 DC 5u
 VLOOP mid inn DC 0 AC 0
 Xlad vota t06 mid t02 bot 0 ketref_ladder
