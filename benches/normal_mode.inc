@@ -19,7 +19,3 @@ CPF atest_f 0 0.2p
 CPS atest_s 0 0.2p
 XK vdd 0 vbg ibias vrhigh vrmid vrlow atest_f atest_s en tap_en_h tap_en_m tap_en_l frc_en_h frc_en_m frc_en_l
 + sns_en_h sns_en_m sns_en_l ketref
-* the power-down one-shot's state with EN high long since (CT charged, the boost over): a hint for the
-* operating point, whose gmin and source stepping otherwise start the Schmitt trigger anywhere (with
-* bufh's bias starved, the planted fault, the kick bench's op failed at slow without it)
-.nodeset v(xk.xpd.td)={vdd} v(xk.xpd.tdb)=0 v(xk.bst)=0 v(xk.xpd.bsb)={vdd}

@@ -359,20 +359,25 @@ def test_wake_unsettled_or_cut_waveform_gives_no_figure():
         measure.wake_figures(t, flat, 1e-6, t[-1])
 
 
-PD_NAMES = ["time", "vrhigh", "vrmid", "vrlow", "vota", "en", "o1", "bst", "idd"]
+PD_BLOCKS = {"pd": 0.001e-6, "bias": 0.002e-6, "ota": 0.03e-6, "core": 0.05e-6, "tmux": 0.037e-6}   # 0.12 uA in all
+PD_NAMES = ["time", "vrhigh", "vrmid", "vrlow", "vota", "en", "o1", "vbn", "vbc", "idd"] + [f"idd_{b}" for b in PD_BLOCKS]
 
 
-def pd_run(o1_start, vdd=1.2, t_on=4e-6, t_off=14e-6, t_on2=15e-6, t_end=25e-6):
+def pd_run(o1_start, vdd=1.2, t_on=4e-6, t_off=14e-6, t_on2=15e-6, t_off3=25e-6, t_on3=25.2e-6, t_end=35.2e-6,
+           pulse_mv=BUMP_MV / 2):
+    """Three wakes from 0 (at t_on, t_on2 and t_on3), the third, after EN's pulse low, with a bump of pulse_mv."""
     t = np.arange(0, t_end, 5e-9)
-    en = np.where((t >= t_on) & (t < t_off) | (t >= t_on2), vdd, 0.0)
-    # each wake from 0: wake 1 from t_on, wake 2 from t_on2; EN low pulls every reference to 0
-    w1, w2 = wake_wave(t, t_on), wake_wave(t, t_on2)
-    v = {r: np.where(t < t_off, w1[r], w2[r]) for r in FINAL}
+    en = np.where((t >= t_on) & (t < t_off) | (t >= t_on2) & (t < t_off3) | (t >= t_on3), vdd, 0.0)
+    # each wake from 0: wake 1 from t_on, wake 2 from t_on2, wake 3 from t_on3; EN low pulls every reference to 0
+    w1, w2, w3 = wake_wave(t, t_on), wake_wave(t, t_on2), wake_wave(t, t_on3, bump_mv=pulse_mv)
+    v = {r: np.where(t < t_off, w1[r], np.where(t < t_off3, w2[r], w3[r])) for r in FINAL}
     v["vota"] = v["vrhigh"]
     v["en"] = en
     v["o1"] = np.where(t < 0.5e-6, o1_start, vdd)
-    v["bst"] = np.zeros_like(t)
-    v["idd"] = np.where(en > 0, 240e-6, 0.12e-6)
+    v["vbn"] = v["vbc"] = np.zeros_like(t)
+    v["idd"] = np.where(en > 0, 240e-6, sum(PD_BLOCKS.values()))
+    for b, i in PD_BLOCKS.items():
+        v[f"idd_{b}"] = np.where(en > 0, 48e-6, i)
     v["time"] = t
     return v
 
@@ -384,10 +389,20 @@ def test_pd_post_known_runs_and_garbled_run(tmp_path, capsys):
     assert post.main(["pd", "--dir", str(tmp_path)]) == 0
     figs = dict(ln.split(" = ") for ln in capsys.readouterr().out.splitlines() if not ln.startswith("#"))
     assert float(figs["idd_off_ua"]) == pytest.approx(0.12)
+    for b, i in PD_BLOCKS.items():
+        assert float(figs[f"idd_off_{b}_ua"]) == pytest.approx(i * 1e6)
     assert float(figs["overshoot_mv"]) == pytest.approx(BUMP_MV, abs=0.05)
     assert float(figs["wake_us"]) == pytest.approx((BUMP_AT + BUMP_W * np.sqrt(np.log(BUMP_MV / 0.2))) * 1e6, abs=0.01)
+    # the pulse's wake has its own figures
+    assert float(figs["overshoot_pulse_mv"]) == pytest.approx(BUMP_MV / 2, abs=0.05)
+    assert float(figs["wake_pulse_us"]) == pytest.approx((BUMP_AT + BUMP_W * np.sqrt(np.log(BUMP_MV / 2 / 0.2))) * 1e6, abs=0.01)
     # O1 that did not start at its rail fails the run
     v = pd_run(1.2)
+    write_wav(tmp_path / "pd_o1_vss.wav", PD_NAMES, [v[n] for n in PD_NAMES])
+    assert post.main(["pd", "--dir", str(tmp_path)]) == 1
+    # the blocks' currents that do not add up to the supply's fail the run
+    v = pd_run(0.0)
+    v["idd_tmux"] = v["idd_tmux"] * 0.5
     write_wav(tmp_path / "pd_o1_vss.wav", PD_NAMES, [v[n] for n in PD_NAMES])
     assert post.main(["pd", "--dir", str(tmp_path)]) == 1
     # a garbled line fails the run
@@ -397,9 +412,9 @@ def test_pd_post_known_runs_and_garbled_run(tmp_path, capsys):
     text[2000] = text[2000].replace("e", "x", 1)
     (tmp_path / "pd_o1_vss.wav").write_text("\n".join(text) + "\n")
     assert post.main(["pd", "--dir", str(tmp_path)]) == 1
-    # a run cut short (EN never rises a second time) fails the run
+    # a run cut short (EN never rises a third time) fails the run
     v = pd_run(0.0)
-    cut = v["time"] < 14.5e-6
+    cut = v["time"] < 25.1e-6
     write_wav(tmp_path / "pd_o1_vss.wav", PD_NAMES, [v[n][cut] for n in PD_NAMES])
     assert post.main(["pd", "--dir", str(tmp_path)]) == 1
 

@@ -341,14 +341,22 @@ def post_tmux(d, args):
 PD_STARTS = (("vss", False), ("vdd", True))   # O1 started at VSS, then at VDD (benches/pd.sp)
 
 
+PD_BLOCKS = ("pd", "bias", "ota", "core", "tmux")   # the blocks' own supply sources in spice/ketref.spice
+
+
 def post_pd(d, args):
-    """Power-down bench (benches/pd.sp, DR16): each run (O1 started at VSS, then at VDD) holds EN low,
-    raises it (wake 1), drops it and raises it again (wake 2). idd_off_ua: the supply's mean current over
-    the last microsecond before EN first rises, worst of the runs; wake_us and overshoot_mv: worst of
-    the references, both wakes and both runs (measure.wake_figures). EN's edges are found in the run's
-    own waveform; O1 must have started at its rail."""
-    names = ["time", "vrhigh", "vrmid", "vrlow", "vota", "en", "o1", "bst", "idd"]
-    idd_off, wake, over = [], [], []
+    """Power-down bench (benches/pd.sp, DR16, DR21): each run (O1 started at VSS, then at VDD) holds EN low,
+    raises it (wake 1), drops it for 1 us and raises it (wake 2), drops it for a pulse of 0.2 us and raises
+    it (wake 3). idd_off_ua: the supply's mean current over the last microsecond before EN first rises,
+    worst of the runs; idd_off_<block>_ua: each block's own supply current over the same window (the 0 V
+    sources on the blocks' supplies), worst of the runs, and the parts must add up to the total within
+    1 nA + 0.1%; wake_us and overshoot_mv: worst of the references over wakes 1 and 2 (the long
+    power-downs) and both runs; wake_pulse_us and overshoot_pulse_mv: the same for wake 3
+    (measure.wake_figures). EN's edges are found in the run's own waveform; O1 must have started at its
+    rail."""
+    names = ["time", "vrhigh", "vrmid", "vrlow", "vota", "en", "o1", "vbn", "vbc", "idd"] + [f"idd_{b}" for b in PD_BLOCKS]
+    idd_off, wake, over, wake_p, over_p = [], [], [], [], []
+    blocks = {b: [] for b in PD_BLOCKS}
     for start, high in PD_STARTS:
         v = waveform.read(d / f"pd_o1_{start}.wav", names, min_rows=1000)
         t, en = v["time"], v["en"]
@@ -360,24 +368,41 @@ def post_pd(d, args):
             raise WaveformError(f"O1 did not start at {start}: {o1_0:.3f} V at t = 0")
         rises = waveform.rising_edges(t, en, vdd / 2)
         falls = waveform.falling_edges(t, en, vdd / 2)
-        if len(rises) != 2 or len(falls) != 1 or not rises[0] < falls[0] < rises[1]:
-            raise WaveformError(f"O1 at {start}: EN rises at {rises} and falls at {falls}; expected rise, fall, rise")
+        if len(rises) != 3 or len(falls) != 2 or not rises[0] < falls[0] < rises[1] < falls[1] < rises[2]:
+            raise WaveformError(f"O1 at {start}: EN rises at {rises} and falls at {falls}; "
+                                "expected rise, fall, rise, fall, rise")
         off = waveform.window(t, v["idd"], rises[0] - 1e-6, rises[0] - 10e-9)
         print(f"# O1 at {start}: supply current with EN low {off.mean() * 1e6:.4f} uA mean, "
               f"{off.max() * 1e6:.4f} uA at most, O1 at {float(np.interp(rises[0], t, v['o1'])):.3f} V")
         idd_off.append(float(off.mean()) * 1e6)
-        # wake 1 ends 50 ns before EN's fall crosses mid-supply (its edge takes 10 ns)
-        for k, (a, b) in enumerate(((rises[0], falls[0] - 50e-9), (rises[1], float(t[-1]))), start=1):
+        parts = {b: float(waveform.window(t, v[f"idd_{b}"], rises[0] - 1e-6, rises[0] - 10e-9).mean()) * 1e6
+                 for b in PD_BLOCKS}
+        total = sum(parts.values())
+        print(f"# O1 at {start}: with EN low by block " + ", ".join(f"{b} {x * 1e3:.2f} nA" for b, x in parts.items())
+              + f"; sum {total * 1e3:.2f} nA against the supply's {off.mean() * 1e9:.2f} nA")
+        if abs(total - off.mean() * 1e6) > 1e-3 + 1e-3 * abs(off.mean() * 1e6):
+            raise WaveformError(f"O1 at {start}: the blocks' currents with EN low add up to {total * 1e3:.3f} nA, "
+                                f"the supply's is {off.mean() * 1e9:.3f} nA")
+        for b, x in parts.items():
+            blocks[b].append(x)
+        # each wake ends 50 ns before the next fall of EN crosses mid-supply (its edge takes 10 ns)
+        spans = ((rises[0], falls[0] - 50e-9), (rises[1], falls[1] - 50e-9), (rises[2], float(t[-1])))
+        for k, (a, b) in enumerate(spans, start=1):
             fig = measure.wake_figures(t, v, a, b)
-            print(f"# O1 at {start}, wake {k} at {a * 1e6:.2f} us: "
+            low = "a long power-down" if k < 3 else f"a pulse of {(rises[2] - falls[1]) * 1e6:.2f} us"
+            print(f"# O1 at {start}, wake {k} at {a * 1e6:.2f} us after {low}: "
                   + ", ".join(f"{r} {w * 1e6:.3f} us, {o * 1e3:.2f} mV over, settled {fig['settled'][r]:.5f} V"
                               for r, (w, o) in fig["rows"].items())
                   + f"; drift {fig['drift_v'] * 1e6:.2f} uV over the last 2 us")
-            wake.append(fig["wake_s"] * 1e6)
-            over.append(fig["overshoot_v"] * 1e3)
+            (wake if k < 3 else wake_p).append(fig["wake_s"] * 1e6)
+            (over if k < 3 else over_p).append(fig["overshoot_v"] * 1e3)
     emit("idd_off_ua", max(idd_off))
+    for b in PD_BLOCKS:
+        emit(f"idd_off_{b}_ua", max(blocks[b]))
     emit("wake_us", max(wake))
     emit("overshoot_mv", max(over))
+    emit("wake_pulse_us", max(wake_p))
+    emit("overshoot_pulse_mv", max(over_p))
 
 
 def post_pads(d, args):
