@@ -2,11 +2,12 @@ ketref design review table
 ==========================
 
 One row for each finding of the reviews of the plan (DR1 to DR10 of the first round, the cases 1 to 3
-filed on their own after it, DR11 to DR15 of the second round, DR16 and DR18 of the modes), for the
+filed on their own after it, DR11 to DR15 of the second round, DR16, DR18, DR21 and DR24 of the modes), for the
 review of 68262c5 (R1) and what the modes' step found itself (R2), for each crossing or run that broke
 a block or missed a row (X1 to X8), for the model's agreement (M1, M2), for the planted faults added
-with the model, the controller and the power-down (P1 to P3), and for the faults that the layout and
-the flow found in the tools (T1 to T3). The rows DR16 to M2 and P3 quote "the modes' run":
+with the model, the controller and the power-down (P1 to P4), and for the faults that the layout and
+the flow found in the tools (T1 to T3). DR21, DR24 and P4 quote the wake-up's own runs, named in each;
+the other rows DR16 to M2 and P3 quote "the modes' run":
 ``signoff run signoff/ketref.toml`` on a clean clone of 7befad1 (the run ``.ci/run`` makes), and
 crossings on 4dd9aea, whose netlists it shares. Severity: high, a binding row fails or can't be judged; medium, a plan figure or
 a stretch row, or a check that would pass a fault; low, margin only. "The release run" is ``signoff
@@ -307,6 +308,32 @@ is ``make mc`` (doc/mc.md), both on 6845a32, whose netlists the release commit s
        operating point").
      - Bench pd (rows pd_current at typ, pd_wake, pd_overshoot, and their fast_low rows): 0.125 uA with EN low at typ (2.50 uA at fast, printed); wake-up 4.32 to 5.70 us and overshoot 5.4 to 27.0 mV over typ, slow, fast, 4.95 us and 5.4 mV at fast_low (limits 1 uA, 10 us, 50 mV). At the crossing slow_bcs the bench stops where the boost ends (X8).
        Planted fault P3.
+   * - DR21
+     - A boost that ends as the bias arrives brings back the OTA's slew overshoot: with VOTA at VSS the
+       PMOS pair sends its whole tail into F1 and the mirror's gate G1 starves; and a wake on a timer
+       ends before the slow bias at slow_bcs (X8).
+     - high
+     - No timer (ketref_pd keeps EN's buffer and the pull-downs). In ketref_ota: VBN's and VBC's
+       boosts fade on comparisons of unit stacks with their settled current; O1's hold XSO1 is
+       released on HG, which rises once a copy of MNB's current exceeds its reference and G1 has come
+       down to its level (G1 is the node a long power-down leaves unheld, at VDD); a slew aid on MID
+       and VBG adds equal sinks on F1 and F2 until MID is within ~20 mV of VBG (design notes
+       "Power-down: a wake-up ended by the state it waits for", "Wake-up: O1 let go before G1 had
+       arrived", "Wake-up: small copies of another W or L carried the wrong share", "Wake-up: aids
+       that are off at rest leaked at fast, 95 C").
+     - Bench pd with a pulse of 0.2 us of EN low (rows pd_wake, pd_overshoot, pd_wake_pulse,
+       pd_overshoot_pulse, their fast_low rows), ``signoff sim`` on commit ccf263f: wake 5.83 / 6.17 /
+       5.01 us and overshoot 4.70 / 5.65 / 0.03 mV at typ / slow / fast, 4.70 us and 0.37 mV at
+       fast_low, 5.46 / 5.70 / 4.67 us and 3.91 / 4.63 / 0.004 mV after the pulse; slow_bcs: see X8.
+       OTA block bench: A0 73.19 / 74.68 / 70.66 dB, offset -0.064 / -0.055 / -0.108 mV, PM 63.2 /
+       63.3 / 61.7 deg at typ / slow / fast, iq 29.69 uA at typ. Planted fault P4.
+   * - DR24
+     - A timer kept as a limit keeps the fold: any threshold on an RC node snaps.
+     - medium
+     - No timer at all: each aid is a continuous function of its comparison (gains of a few, no
+       feedback); the benches lose their aids: the pd bench takes ngspice's own steps, the dc bench
+       its 20 ns steps without cshunt, the normal-mode benches no nodeset.
+     - Bench pd at every corner and slow_bcs with ngspice's own steps (DR21).
    * - DR18
      - Test pads at a rail: sizing can't meet 50 uV while the off middle nodes sit on OUTx.
      - high
@@ -332,12 +359,14 @@ is ``make mc`` (doc/mc.md), both on 6845a32, whose netlists the release commit s
        and the same snap stopped the dc bench in 3 of 120 mismatch samples and the kick bench's
        operating point on the planted fault P2's copy.
      - high
-     - The dc bench steps at most 10 ns and the normal-mode benches give the one-shot's state as a
-       nodeset (design note "Power-down: the one-shot's snap stopped the dc bench and the kick
-       bench's operating point"); the smooth boost that would remove the snap is left for the next
-       step.
+     - First the dc bench stepped at most 10 ns and the normal-mode benches gave the one-shot's state as
+       a nodeset (design note "Power-down: the one-shot's snap stopped the dc bench and the kick
+       bench's operating point"); then the one-shot went (DR21, DR24), and the aids with it.
      - Rows 1 and 2 at fast and fast_low: 30 of 30 samples each with 10 ns steps (build/lead/dc_mc_fast);
-       the modes' run: row 1 395.84 to 403.32 mV, row 2 -3.99 to 3.59 mV (mean +-3 sigma, fast; every sample gave a value). pd at slow_bcs stands in signoff/pending (pd-slow-bcs).
+       the modes' run: row 1 395.84 to 403.32 mV, row 2 -3.99 to 3.59 mV (mean +-3 sigma, fast; every sample gave a value).
+       pd at slow_bcs since the one-shot went (``signoff sim signoff/ketref_crossings.toml pd --corner
+       slow_bcs --samples 0`` on ccf263f): wake 5.17 us, overshoot 2.96 mV; after the pulse 4.76 us,
+       1.99 mV (limits 10 us, 50 mV).
    * - M2
      - The model took its followers' tables at 5 uA while ketref_bias gives them 4.94 to 5.16 uA:
        after the mux's change the model row missed at fast (16.19 %).
@@ -353,3 +382,9 @@ is ``make mc`` (doc/mc.md), both on 6845a32, whose netlists the release commit s
      - tests/faults/pd_o1_hold_removed.patch deletes XSO1 in a copy.
      - Caught by row pd_current (the modes' run, faults); on a patched copy at typ the pd bench gives idd_off_ua 138 uA
        (O1 rests at 0.22 V).
+   * - P4
+     - The wake-up's planted fault: O1's release compared with no reference.
+     - high
+     - tests/faults/pd_o1_release_unreferenced.patch puts XSH's gate on VSS in a copy.
+     - Caught by row pd_overshoot_pulse: on a patched copy at typ the pd bench gives overshoot_pulse_mv
+       164.3 mV (207.7 at 1.08 V) against 50, the long power-down's wakes still 4.4 mV.

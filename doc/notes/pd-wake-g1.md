@@ -17,3 +17,9 @@ series with the copy of MNB's current, so XSO1 lets O1 go only once VBN has arri
 to within ~0.1 V of its level (and the slew aid keeps the mirror carrying ~6.5 uA from then until MID
 nears VBG). pd at slow_bcs: 1.73 mV over after a long power-down, 1.70 mV after the pulse
 (`signoff sim signoff/ketref_crossings.toml pd --corner slow_bcs --samples 0 --schematic`).
+
+**What it ties together.** The release now depends on the slew aid: with the aid cut from its extra
+sinks (a copy with XEA1 and XEA2 on VSS), G1 carries only the sinks' excess over the tail (~0.6 uA), never
+comes within 0.1 V of its level, XPG never passes, and O1 stays held: the references never rise (pd at
+typ, 1.08 V, on that copy: VRMID still moving 1.67 mV in the last 2 us of the wake, no figure). With
+the aid, G1 carries ~7 uA while MID is low, more than its 5.6 uA at rest.

@@ -26,7 +26,12 @@ continuous function of a comparison between matched units, zero at rest, and no 
   arrived").
 - The slew aid (DR21): a small pair on MID and VBG whose current beyond 5/8 of its tail drives equal
   extra sinks on F1 and F2 (up to ~6.5 uA each) until MID is within ~20 mV of VBG.
-Runs of the pd bench on the schematic (`signoff sim signoff/ketref_crossings.toml pd --corner slow_bcs
---samples 0 --schematic`): slow_bcs wake 5.15 us, overshoot 1.73 mV after a long power-down and 4.59
-us, 1.70 mV after a pulse of 0.2 us. The benches lost their aids: the pd bench takes ngspice's own steps,
+Runs of the pd bench on ccf263f (`signoff sim signoff/ketref.toml pd --corner typ|slow|fast
+--samples 0`, fast with its vdd = 1.08 row; `signoff sim signoff/ketref_crossings.toml pd --corner
+slow_bcs --samples 0`): wake 5.83 / 6.17 / 5.01 / 4.70 / 5.17 us and overshoot 4.70 / 5.65 / 0.03 /
+0.37 / 2.96 mV at typ / slow / fast / fast_low / slow_bcs after a long power-down, and 5.46 / 5.70 /
+4.67 / 4.24 / 4.76 us, 3.91 / 4.63 / 0.004 / 0.014 / 1.99 mV after a pulse of 0.2 us (limits 10 us,
+50 mV); slower than the timer's 4.3 to 5.7 us: O1 waits for VBN and G1, and VBC's last tens of mV
+settle on RNC's own time constant (the waveforms of the slow_bcs runs).
+The benches lost their aids: the pd bench takes ngspice's own steps,
 the dc bench its 20 ns steps without cshunt, and the normal-mode benches no nodeset.
