@@ -50,7 +50,7 @@ buffer's input and reads its output, under a small SystemVerilog controller (ket
    -> 5 uA into each block's diode       Ru                                     (series rppd, sg13_hv clamps)
                                          BOT (own lead to the VSS pin)
  RST_N, TEN, TCK, TDI -> ketref_ctrl (rtl/ketref_ctrl.sv) -> TAP_EN, FRC_EN, SNS_EN [2:0] -> ketref_tmux
- EN -> ketref_pd: power-down (bias off, VOTA and the references to VSS), start-up boost
+ EN -> ketref_pd: power-down (bias off, VOTA and the references to VSS); wake-up aids in ketref_ota
 ```
 """
 
@@ -131,10 +131,13 @@ pad's leakage is not drawn from the reference (DR18; the row "Pads held at a rai
 
 EN low turns every block's current off: IBIAS is held at VSS by an NMOS switch (the chip's bias
 current sinks there), each bias diode's gate is pulled to its off rail, VOTA and the three references
-are pulled to VSS, and the OTA's second-stage gate is held at VDD (DR16). When EN rises, a start-up
-boost charges the bias filters for about a microsecond, and each reference comes back to within 0.2 mV
-of its settled value without overshoot. The rows "Power-down: ..." in the results give the supply
-current with EN low, the wake-up time and the overshoot at each corner; the section "The modes in the
+are pulled to VSS, and the OTA's second-stage gate is held at VDD (DR16). When EN rises, the OTA's
+bias filters are boosted until each nears its own settled current (each compared with a copy of its
+diode), the OTA's second-stage gate is let go once the sink bias and the mirror's gate have arrived,
+and a slew aid keeps the mirror fed until the OTA's input nears VBG (DR21): no timer, each aid ended by
+the state it waits for. Each reference comes back to within 0.2 mV of its settled value, a few mV over
+at most, after a long power-down and after a short pulse of EN low alike. The rows "Power-down: ..."
+in the results give the supply current with EN low, the wake-up time and the overshoot at each corner; the section "The modes in the
 sign-off run" below gives what the pd bench printed at every corner that the run ran it, the supply
 current with EN low at fast included (the plan bounds it at typ alone).
 """

@@ -28,7 +28,7 @@ block.
    -> 5 uA into each block's diode       Ru                                     (series rppd, sg13_hv clamps)
                                          BOT (own lead to the VSS pin)
  RST_N, TEN, TCK, TDI -> ketref_ctrl (rtl/ketref_ctrl.sv) -> TAP_EN, FRC_EN, SNS_EN [2:0] -> ketref_tmux
- EN -> ketref_pd: power-down (bias off, VOTA and the references to VSS), start-up boost
+ EN -> ketref_pd: power-down (bias off, VOTA and the references to VSS); wake-up aids in ketref_ota
 ```
 
 The three buffers and the ladder are drawn (the core, `make layout`; bufh top left, bufl top right,
@@ -199,7 +199,7 @@ Python packages and checks the rest). The make targets:
 
 | where | what |
 |---|---|
-| `spice/` | one block a file: `ketref_bias`, `ketref_ota`, `ketref_ladder`, `ketref_bufh`, `ketref_bufm`, `ketref_bufl`, `ketref_tmux`, `ketref_pd` (EN's buffer, the start-up boost, the pull-downs); `ketref_core.spice` (the drawn core: the buffers and the ladder) and the top `ketref.spice`, which wires them with Cdec, Cu, Cf and the wire estimates (neither is a listed cell) |
+| `spice/` | one block a file: `ketref_bias`, `ketref_ota`, `ketref_ladder`, `ketref_bufh`, `ketref_bufm`, `ketref_bufl`, `ketref_tmux`, `ketref_pd` (EN's buffer, the pull-downs; the wake-up's aids are in `ketref_ota`); `ketref_core.spice` (the drawn core: the buffers and the ladder) and the top `ketref.spice`, which wires them with Cdec, Cu, Cf and the wire estimates (neither is a listed cell) |
 | `layout/` | `ketref_core.py` (the entry and the core), one script a drawn leaf, `draw.py` (the few shared primitives), `rules.py` (LU.b and wide-metal spacing) |
 | `rtl/` | `ketref_ctrl.sv`, the test-mode controller; `ketref_model.sv`, the real-number model |
 | `tb/` | the controller's self-checking bench, its reset test, `run_logic.sh` (prints `failures = N`) |
