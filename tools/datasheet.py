@@ -137,8 +137,8 @@ diode), the OTA's second-stage gate is let go once the sink bias and the mirror'
 and a slew aid keeps the mirror fed until the OTA's input nears VBG (DR21): no timer, each aid ended by
 the state it waits for. Each reference comes back to within 0.2 mV of its settled value, a few mV over
 at most, after a long power-down and after a short pulse of EN low alike. The rows "Power-down: ..."
-in the results give the supply current with EN low, the wake-up time and the overshoot at each corner; the section "The modes in the
-sign-off run" below gives what the pd bench printed at every corner that the run ran it, the supply
+in the results give the supply current with EN low, the wake-up time and the overshoot at each
+corner; the section "The modes in the sign-off run" below gives what the pd bench printed at every corner that the run ran it, the supply
 current with EN low at fast included (the plan bounds it at typ alone).
 """
 
