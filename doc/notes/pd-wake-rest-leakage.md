@@ -18,3 +18,9 @@ one switch (XSO1, 1u/0.5u) on HG, which rests near VDD, not a current mirror. At
 leak 0.12 uA each (about 1% of the sinks' 10.8 uA, equal on F1 and F2) and XSO1 3.4 nA; the OTA's block
 bench gives offset -0.108 mV, A0 70.65 dB, PM 61.7 deg at fast and iq 29.69 uA at typ
 (`signoff sim signoff/ketref.toml ota --corner typ,slow,fast --samples 0 --schematic`).
+
+**Left.** A0 at fast is 70.66 dB against 71.41 before the wake-up changed (69.17 against 69.84 at
+fast_low, pending `ota-a0-fast-low`). 0.42 dB of it was never the OTA's own: the old boost's extra VBN
+diode unit XMNBX, off with its gate at VSS, leaked ~40 nA out of VBN at 95 C and ran the sinks 3.5%
+below their current (the old OTA with XMNBX removed: 70.99 dB, block bench ota at fast in a scratch
+deck); the remaining ~0.3 dB is the aids' leakage at rest, the extra sinks' 0.12 uA above all.
