@@ -322,7 +322,7 @@ is ``make mc`` (doc/mc.md), both on 6845a32, whose netlists the release commit s
        arrived", "Wake-up: small copies of another W or L carried the wrong share", "Wake-up: aids
        that are off at rest leaked at fast, 95 C").
      - Bench pd with a pulse of 0.2 us of EN low (rows pd_wake, pd_overshoot, pd_wake_pulse,
-       pd_overshoot_pulse, their fast_low rows), ``signoff sim`` on commit ccf263f: wake 5.83 / 6.17 /
+       pd_overshoot_pulse, their fast_low rows), ``signoff sim`` on commit 857e334: wake 5.83 / 6.17 /
        5.01 us and overshoot 4.70 / 5.65 / 0.03 mV at typ / slow / fast, 4.70 us and 0.37 mV at
        fast_low, 5.46 / 5.70 / 4.67 us and 3.91 / 4.63 / 0.004 mV after the pulse; slow_bcs: see X8.
        OTA block bench: A0 73.19 / 74.68 / 70.66 dB, offset -0.064 / -0.055 / -0.108 mV, PM 63.2 /
@@ -365,7 +365,7 @@ is ``make mc`` (doc/mc.md), both on 6845a32, whose netlists the release commit s
      - Rows 1 and 2 at fast and fast_low: 30 of 30 samples each with 10 ns steps (build/lead/dc_mc_fast);
        the modes' run: row 1 395.84 to 403.32 mV, row 2 -3.99 to 3.59 mV (mean +-3 sigma, fast; every sample gave a value).
        pd at slow_bcs since the one-shot went (``signoff sim signoff/ketref_crossings.toml pd --corner
-       slow_bcs --samples 0`` on ccf263f): wake 5.17 us, overshoot 2.96 mV; after the pulse 4.76 us,
+       slow_bcs --samples 0`` on 857e334): wake 5.17 us, overshoot 2.96 mV; after the pulse 4.76 us,
        1.99 mV (limits 10 us, 50 mV).
    * - M2
      - The model took its followers' tables at 5 uA while ketref_bias gives them 4.94 to 5.16 uA:

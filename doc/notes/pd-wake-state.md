@@ -26,7 +26,7 @@ continuous function of a comparison between matched units, zero at rest, and no 
   arrived").
 - The slew aid (DR21): a small pair on MID and VBG whose current beyond 5/8 of its tail drives equal
   extra sinks on F1 and F2 (up to ~6.5 uA each) until MID is within ~20 mV of VBG.
-Runs of the pd bench on ccf263f (`signoff sim signoff/ketref.toml pd --corner typ|slow|fast
+Runs of the pd bench on 857e334 (`signoff sim signoff/ketref.toml pd --corner typ|slow|fast
 --samples 0`, fast with its vdd = 1.08 row; `signoff sim signoff/ketref_crossings.toml pd --corner
 slow_bcs --samples 0`): wake 5.83 / 6.17 / 5.01 / 4.70 / 5.17 us and overshoot 4.70 / 5.65 / 0.03 /
 0.37 / 2.96 mV at typ / slow / fast / fast_low / slow_bcs after a long power-down, and 5.46 / 5.70 /
