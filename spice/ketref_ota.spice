@@ -58,11 +58,11 @@ XCX  F1  VSS cap_cmim w=50u l=70u m=1
 * --- power-down (EN low, ENB high): IB is pulled to VDD by ketref_bias, so the tail, the bias feeds and
 *     the wake-up aids below carry nothing. O1 is held by no diode: XSO1 holds it at VDD, else M7's
 *     6 x 5u/1u could drive up to ~1 mA into VOTA's pull-down (DR16). Its gate HG is held at VSS with EN
-*     low (XSHG) and stays low after EN rises until VBN's boost fades (below), so the same switch holds O1
-*     through the bias's arrival. VBN and VBC are diodes, but with no current they would drift down for
-*     milliseconds: XSBN and XSBC hold them at VSS so that every wake starts from the same state. Each
-*     only holds a gate: PMOS 1u/0.5u and NMOS 0.3u/0.13u, the least leaky off at fast, 95 C (< 0.6 nA,
-*     against 1.15 and 1.25 uA in the diodes) ---
+*     low (XSHG) and stays low after EN rises until VBN and the mirror's gate G1 have arrived (below), so
+*     the same switch holds O1 through the bias's arrival. VBN and VBC are diodes, but with no current
+*     they would drift down for milliseconds: XSBN and XSBC hold them at VSS so that every wake starts
+*     from the same state. Each only holds a gate: PMOS 1u/0.5u and NMOS 0.3u/0.13u, the least leaky
+*     off at fast, 95 C (< 0.6 nA, against 1.15 and 1.25 uA in the diodes) ---
 XSO1 O1  HG  VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 m=1
 XSBN VBN ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XSBC VBC ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
