@@ -24,8 +24,9 @@ def figures(post_log):
             for m in re.finditer(r"^(\w+) = (\S+)$", post_log.read_text(), re.M)}
 
 
-def run_case(corner, at, samples):
+def run_case(corner, at, samples, jobs):
     cmd = ["signoff", "sim", CONFIG, "dc", "--corner", corner, *at, "--samples", str(samples), "--out", OUT]
+    cmd += ["-j", str(jobs)] if jobs else []
     print("+", " ".join(cmd), flush=True)
     proc = subprocess.run(cmd, capture_output=True, text=True)
     print(proc.stdout, proc.stderr, sep="", end="", flush=True)
@@ -46,6 +47,7 @@ def main():
     p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     p.add_argument("--samples", type=int, default=200)
     p.add_argument("--out", default="doc/mc.md")
+    p.add_argument("--jobs", type=int, default=0, help="cores for signoff sim (-j); 0: signoff's own default")
     args = p.parse_args()
     commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
     lines = ["# Mismatch of rows 1 and 2 at the corners that stress them", "",
@@ -58,7 +60,7 @@ def main():
     ok = True
     cmds = []
     for name, corner, at in CASES:
-        cmd, values, failed = run_case(corner, at, args.samples)
+        cmd, values, failed = run_case(corner, at, args.samples, args.jobs)
         cmds.append(cmd)
         for fig, label, lo, hi in ROWS:
             x = np.array(values[fig])
