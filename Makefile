@@ -59,7 +59,7 @@ crossings: layout | $(PYENV)
 	$(PYTHON) tools/crossings.py
 
 mc: layout | $(PYENV)
-	$(PYTHON) tools/mc.py --samples 200
+	$(PYTHON) tools/mc.py --samples 200 --jobs 3
 
 layout:
 	$(KLAYOUT) -r layout/ketref_core.py

@@ -5,6 +5,7 @@ import argparse
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -12,8 +13,7 @@ import numpy as np
 CONFIG = "signoff/ketref.toml"
 CASES = [("slow", "slow", []), ("fast", "fast", []), ("fast_low", "fast", ["--at", "vdd=1.08"])]
 ROWS = [("vdiff_mv", "1. VRHIGH - VRLOW", 390.0, 410.0), ("vmid_err_mv", "2. VRMID - mid", -6.0, 6.0)]
-OUT = "build/signoff/ketref.mc"
-RUN = Path(OUT) / "spec" / "dc"
+OUT = "build/signoff/ketref.mc"   # one folder a case (runs of one bench collide in a shared folder)
 
 
 def figures(post_log):
@@ -24,8 +24,9 @@ def figures(post_log):
             for m in re.finditer(r"^(\w+) = (\S+)$", post_log.read_text(), re.M)}
 
 
-def run_case(corner, at, samples, jobs):
-    cmd = ["signoff", "sim", CONFIG, "dc", "--corner", corner, *at, "--samples", str(samples), "--out", OUT]
+def run_case(case, corner, at, samples, jobs):
+    out = f"{OUT}.{case}"
+    cmd = ["signoff", "sim", CONFIG, "dc", "--corner", corner, *at, "--samples", str(samples), "--out", out]
     cmd += ["-j", str(jobs)] if jobs else []
     print("+", " ".join(cmd), flush=True)
     proc = subprocess.run(cmd, capture_output=True, text=True)
@@ -34,7 +35,7 @@ def run_case(corner, at, samples, jobs):
     values = {name: [] for name, *_ in ROWS}
     failed = []
     for k in range(1, samples + 1):
-        fig = figures(RUN / f"{tag}_sample_{k}" / "post.log")
+        fig = figures(Path(out) / "spec" / "dc" / f"{tag}_sample_{k}" / "post.log")
         if all(name in fig for name in values):
             for name in values:
                 values[name].append(fig[name])
@@ -47,7 +48,7 @@ def main():
     p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     p.add_argument("--samples", type=int, default=200)
     p.add_argument("--out", default="doc/mc.md")
-    p.add_argument("--jobs", type=int, default=0, help="cores for signoff sim (-j); 0: signoff's own default")
+    p.add_argument("--jobs", type=int, default=0, help="cores for each case's signoff sim (-j; the three cases run side by side); 0: signoff's own default")
     args = p.parse_args()
     commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
     lines = ["# Mismatch of rows 1 and 2 at the corners that stress them", "",
@@ -59,8 +60,10 @@ def main():
              "|---|---|---|---|---|---|---|---|---|---|"]
     ok = True
     cmds = []
-    for name, corner, at in CASES:
-        cmd, values, failed = run_case(corner, at, args.samples, args.jobs)
+    # the three cases side by side, each on its own --jobs cores
+    with ThreadPoolExecutor(len(CASES)) as pool:
+        done = list(pool.map(lambda c: run_case(*c, args.samples, args.jobs), CASES))
+    for (name, corner, at), (cmd, values, failed) in zip(CASES, done):
         cmds.append(cmd)
         for fig, label, lo, hi in ROWS:
             x = np.array(values[fig])
