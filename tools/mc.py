@@ -11,7 +11,10 @@ from pathlib import Path
 import numpy as np
 
 CONFIG = "signoff/ketref.toml"
-CASES = [("slow", "slow", []), ("fast", "fast", []), ("fast_low", "fast", ["--at", "vdd=1.08"])]
+# each case names its supply with --at, the corner's own for slow and fast: without it signoff sim also
+# runs every row's own `at` (the fast_low rows' vdd = 1.08) beside the corner, twice the samples
+CASES = [("slow", "slow", ["--at", "vdd=1.08"]), ("fast", "fast", ["--at", "vdd=1.32"]),
+         ("fast_low", "fast", ["--at", "vdd=1.08"])]
 ROWS = [("vdiff_mv", "1. VRHIGH - VRLOW", 390.0, 410.0), ("vmid_err_mv", "2. VRMID - mid", -6.0, 6.0)]
 OUT = "build/signoff/ketref.mc"   # one folder a case (runs of one bench collide in a shared folder)
 
