@@ -6,7 +6,8 @@ filed on their own after it, DR11 to DR15 of the second round, DR16, DR18, DR21 
 review of 68262c5 (R1) and what the modes' step found itself (R2), for each crossing or run that broke
 a block or missed a row (X1 to X8), for the model's agreement (M1 to M3), for the planted faults added
 with the model, the controller and the power-down (P1 to P4), and for the faults that the layout and
-the flow found in the tools (T1 to T3). DR21, DR24, M3 and P4 quote their own runs, named in each;
+the flow found in the tools (T1 to T3), and the review of 9f261b5 (R3 to R6). DR21, DR24, M3 and P4 quote
+their own runs, named in each; R3 to R6 quote "the step's run", FINALRUN;
 the other rows DR16 to M2 and P3 quote "the modes' run":
 ``signoff run signoff/ketref.toml`` on a clean clone of 7befad1 (the run ``.ci/run`` makes), and
 crossings on 4dd9aea, whose netlists it shares. Severity: high, a binding row fails or can't be judged; medium, a plan figure or
@@ -354,6 +355,42 @@ is ``make mc`` (doc/mc.md), both on 6845a32, whose netlists the release commit s
      - Rows refread_dist (13.3 to 41.9 uV over typ, slow and fast; limit 50) and refread_err (0.0137 to 0.0816 mV; limit 0.2); with ATEST_S unloaded 49 uV worst at fast
        (doc/attempts/refread-dist-3.md). At fast_low 54.3 uV (make crossings on 4dd9aea): pending,
        refread-dist-fast-low.
+   * - R3
+     - Review of 9f261b5: ketref drew 2.5 uA with EN low at fast and no bench could say where.
+     - low
+     - Each block's supply through a 0 V source of its own in spice/ketref.spice; the pd bench prints
+       each block's current with EN low at every corner and checks that the parts add up to the total
+       (design note "Power-down: where the current with EN low goes at fast").
+     - Bench pd in the step's run: with EN low at fast 2.62 uA in all, the core 1.28 uA (bufh's and
+       bufm's output devices against their outputs held at VSS: 0.59 and 0.55 uA, a scratch deck of
+       the helper's run), the test mux 0.68, the OTA 0.60 (its cascodes), the bias 0.044, ketref_pd
+       0.014; at typ 0.153 uA (row pd_current, limit 1 uA).
+   * - R4
+     - Review of 9f261b5: the noise stretch row, 65.3 / 54.3 / 76.4 uVrms at typ / slow / fast
+       against 60.
+     - medium
+     - None kept: the breakdown at fast puts 2082 of the 3600 uV2 that 60 uVrms allows in bufh's and
+       bufl's own pairs (drawn cells, redrawn in the class-AB step), and every tap filter that removes
+       enough of the OTA's, the ladder's and the bench's share holds the wake-up past 10 us or costs
+       row 6 at fast_cold (doc/attempts/noise-stretch-4..6.md, design note "Noise filter: a capacitor across
+       the ladder's upper half").
+     - Row noise in the step's run: 76.16 uVrms at fast (53.49 at slow); pending, noise-stretch,
+       after six recorded attempts. A stretch row gates nothing.
+   * - R5
+     - Review of 9f261b5: on a machine whose python3 is the system's (externally managed), .ci/run's
+       pip install is refused and CI stops in its first second.
+     - high
+     - make venv builds build/venv (python3 -m venv, Debian's python3-venv installed where missing)
+       with the packages the project imports; the Makefile's recipes and .ci/run put its bin first on
+       PATH, so every python3 they and signoff's posts call is its own.
+     - ``.ci/run setup`` with ``env -i`` and PATH=/usr/local/bin:/usr/bin:/bin (python3 Debian's
+       3.13.5): rc 0, build/venv made; then make pytest 90 passed (helper run). The step's .ci/run
+       on a clean clone (FINALCI).
+   * - R6
+     - Review of 9f261b5: doc/kick_typ.png was from 97cab75, before the modes.
+     - low
+     - make typ on the final commit writes it again.
+     - doc/kick_typ.png from make typ on FINALTYP.
    * - X8
      - make crossings on 4dd9aea: the pd bench stops at slow_bcs where the one-shot's boost ends,
        and the same snap stopped the dc bench in 3 of 120 mismatch samples and the kick bench's

@@ -13,7 +13,9 @@ run() {  # run NAME SOURCES...: compile, run, add its failed checks to the total
   local rc=$?
   cat "$build/$name.compile.log"
   [ "$rc" -eq 0 ] || { echo "run_logic: $name: compile failed" >&2; exit 1; }
-  timeout 600 vvp -n "$build/$name.vvp" > "$build/$name.log" 2>&1
+  # a guard against a hang only (the bench's length is its simulated time): 1800 s, signoff's own limit on
+  # a bench run; 600 s ended ketref_ctrl_tb under a loaded machine (5 CPU-minutes in 10 minutes' time)
+  timeout 1800 vvp -n "$build/$name.vvp" > "$build/$name.log" 2>&1
   rc=$?
   cat "$build/$name.log"
   [ "$rc" -eq 0 ] || { echo "run_logic: $name: simulation exited with $rc" >&2; exit 1; }
