@@ -390,7 +390,7 @@ is ``make mc`` (doc/mc.md), both on 6845a32, whose netlists the release commit s
      - Review of 9f261b5: doc/kick_typ.png was from 97cab75, before the modes.
      - low
      - make typ on the final commit writes it again.
-     - doc/kick_typ.png from make typ on FINALTYP.
+     - doc/kick_typ.png from make typ on ce8209b (the final netlists; 2026-12-25).
    * - X8
      - make crossings on 4dd9aea: the pd bench stops at slow_bcs where the one-shot's boost ends,
        and the same snap stopped the dc bench in 3 of 120 mismatch samples and the kick bench's
