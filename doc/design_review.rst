@@ -327,14 +327,18 @@ is ``make mc`` (doc/mc.md), both on 6845a32, whose netlists the release commit s
        5.01 us and overshoot 4.70 / 5.65 / 0.03 mV at typ / slow / fast, 4.70 us and 0.37 mV at
        fast_low, 5.46 / 5.70 / 4.67 us and 3.91 / 4.63 / 0.004 mV after the pulse; slow_bcs: see X8.
        OTA block bench: A0 73.19 / 74.68 / 70.66 dB, offset -0.064 / -0.055 / -0.108 mV, PM 63.2 /
-       63.3 / 61.7 deg at typ / slow / fast, iq 29.69 uA at typ. Planted fault P4.
+       63.3 / 61.7 deg at typ / slow / fast, iq 29.69 uA at typ. Planted fault P4. make crossings on
+       673e8f2 (doc/crossings.md): pd met at all ten crossings, wake 4.70 to 6.68 us (slow_hot),
+       overshoot at most 5.91 mV (sf_low); after the pulse at most 6.38 us and 4.63 mV.
    * - DR24
      - A timer kept as a limit keeps the fold: any threshold on an RC node snaps.
      - medium
      - No timer at all: each aid is a continuous function of its comparison (gains of a few, no
        feedback); the benches lose their aids: the pd bench takes ngspice's own steps, the dc bench
        its 20 ns steps without cshunt, the normal-mode benches no nodeset.
-     - Bench pd at every corner and slow_bcs with ngspice's own steps (DR21).
+     - Bench pd at every corner and all ten crossings with ngspice's own steps (DR21; make crossings on
+       673e8f2); the dc bench without cshunt: 30 of 30 samples at typ (sample 8 included) and at each
+       corner in the step's run, 200 of 200 at slow, fast and fast_low (make mc on fee55aa, doc/mc.md).
    * - DR18
      - Test pads at a rail: sizing can't meet 50 uV while the off middle nodes sit on OUTx.
      - high

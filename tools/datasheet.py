@@ -511,6 +511,14 @@ def mode_tables(run):
                 cells.append(" / ".join(num(x) for x in v))
             out.append(f"| {name} | " + " | ".join(cells) + " |")
         out.append("")
+        if bench == "pd" and ("idd_off_ua", "fast") in vals:
+            # the largest leak with EN low at fast, block by block (the worst of the two O1 starts)
+            parts = {n[len("idd_off_"):-len("_ua")]: max(vals[(n, "fast")]) for n in names
+                     if n.startswith("idd_off_") and n != "idd_off_ua"}
+            top = max(parts, key=parts.get)
+            out += [f"With EN low at fast the largest leak is {top}'s, {num(parts[top])} uA of "
+                    f"{num(max(vals[('idd_off_ua', 'fast')]))} uA (design note \"Power-down: where the current with "
+                    "EN low goes at fast\").", ""]
     return "\n".join(out)
 
 
