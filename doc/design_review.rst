@@ -101,8 +101,10 @@ is ``make mc`` (doc/mc.md), both on 6845a32, whose netlists the release commit s
      - high
      - Every .ac and .noise bench checks its own operating point; exactly one unity crossing; a
        missing case fails the aggregate; dc refuses > 50 uV peak-to-peak.
-     - Planted fault tests/faults/starve_bufl_bias.patch, caught by row psrr (signoff run, faults);
-       pytest cases for a dead operating point and for none or two unity crossings (pass).
+     - Planted fault tests/faults/starve_bufl_bias.patch, caught by row psrr until the one-shot's nodeset
+       went; in .ci/run on ce8209b the patched copy's psrr at slow stopped on its operating-point check
+       (error, not fail: the fault missed), so it now aims at row psrr_fast_low (patched copy: 39.72 dB
+       against 40; not yet judged by a whole sign-off run); pytest cases for a dead operating point and for none or two unity crossings (pass).
    * - DR10
      - The model would take its GBW with another load than the kick's.
      - medium
