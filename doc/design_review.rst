@@ -7,7 +7,8 @@ review of 68262c5 (R1) and what the modes' step found itself (R2), for each cros
 a block or missed a row (X1 to X8), for the model's agreement (M1 to M3), for the planted faults added
 with the model, the controller and the power-down (P1 to P4), and for the faults that the layout and
 the flow found in the tools (T1 to T3), and the review of 9f261b5 (R3 to R6). DR21, DR24, M3 and P4 quote
-their own runs, named in each; R3 to R6 quote "the step's run", FINALRUN;
+their own runs, named in each; R3 to R6 quote "the step's run", ``signoff run
+signoff/ketref.toml`` in ``.ci/run`` on a clean clone of ce8209b (SIGNOFF FAIL on the fault of DR9, since aimed anew);
 the other rows DR16 to M2 and P3 quote "the modes' run":
 ``signoff run signoff/ketref.toml`` on a clean clone of 7befad1 (the run ``.ci/run`` makes), and
 crossings on 4dd9aea, whose netlists it shares. Severity: high, a binding row fails or can't be judged; medium, a plan figure or
@@ -390,8 +391,8 @@ is ``make mc`` (doc/mc.md), both on 6845a32, whose netlists the release commit s
        with the packages the project imports; the Makefile's recipes and .ci/run put its bin first on
        PATH, so every python3 they and signoff's posts call is its own.
      - ``.ci/run setup`` with ``env -i`` and PATH=/usr/local/bin:/usr/bin:/bin (python3 Debian's
-       3.13.5): rc 0, build/venv made; then make pytest 90 passed (helper run). The step's .ci/run
-       on a clean clone (FINALCI).
+       3.13.5): rc 0, build/venv made; then make pytest 90 passed (helper run). ``.ci/run`` on a clean
+       clone of ce8209b set up build/venv and ran make test through (it ended on DR9's fault).
    * - R6
      - Review of 9f261b5: doc/kick_typ.png was from 97cab75, before the modes.
      - low

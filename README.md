@@ -40,42 +40,42 @@ controller is laid out by the kit's stock ORFS flow (`make flow`).
 
 ## Results
 
-From `signoff run signoff/ketref.toml` on a clean clone of commit 7befad1, 2026-12-25, signoff 1.6c
-(the run `.ci/run` makes; its `build/signoff/ketref/spec/table.md` follows; `make datasheet` turned the
-same run into [doc/datasheet.md](doc/datasheet.md), with each corner's figure and margin). bufh, bufm,
-bufl and the ladder are simulated extracted from their drawn cells (Magic, capacitance only); the bias,
-the OTA, the test mux and ketref_pd are schematic, so signoff says "on the schematic" for every row
-that runs the whole circuit. Rows 1 and 2 are mean +-3 sigma of 30 fixed-seed mismatch samples at each
-corner; the others are the worst of the three corners (typ: tt, 1.2 V, 27 C; slow: ss, wcs, 1.08 V,
--40 C; fast: ff, bcs, 1.32 V, 95 C); the rows named "at fast_low", "at fast_cold" and "at slow_hot" are
+From `signoff run signoff/ketref.toml` in `.ci/run` on a clean clone of commit ce8209b, 2026-12-25,
+signoff 1.6c (its `build/signoff/ketref/spec/table.md` follows; `make datasheet` turned the same run
+into [doc/datasheet.md](doc/datasheet.md), with each corner's figure and margin). bufh, bufm, bufl and
+the ladder are simulated extracted from their drawn cells (Magic, capacitance only); the bias, the OTA,
+the test mux and ketref_pd are schematic, so signoff says "on the schematic" for every row that runs
+the whole circuit. Rows 1 and 2 are mean +-3 sigma of 30 fixed-seed mismatch samples at each corner;
+the others are the worst of the three corners (typ: tt, 1.2 V, 27 C; slow: ss, wcs, 1.08 V, -40 C;
+fast: ff, bcs, 1.32 V, 95 C); the rows named "at fast_low", "at fast_cold" and "at slow_hot" are
 crossings kept as rows; the rows after the stretch rows are the project's own, from the block benches
-and the modes' benches (pd, atest's reference read, pads). The model row is the model bench's
-settle_err_pct; the controller's rows come from its bench (logic) and its layout flow (setup, hold,
-drc).
+and the modes' benches (pd with its long power-downs and its 0.2 us pulse of EN low, atest's reference
+read, pads). The model row is the model bench's settle_err_pct; the controller's rows come from its
+bench (logic) and its layout flow (setup, hold, drc).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 1. VRHIGH minus VRLOW, mean +-3 sigma, untrimmed | at least 390, at most 410 | 395.84 | mV | fast, 3sigma of 30 samples | 395.84 | 403.32 | met on the schematic |
-| 2. VRMID minus the mean of VRHIGH and VRLOW, mean +-3 sigma, untrimmed | at least -6, at most 6 | -3.9947 | mV | fast, 3sigma of 30 samples | -3.9947 | 3.5932 | met on the schematic |
-| 3. Error of every reference 250 ns after each DAC kick | at most 0.2 | 0.017666 | mV | fast | 0.012864 | 0.017666 | met on the schematic |
-| 4. Offset read through ATEST_F and ATEST_S against the buffer's own, each buffer | at most 0.2 | 0.08006 | mV | slow | 0.0069575 | 0.08006 | met on the schematic |
-| 5. Supply rejection of VRHIGH minus VRLOW, worst from DC to 100 kHz | at least 40 | 58.781 | dB | slow | 58.781 | 60.642 | met on the schematic |
-| 6. Phase margin of the OTA, and of each buffer loaded by its decoupling capacitor alone | at least 50 | 60.454 | deg | slow | 60.454 | 73.486 | met on the schematic |
-| 7. Supply current at typical | at most 400 | 250.49 | uA | typ | 250.49 | 250.49 | met on the schematic |
-| Settling time of the real-number model against the transistors at the same corner | at most 15 | 14.485 | % | slow | 5.8012 | 14.485 | met on the schematic |
+| 1. VRHIGH minus VRLOW, mean +-3 sigma, untrimmed | at least 390, at most 410 | 395.42 | mV | fast, 3sigma of 30 samples | 395.42 | 404.05 | met on the schematic |
+| 2. VRMID minus the mean of VRHIGH and VRLOW, mean +-3 sigma, untrimmed | at least -6, at most 6 | -3.5701 | mV | fast, 3sigma of 30 samples | -3.5701 | 3.2735 | met on the schematic |
+| 3. Error of every reference 250 ns after each DAC kick | at most 0.2 | 0.015995 | mV | fast | 0.012925 | 0.015995 | met on the schematic |
+| 4. Offset read through ATEST_F and ATEST_S against the buffer's own, each buffer | at most 0.2 | 0.08006 | mV | slow | 0.006943 | 0.08006 | met on the schematic |
+| 5. Supply rejection of VRHIGH minus VRLOW, worst from DC to 100 kHz | at least 40 | 58.833 | dB | slow | 58.833 | 62.188 | met on the schematic |
+| 6. Phase margin of the OTA, and of each buffer loaded by its decoupling capacitor alone | at least 50 | 60.453 | deg | slow | 60.453 | 73.485 | met on the schematic |
+| 7. Supply current at typical | at most 400 | 251.84 | uA | typ | 251.84 | 251.84 | met on the schematic |
+| Settling time of the real-number model against the transistors at the same corner | at most 15 | 14.761 | % | slow | 5.8009 | 14.761 | met on the schematic |
 | Failed checks of the controller's bench | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Worst setup slack of the controller's layout, slow and fast libraries | at least 0 | 36.208 | ns | typ | 36.208 | 36.208 | met |
 | Worst hold slack of the controller's layout, slow and fast libraries | at least 0 | 0.3452 | ns | typ | 0.3452 | 0.3452 | met |
 | DRC violations of the controller's layout, by the kit's KLayout deck | at most 0 | 0 |  | typ | 0 | 0 | met |
-| Integrated noise of VRHIGH minus VRLOW, 10 Hz to 1 MHz, from .noise | at most 60 | 76.446 | uVrms | fast | 54.262 | 76.446 | missed on the schematic (stretch) |
-| Error of every reference 150 ns after each DAC kick | at most 0.2 | 0.064984 | mV | fast | 0.035926 | 0.064984 | met on the schematic (stretch) |
-| 1. at fast_low (ff, 1.08 V, 95 C): VRHIGH minus VRLOW, mean +-3 sigma, untrimmed | at least 390, at most 410 | 395.7 | mV | fast vdd=1.08, 3sigma of 30 samples | 395.7 | 403.28 | met on the schematic |
-| 2. at fast_low: VRMID minus the mean of VRHIGH and VRLOW, mean +-3 sigma, untrimmed | at least -6, at most 6 | -3.8393 | mV | fast vdd=1.08, 3sigma of 30 samples | -3.8393 | 3.4857 | met on the schematic |
-| 3. at fast_low: error of every reference 250 ns after each DAC kick | at most 0.2 | 0.018359 | mV | fast vdd=1.08 | 0.018359 | 0.018359 | met on the schematic |
-| 5. at fast_low: supply rejection of VRHIGH minus VRLOW, worst from DC to 100 kHz | at least 40 | 59.778 | dB | fast vdd=1.08 | 59.778 | 59.778 | met on the schematic |
-| 6. at fast_low: phase margin of the OTA and of each buffer with its decoupling capacitor alone | at least 50 | 62.429 | deg | fast vdd=1.08 | 62.429 | 71.849 | met on the schematic |
-| 6. at fast_cold (ff, 1.32 V, -40 C): phase margin of the OTA and of each buffer | at least 50 | 55.847 | deg | fast temp=-40 | 55.847 | 66.713 | met on the schematic |
-| Stretch at slow_hot (ss, 1.08 V, 95 C): error of every reference 150 ns after each DAC kick | at most 0.2 | 0.12915 | mV | slow temp=95 | 0.12915 | 0.12915 | met on the schematic (stretch) |
+| Integrated noise of VRHIGH minus VRLOW, 10 Hz to 1 MHz, from .noise | at most 60 | 76.161 | uVrms | fast | 53.491 | 76.161 | missed on the schematic (stretch) |
+| Error of every reference 150 ns after each DAC kick | at most 0.2 | 0.046993 | mV | fast | 0.036648 | 0.046993 | met on the schematic (stretch) |
+| 1. at fast_low (ff, 1.08 V, 95 C): VRHIGH minus VRLOW, mean +-3 sigma, untrimmed | at least 390, at most 410 | 395.28 | mV | fast vdd=1.08, 3sigma of 30 samples | 395.28 | 403.99 | met on the schematic |
+| 2. at fast_low: VRMID minus the mean of VRHIGH and VRLOW, mean +-3 sigma, untrimmed | at least -6, at most 6 | -3.4126 | mV | fast vdd=1.08, 3sigma of 30 samples | -3.4126 | 3.2129 | met on the schematic |
+| 3. at fast_low: error of every reference 250 ns after each DAC kick | at most 0.2 | 0.016444 | mV | fast vdd=1.08 | 0.016444 | 0.016444 | met on the schematic |
+| 5. at fast_low: supply rejection of VRHIGH minus VRLOW, worst from DC to 100 kHz | at least 40 | 61.507 | dB | fast vdd=1.08 | 61.507 | 61.507 | met on the schematic |
+| 6. at fast_low: phase margin of the OTA and of each buffer with its decoupling capacitor alone | at least 50 | 61.691 | deg | fast vdd=1.08 | 61.691 | 71.864 | met on the schematic |
+| 6. at fast_cold (ff, 1.32 V, -40 C): phase margin of the OTA and of each buffer | at least 50 | 55.845 | deg | fast temp=-40 | 55.845 | 66.711 | met on the schematic |
+| Stretch at slow_hot (ss, 1.08 V, 95 C): error of every reference 150 ns after each DAC kick | at most 0.2 | 0.12978 | mV | slow temp=95 | 0.12978 | 0.12978 | met on the schematic (stretch) |
 | VRHIGH buffer: unity gain with Cdec + 4 pF, the specification's settling floor ln(1/S)/(2 pi beta Ts) | at least 4.9 | 6.9293 | MHz | fast | 6.9293 | 9.1375 | met |
 | VRMID buffer: unity gain with Cdec + 4 pF, the specification's settling floor | at least 4.9 | 6.7129 | MHz | fast | 6.7129 | 9.3693 | met |
 | VRLOW buffer: unity gain with Cdec + 4 pF, the specification's settling floor | at least 4.9 | 7.6882 | MHz | fast | 7.6882 | 10.815 | met |
@@ -93,76 +93,93 @@ drc).
 | VRHIGH buffer: supply rejection as a follower, worst from DC to 100 kHz (plan share) | at least 54 | 64.416 | dB | fast | 64.416 | 65.793 | met |
 | VRMID buffer: supply rejection as a follower, worst from DC to 100 kHz (plan share) | at least 54 | 72.868 | dB | slow | 72.868 | 73.68 | met |
 | VRLOW buffer: supply rejection as a follower, worst from DC to 100 kHz (plan share) | at least 54 | 68.544 | dB | fast | 68.544 | 74.083 | met |
-| OTA: open-loop gain in its ladder loop (plan) | at least 70 | 71.41 | dB | fast | 71.41 | 74.64 | met on the schematic |
-| OTA: systematic offset, V(MID) - V(VBG) without mismatch (plan) | at least -0.3, at most 0.3 | -0.091611 | mV | fast | -0.091611 | -0.053558 | met on the schematic |
-| OTA: phase margin in its ladder loop (plan) | at least 60 | 62.936 | deg | fast | 62.936 | 63.34 | met on the schematic |
-| OTA: its own supply current at typical (plan budget) | at most 30 | 28.372 | uA | typ | 28.372 | 28.372 | met on the schematic |
+| OTA: open-loop gain in its ladder loop (plan) | at least 70 | 70.655 | dB | fast | 70.655 | 74.681 | met on the schematic |
+| OTA: systematic offset, V(MID) - V(VBG) without mismatch (plan) | at least -0.3, at most 0.3 | -0.10848 | mV | fast | -0.10848 | -0.051168 | met on the schematic |
+| OTA: phase margin in its ladder loop (plan) | at least 60 | 61.697 | deg | fast | 61.697 | 63.286 | met on the schematic |
+| OTA: its own supply current at typical (plan budget) | at most 30 | 29.691 | uA | typ | 29.691 | 29.691 | met on the schematic |
 | Ladder: sigma of the unit-pair ratio (A + B)/(C + D) (plan) | at most 0.1 | 0.049105 | % | typ, sigma of 30 samples | 0.049105 | 0.049105 | met |
 | Test mux: leakage into MID in normal mode (plan; 25 uV/nA on row 1: the loop holds MID, DR19) | at most 4 | 0.9471 | nA | fast | 0.0030749 | 0.9471 | met on the schematic |
 | Test mux: leakage into T06 in normal mode (plan; 12.5 uV/nA on row 2) | at most 8 | 0.9059 | nA | fast | 0.0064214 | 0.9059 | met on the schematic |
 | Test mux: leakage into the on sense path, off branches and clamps (plan; row 4) | at most 30 | 14.398 | nA | fast | 0.21077 | 14.398 | met on the schematic |
 | Test mux: sense path resistance, pad rppd and T-switch (plan; row 4) | at most 1.5 | 1.0325 | kOhm | slow | 0.63518 | 1.0325 | met on the schematic |
-| Power-down: ketref's own supply current with EN low, from a transient, O1 started at each rail (plan, DR16) | at most 1 | 0.12497 | uA | typ | 0.12497 | 0.12497 | met on the schematic |
-| Power-down: from EN rising, every reference within 0.2 mV of its settled value (plan) | at most 10 | 5.6987 | us | slow | 4.3233 | 5.6987 | met on the schematic |
-| Power-down: the worst overshoot of any reference after EN rises (plan) | at most 50 | 26.991 | mV | slow | 5.4315 | 26.991 | met on the schematic |
-| Power-down at fast_low: from EN rising, every reference within 0.2 mV of its settled value (plan) | at most 10 | 4.9543 | us | fast vdd=1.08 | 4.9543 | 4.9543 | met on the schematic |
-| Power-down at fast_low: the worst overshoot of any reference after EN rises (plan) | at most 50 | 5.4272 | mV | fast vdd=1.08 | 5.4272 | 5.4272 | met on the schematic |
-| Reference read through ATEST_S against the reference at its pin, each buffer (plan, Modes) | at most 0.2 | 0.081628 | mV | slow | 0.013653 | 0.081628 | met on the schematic |
-| Reference read: the reference's move against normal mode while the tester reads it, each buffer (plan, Modes) | at most 50 | 41.907 | uV | fast | 13.309 | 41.907 | met on the schematic |
+| Power-down: ketref's own supply current with EN low, from a transient, O1 started at each rail (plan, DR16) | at most 1 | 0.15319 | uA | typ | 0.15319 | 0.15319 | met on the schematic |
+| Power-down: from EN rising, every reference within 0.2 mV of its settled value (plan) | at most 10 | 6.1736 | us | slow | 5.0102 | 6.1736 | met on the schematic |
+| Power-down: the worst overshoot of any reference after EN rises (plan) | at most 50 | 5.6474 | mV | slow | 0.027916 | 5.6474 | met on the schematic |
+| Power-down: after EN low for a pulse of 0.2 us, every reference within 0.2 mV of its settled value (plan, DR21) | at most 10 | 5.7001 | us | slow | 4.6703 | 5.7001 | met on the schematic |
+| Power-down: after EN low for a pulse of 0.2 us, the worst overshoot of any reference (plan, DR21) | at most 50 | 4.6329 | mV | slow | 0.0040083 | 4.6329 | met on the schematic |
+| Power-down at fast_low: from EN rising, every reference within 0.2 mV of its settled value (plan) | at most 10 | 4.6964 | us | fast vdd=1.08 | 4.6964 | 4.6964 | met on the schematic |
+| Power-down at fast_low: the worst overshoot of any reference after EN rises (plan) | at most 50 | 0.37155 | mV | fast vdd=1.08 | 0.37155 | 0.37155 | met on the schematic |
+| Reference read through ATEST_S against the reference at its pin, each buffer (plan, Modes) | at most 0.2 | 0.081631 | mV | slow | 0.01365 | 0.081631 | met on the schematic |
+| Reference read: the reference's move against normal mode while the tester reads it, each buffer (plan, Modes) | at most 50 | 41.899 | uV | fast | 13.329 | 41.899 | met on the schematic |
 | Test mux: every off middle node against its own reference in normal mode, held by its follower (plan, DR18) | at most 5 | 0.58045 | mV | slow | 0.30233 | 0.58045 | met on the schematic |
-| Pads held at VSS or VDD through 100 Ohm in normal mode: the worst move of any reference and of VRHIGH - VRLOW (plan, DR18) | at most 50 | 0.0059176 | uV | slow | 0.0012268 | 0.0059176 | met on the schematic |
-| Pads held at a rail, at fast_low: the worst move of any reference and of VRHIGH - VRLOW (plan, DR18) | at most 50 | 0.0028516 | uV | fast vdd=1.08 | 0.0028516 | 0.0028516 | met on the schematic |
+| Pads held at VSS or VDD through 100 Ohm in normal mode: the worst move of any reference and of VRHIGH - VRLOW (plan, DR18) | at most 50 | 0.021234 | uV | typ | 0.0061728 | 0.021234 | met on the schematic |
+| Pads held at a rail, at fast_low: the worst move of any reference and of VRHIGH - VRLOW (plan, DR18) | at most 50 | 0.0024852 | uV | fast vdd=1.08 | 0.0024852 | 0.0024852 | met on the schematic |
 | Bias: supply current of its own master branch at typical (plan budget 15 uA) | at most 15 | 5.0381 | uA | typ | 5.0381 | 5.0381 | met on the schematic |
 
-The same run caught its 6 of 6 planted faults (bufl's bias starved, bufh's bias starved by half, an
-open sense path, a middle node shunted to VSS beside its follower, a controller whose tap closes
-before the test path opens, the OTA's O1 left unheld in power-down). In `.ci/run` on a clean clone of
-dd8e79b (the drawn cells unchanged since) each drawn cell's own configuration (`signoff run
-signoff/ketref_bufh.toml` and the others) ended SIGNOFF PASS: DRC clean by the kit's deck, LVS matched,
-extracted, its block row met; `signoff run signoff/ketref_core.toml` ended SIGNOFF OPEN: DRC, LVS and
-extraction of the core and its planted layout fault (the ladder's foot strapped to VSS) pass, and its
-two rule rows stand in `signoff/pending` as a tool limit, with `make rules` giving 0 and 0 in their
-place. All ten crossings are in `doc/crossings.md` (on 4dd9aea, whose netlists the run's commit
-shares). `doc/mc.md` (200 mismatch samples at slow, fast and fast_low) is from 6845a32, before this
-step's power-down, followers and sinks; `make mc` was not run again.
+That run's faults caught 6 of its 7 planted faults in signoff/ketref.toml (bufh's bias starved by half, an open sense path, a middle node shunted to VSS beside its follower, a controller whose tap closes before the test path opens, the OTA's O1 left unheld in power-down, O1's release compared with no reference) and missed one: with bufl's bias starved the psrr row went to an error at slow (its operating-point check) rather than to a fail, so the run ended SIGNOFF FAIL. Commit f07d672 aims that fault at the row psrr_fast_low, where a patched copy gives 39.72 dB against 40; no whole run has judged it since. In the same `.ci/run` each drawn cell's own configuration (`signoff run
+signoff/ketref_bufh.toml` and the others) ended SIGNOFF PASS: DRC clean by the kit's deck, LVS
+matched, extracted, its block row met; `signoff run signoff/ketref_core.toml` ended SIGNOFF OPEN: DRC,
+LVS and extraction of the core and its planted layout fault (the ladder's foot strapped to VSS) pass,
+and its two rule rows stand in `signoff/pending` as a tool limit, with `make rules` giving 0 and 0 in
+their place. `.ci/run` took 63 minutes (3766 s), shared with make crossings and make mc running beside it on 8 cores. All ten crossings are in `doc/crossings.md` and 200
+mismatch samples at slow, fast and fast_low in `doc/mc.md`, both on commits whose netlists the run's
+commit shares (each names its own).
+
+**The wake-up.** EN rising after a long power-down and after a pulse of 0.2 us of EN low, from the pd
+bench (the run above at typ, slow, fast and fast_low; `make crossings` for the other crossings):
+
+| corner | wake (us) | overshoot (mV) | wake after 0.2 us low (us) | its overshoot (mV) |
+|---|---|---|---|---|
+| typ | 5.83 | 4.7 | 5.46 | 3.91 |
+| slow | 6.17 | 5.65 | 5.70 | 4.63 |
+| fast | 5.01 | 0.0279 | 4.67 | 0.00401 |
+| fast_low | 4.70 | 0.372 | 4.24 | 0.0142 |
+| slow_hot (crossings) | 6.6822 | 5.0764 | 6.3753 | 4.6116 |
+| fast_cold (crossings) | 5.1147 | 4.3204 | 4.663 | 3.629 |
+| sf_low (crossings) | 5.6662 | 5.911 | 5.1366 | 3.8308 |
+| fs_low (crossings) | 5.7243 | 5.4415 | 5.279 | 3.7908 |
+| slow_bcs (crossings) | 5.1673 | 2.9571 | 4.7566 | 1.9923 |
+| fast_wcs (crossings) | 5.6984 | 1.2426 | 4.8251 | 0.61681 |
+
+Power-down current with EN low, block by block (the run's pd bench): at typ 0.153 uA in all (OTA 55 nA,
+test mux 58 nA, core 37 nA, bias 2.2 nA, ketref_pd 0.25 nA); at fast 2.62 uA, the largest leak the
+core's 1.28 uA (bufh's and bufm's output devices against their outputs held at VSS), then the test mux
+0.68 uA and the OTA 0.60 uA (its cascodes).
 
 ## Release check
 
-This step made no release run that completed: `signoff run signoff/ketref.toml --release` on a clean
-clone of 1f7f5b9 ended SIGNOFF FAIL, because the power-down one-shot's snap stopped the dc bench in
-three mismatch samples and the kick bench's operating point on one planted fault's copy (design note
-"Power-down: the one-shot's snap stopped the dc bench and the kick bench's operating point"), which the
-benches since mend. The run above is not a release run; it ends **SIGNOFF OPEN**, not PASS: it is not
-signed off. What stands in its way, each with its reason (`signoff/pending` holds them all):
+This step made no release run. The run above is not a release run and ended **SIGNOFF FAIL** on the
+missed fault (above); its rows ended OPEN, every unmet one on the pending list. With the fault caught the
+verdict is at best SIGNOFF OPEN, not PASS: it is not signed off. What stands in its way, each with its
+reason (`signoff/pending` holds them all):
 
 - The six rows of the buffers' peak source and sink current (bufh_source, bufh_sink, bufm_source,
   bufm_sink, bufl_source, bufl_sink): 65 to 166 uA against the plan's 200 uA, worst 65.2 uA (bufh,
   fast). They are the plan's figures, not the specification's; row 3, which they serve, is met at
   every corner and crossing. Three recorded attempts (doc/attempts/buf-peak-1..3.md) show the trade in
-  the single-stage, load-compensated buffers: at fast the output current at 100 mV of input error is
-  gm_eff x 100 mV, and the gm_eff that gives 200 uA costs row 6's phase margin (46 to 48 deg in the
-  attempt that reached 198 uA). The rows carry `out_of_reach` with those records, which signoff
-  accepts at a release; they still keep the verdict at OPEN.
+  the single-stage, load-compensated buffers; the class-AB step that comes next redesigns the stage.
+  The rows carry `out_of_reach` with those records, which signoff accepts at a release; they still
+  keep the verdict at OPEN.
 
 Open beside it, outside this configuration's verdict:
 
 - `signoff/ketref_core.toml`: the rows lu_b and wide_metal can't run under signoff (it refuses a
   command bench that reads no netlist: `tool:` in `signoff/pending`); `make rules` measures them on
   the core's GDS in `make test` (0 and 0).
-- The noise stretch row: 76.4 uVrms at fast (the run above) against 60, after six recorded attempts
-  (doc/attempts/noise-stretch-1..6.md). A stretch row gates nothing.
-- The OTA's A0 at the crossing fast_low, 69.84 dB against the plan's 70 (the row ota_a0 is met at typ,
-  slow and fast); three recorded attempts.
+- The noise stretch row: 76.2 uVrms at fast (the run above) against 60, after six recorded
+  attempts (doc/attempts/noise-stretch-1..6.md): bufh's and bufl's own pairs take 2082 of the 3600 uV2
+  that 60 uVrms allows at fast, and the tap filters that remove enough of the rest hold the wake-up
+  past 10 us. A stretch row gates nothing.
+- The OTA's A0 at the crossing fast_low, 69.17 dB against the plan's 70 (the row ota_a0 is met at typ,
+  slow and fast); three recorded attempts; the wake-up's aids took 0.67 dB of it (their leakage at
+  95 C).
 - The flow's DRC runs without the kit's chip-level density rules, which a 140 um die alone can't meet
   and the chip's fill does (`flow-drc-density` in `signoff/pending`).
-- Two crossings that `make crossings` (at the end of this step) found and this step did not mend: the
-  reference read moves VRHIGH by 54.3 uV at fast_low (the row refread_dist asks 50 and is met at typ,
-  slow and fast, 41.9 uV worst), and the pd bench at slow_bcs (ss, 1.08 V, -40 C, bcs passives) stops
-  where the one-shot's boost ends, and overshoots by 175 to 197 mV where it runs through: the one-shot's
-  RC ends before the slow bias has settled (`refread-dist-fast-low` and `pd-slow-bcs` in
-  `signoff/pending`).
+- One crossing that `make crossings` finds and this step leaves for the class-AB step, whose new bufh
+  is to mend it: the reference read moves VRHIGH by 54.3 uV at fast_low (the row refread_dist asks 50
+  and is met at typ, slow and fast, 41.9 uV worst; `refread-dist-fast-low` in `signoff/pending`).
 
-The kick at typ (`make typ` on commit 97cab75, which wrote `doc/kick_typ.png`, before this step's modes; not made again):
+The kick at typ (`make typ` on commit ce8209b, which wrote `doc/kick_typ.png`):
 
 ![kick bench at typ](doc/kick_typ.png)
 
