@@ -19,22 +19,22 @@ STEP = (VPRE - VIN) * 4 / 24
 
 def one_kick(tau=20e-9, q_fc=3.0, switch_tau=0.3e-9, t_end=TK + 400e-9):
     """A follower's output after one kick of STEP decaying with tau, the DAC plate following it, and
-    an input current that moves q_fc of charge in and back out over the settling."""
+    the integral of an input current that moves q_fc of charge in and back out over the settling."""
     t = np.arange(TK - 1.5e-6, t_end, DT)
     after = t >= TK
     vout = np.full_like(t, VIN)
     vout[after] += STEP * np.exp(-(t[after] - TK) / tau)
     vck = np.full_like(t, VPRE)
     vck[after] = vout[after] + (VPRE - vout[after]) * np.exp(-(t[after] - TK) / switch_tau)
-    iin = np.zeros_like(t)
+    qin = np.zeros_like(t)
     x = (t[after] - TK) / tau
-    iin[after] = q_fc * 1e-15 / tau * (1 - x) * np.exp(-x)      # integrates to q x e^-x: peak q/e
-    return t, vout, iin, vck
+    qin[after] = q_fc * 1e-15 * x * np.exp(-x)                   # the charge moved so far: peak q/e
+    return t, vout, qin, vck
 
 
 def test_known_exponential_kick():
-    t, vout, iin, vck = one_kick(tau=40e-9)
-    fig = measure.buffer_kick_figures(t, vout, iin, vck)
+    t, vout, qin, vck = one_kick(tau=40e-9)
+    fig = measure.buffer_kick_figures(t, vout, qin, vck)
     expect = abs(STEP) * np.exp(-(250e-9 - 10e-9) / 40e-9) * 1e3
     assert fig["settle_mv"] == pytest.approx(expect, rel=0.02)
     assert fig["qgate_fc"] == pytest.approx(3.0 / np.e, rel=0.02)
@@ -42,15 +42,15 @@ def test_known_exponential_kick():
 
 
 def test_kick_that_never_came_fails():
-    t, vout, iin, vck = one_kick()
+    t, vout, qin, vck = one_kick()
     with pytest.raises(WaveformError, match="never kicked"):
-        measure.buffer_kick_figures(t, vout, iin, np.full_like(t, VIN))
+        measure.buffer_kick_figures(t, vout, qin, np.full_like(t, VIN))
 
 
 def test_smeared_kick_fails():
-    t, vout, iin, vck = one_kick(switch_tau=30e-9)
+    t, vout, qin, vck = one_kick(switch_tau=30e-9)
     with pytest.raises(WaveformError, match="delivered"):
-        measure.buffer_kick_figures(t, vout, iin, vck)
+        measure.buffer_kick_figures(t, vout, qin, vck)
 
 
 def test_output_current_peaks_either_order():

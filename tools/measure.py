@@ -103,6 +103,8 @@ def kick_figures(t, v, phases, level, settle_times=(250e-9, 150e-9), win=10e-9, 
             raise WaveformError(f"kick at {tk * 1e9:.1f} ns onto {r} delivered {delivered:.0%} of its step "
                                 f"of {step * 1e3:.1f} mV within {charge_span * 1e9:.0f} ns")
         row = {"t_ns": tk * 1e9, "ref": r, "from": prev, "delivered": delivered}
+        # the kick's own peak on the kicked reference, within charge_span of the kick (DR23's dip)
+        row["peak_mv"] = float(np.max(np.abs(window(t, v[r], tk, tk + charge_span) - idle[r]))) * 1e3
         for T in settle_times:
             end = min(tk + T, end_conn - switch_margin)
             for n in nodes:
@@ -193,12 +195,13 @@ def output_current_figures(dv_mv, iout_ua, span_mv=100.0):
     return {"isrc_ua": isrc, "isnk_ua": isnk}
 
 
-def buffer_kick_figures(t, vout, iin, vck, settle_time=250e-9, win=10e-9, idle_span=1e-6, idle_pp=50e-6,
+def buffer_kick_figures(t, vout, qin, vck, settle_time=250e-9, win=10e-9, idle_span=1e-6, idle_pp=50e-6,
                         charge_span=20e-9, min_delivered=0.9):
     """One DAC kick on a buffer alone (buffer block benches): the charge the input draws from its
-    source, the largest |integral of iin| over settle_time after the kick, and the output's error in
-    the last win before settle_time against its idle value. The kick is where the DAC cap's top plate
-    vck leaves its pre-charge; it must cover min_delivered of its way to OUT within charge_span."""
+    source, the largest |change of qin| (the integral of the input current, taken by the simulator on
+    its own time points) over settle_time after the kick, and the output's error in the last win
+    before settle_time against its idle value. The kick is where the DAC cap's top plate vck leaves
+    its pre-charge; it must cover min_delivered of its way to OUT within charge_span."""
     pre = float(vck[0])
     moved = np.nonzero(np.abs(vck - pre) > 0.01 * abs(float(vout[0]) - pre))[0]
     if abs(float(vout[0]) - pre) < 10e-3 or len(moved) == 0:
@@ -210,8 +213,7 @@ def buffer_kick_figures(t, vout, iin, vck, settle_time=250e-9, win=10e-9, idle_s
     if delivered < min_delivered:
         raise WaveformError(f"the kick delivered {delivered:.0%} of its step within {charge_span * 1e9:.0f} ns")
     mask = (t >= tk) & (t <= tk + settle_time)
-    tq, iq = t[mask], iin[mask]
-    charge = np.concatenate([[0.0], np.cumsum(0.5 * (iq[1:] + iq[:-1]) * np.diff(tq))])
+    charge = qin[mask] - float(np.interp(tk, t, qin))
     err = window(t, vout, tk + settle_time - win, tk + settle_time) - idle
     return {"qgate_fc": float(np.max(np.abs(charge))) * 1e15, "settle_mv": float(np.max(np.abs(err))) * 1e3,
             "kick_mv": float(np.min(vout[mask] - idle) if pre < idle else np.max(vout[mask] - idle)) * 1e3}

@@ -61,6 +61,12 @@ def post_kick(d, args):
               + "  ".join(f"{k}={row[k]:.4f}" for k in row if k.endswith("_mv")))
     # DR2's budget: a reference that the kick did not touch, 250 ns later
     emit("unkicked_mv", max(row[f"{r}_250ns_mv"] for row in fig["rows"] for r in measure.REFS if r != row["ref"]))
+    # DR23: VRHIGH's dip when the DAC comes from VRLOW, against VRLOW's own kick when it comes from VRHIGH
+    dip_h = max(row["peak_mv"] for row in fig["rows"] if row["ref"] == "vrhigh" and row["from"] == "vrlow")
+    kick_l = max(row["peak_mv"] for row in fig["rows"] if row["ref"] == "vrlow" and row["from"] == "vrhigh")
+    emit("dip_h_mv", dip_h)
+    emit("kick_l_mv", kick_l)
+    emit("dip_ratio", dip_h / kick_l)
     emit("vota_err_mv", fig["vota_mv"][250e-9])
     emit("vota_err150_mv", fig["vota_mv"][150e-9])
     emit("settle_mv", fig["worst_mv"][250e-9])
@@ -253,10 +259,14 @@ def post_buffer(d, args):
     v = waveform.read(d / "psrr.wav", ["frequency", "vre", "vim"])
     emit("psrr_db", measure.psrr_figure(v["frequency"], v["vre"], v["vim"])["psrr_db"])
     v = waveform.read(d / "iout.wav", ["v-sweep", "iout_ua", "dv_mv"])
-    for name, value in measure.output_current_figures(v["dv_mv"], v["iout_ua"]).items():
+    peaks = measure.output_current_figures(v["dv_mv"], v["iout_ua"])
+    for name, value in peaks.items():
         emit(name, value)
-    v = waveform.read(d / "kick.wav", ["time", "vout", "iin", "vck"], min_rows=1000)
-    fig = measure.buffer_kick_figures(v["time"], v["vout"], v["iin"], v["vck"])
+    # the plan's class-AB ratio: each peak against the buffer's own quiescent current
+    emit("isrc_ratio", peaks["isrc_ua"] / op["iq_ua"])
+    emit("isnk_ratio", peaks["isnk_ua"] / op["iq_ua"])
+    v = waveform.read(d / "kick.wav", ["time", "vout", "iin", "vck", "qin"], min_rows=1000)
+    fig = measure.buffer_kick_figures(v["time"], v["vout"], v["qin"], v["vck"])
     print(f"# kick of {fig['kick_mv']:.1f} mV on the output")
     emit("qgate_fc", fig["qgate_fc"])
     emit("settle_mv", fig["settle_mv"])

@@ -1,6 +1,9 @@
 * Block bench fixture of one reference buffer, included by bufh.sp, bufm.sp and bufl.sp (tools/post.py buffer).
 VDD vdd 0 DC {vdd} AC 0
-VIN inp 0 DC {vin}
+* INP through the tap switch's on-resistance, as in the circuit (the tap's RC and the kick-back it
+* passes back onto INP; the mux's tap lists its Ron at slow): rtap from the buffer's deck
+VIN vsrc 0 DC {vin}
+RTAP vsrc inp {rtap}
 VLOOP out inn DC 0 AC 0
 XCl out cl cap_cmim w=51.6u l=51.6u m=1
 RL cl 0 1e12
@@ -55,11 +58,15 @@ dc vin2 $&vlo $&vhi 1m
 let dv_mv = (v(inp2) - vin_c) * 1e3
 let iout_ua = i(vhold) * 1e6
 wrdata iout.wav iout_ua dv_mv
-* the kick: gate charge drawn from INP's source, and the follower's own settling
+* the kick: gate charge drawn from INP's source, and the follower's own settling. The charge is
+* integrated on ngspice's own time points, before linearize: the kick's current lasts a fraction of
+* a nanosecond: with an ideal source, its integral sampled at 0.2 ns read bufl's charge as 3.2 fC
+* where a run at 0.02 ns steps gives 4.5 fC
 tran 0.1n $&tstop $&tstart 0.2n
+let qin = integ(-i(vin))
 linearize
 let vout = v(out)
 let iin = -i(vin)
 let vck = v(ck)
-wrdata kick.wav vout iin vck
+wrdata kick.wav vout iin vck qin
 .endc

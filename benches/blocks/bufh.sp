@@ -1,5 +1,6 @@
 * ketref_bufh block bench at 0.8 V, the DAC from VRLOW (0.4 V): the buffer's plan figures (benches/blocks/buffer.inc)
-.param vin=0.8 vpre=0.4
+.param vin=0.8 vpre=0.4 rtap=2.7k
+* rtap: the tap switch's Ron (XTAPH at slow, 0.8 V, spice/ketref_tmux.spice)
 XDUT vdd 0 inp inn out ib ketref_bufh
 IIB vdd ib DC 5u
 XHOLD vdd2 0 inp2 hold hold ib2 ketref_bufh

@@ -1,5 +1,6 @@
 * ketref_bufl block bench at 0.4 V, the DAC from VRHIGH (0.8 V): the buffer's plan figures (benches/blocks/buffer.inc)
-.param vin=0.4 vpre=0.8
+.param vin=0.4 vpre=0.8 rtap=7k
+* rtap: the tap switch's Ron (XTAPL at slow, 0.4 V, spice/ketref_tmux.spice)
 XDUT vdd 0 inp inn out ib ketref_bufl
 IIB ib 0 DC 5u
 XHOLD vdd2 0 inp2 hold hold ib2 ketref_bufl

@@ -1,5 +1,6 @@
 * ketref_bufm block bench at 0.6 V, the DAC from VRHIGH (0.8 V): the buffer's plan figures (benches/blocks/buffer.inc)
-.param vin=0.6 vpre=0.8
+.param vin=0.6 vpre=0.8 rtap=3.3k
+* rtap: the tap switch's Ron (XTAPM at slow, 0.6 V, spice/ketref_tmux.spice)
 XDUT vdd 0 inp inn out ib ketref_bufm
 IIB vdd ib DC 5u
 XHOLD vdd2 0 inp2 hold hold ib2 ketref_bufm
