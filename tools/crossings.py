@@ -43,6 +43,12 @@ LIMITS = {
     "bufm.gbw_mhz": (4.9, None, "specification: GBW with Cdec + 4 pF"),
     "bufl.gbw_mhz": (4.9, None, "specification: GBW with Cdec + 4 pF"),
     "bufh.pm_deg": (50, None, "row 6"), "bufm.pm_deg": (50, None, "row 6"), "bufl.pm_deg": (50, None, "row 6"),
+    **{f"{b}.{k}_ua": (200, None, "plan, class-AB: peak with 100 mV of error") for b in ("bufh", "bufm", "bufl")
+       for k in ("isrc", "isnk")},
+    **{f"{b}.{k}_ratio": (3, None, "plan, class-AB: peak against the buffer's quiescent current")
+       for b in ("bufh", "bufm", "bufl") for k in ("isrc", "isnk")},
+    "bufm.qgate_fc": (None, 5, "plan, DR2: gate charge per kick"), "bufl.qgate_fc": (None, 5, "plan, DR2"),
+    "kick.dip_ratio": (None, 2, "plan, DR23: VRHIGH's dip against VRLOW's kick"),
     "tmux.leak_mid_na": (None, 4, "plan"), "tmux.leak_t06_na": (None, 8, "plan"),
     "tmux.leak_on_na": (None, 30, "plan"), "tmux.ron_sense_kohm": (None, 1.5, "plan"),
     "headroom.min_headroom_v": (0, None, "plan: every tight device saturated"),

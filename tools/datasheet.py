@@ -15,6 +15,7 @@ import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import plot_classab  # noqa: E402
 import plot_kick  # noqa: E402
 import plot_loops  # noqa: E402
 import plot_mc  # noqa: E402
@@ -792,6 +793,13 @@ def main():
     plot_loops.main(d, "doc/datasheet_loops.png")
     curves.append(("doc/datasheet_loops.png", "Loop gain and phase at typ: the OTA in its ladder loop and each "
                    "buffer loaded by its Cdec alone, each broken at its inverting input", ran(cmd), line))
+    peaks = plot_classab.main(run / "spec", "doc/datasheet_classab.png")
+    least = min((min(pk), b, c) for b, bc in peaks.items() for c, pk in bc.items())
+    curves.append(("doc/datasheet_classab.png", "Each buffer's output current against its input error with OUT "
+                   "held, at typ, slow and fast, and the plan's 200 uA each way at 100 mV of error (dashed); "
+                   f"the least peak is {least[0]:.0f} uA ({least[1]} at {least[2]})",
+                   f"From the sign-off run's own block benches ({run}/spec/bufh, bufm, bufl/CORNER/iout.wav), "
+                   "drawn by tools/plot_classab.py", ""))
     d, cmd, line = sim("noise")
     total = plot_noise.main(d / "noise_density.wav", "doc/datasheet_noise.png")
     curves.append(("doc/datasheet_noise.png", f"Noise density of VRHIGH - VRLOW at typ and its integral from 10 Hz "
