@@ -57,6 +57,11 @@ module ketref_model #(
   parameter real RDEC_H    = 3.2525e+02,
   parameter real RDEC_M    = 0.0000e+00,
   parameter real RDEC_L    = 0.0000e+00,
+  // capacitance tied directly to OUT beside Cdec's series resistor (F; a split Cdec, DR23): the DAC's
+  // first share lands on it. Zero: Cdec alone, as on VRMID and VRLOW
+  parameter real CDIR_H    = 0.0,
+  parameter real CDIR_M    = 0.0,
+  parameter real CDIR_L    = 0.0,
   // each buffer's input node (F): its capacitance (INP's own, the mux's, the wiring) and the input pair's
   // coupling of OUT (its INN) onto it, which the tap switch then drains: the kick-back
   parameter real C_IN_H    = 3.2840e-13,
@@ -116,7 +121,8 @@ module ketref_model #(
   real v_s;                            // ATEST_S, on the tester's R || C
   real vota, v_tap [0:2];              // OTA output and the three ladder taps
   real zx [0:3], dv_vota;              // VOTA's impedance: its states and VOTA's move from rest (V)
-  real vos [0:2], cdec [0:2], rdec [0:2], c_in [0:2], c_cpl [0:2], v_out_last [0:2];
+  real v_none;   // split()'s DAC node when no DAC is on OUT
+  real vos [0:2], cdec [0:2], rdec [0:2], cdir [0:2], c_in [0:2], c_cpl [0:2], v_out_last [0:2];
   real r_tap [0:2], r_src [0:2], r_force [0:2], r_sense [0:2];
   real i_out [0:2];                    // each follower's output current (A)
   real idd;                            // supply current (A), for reading
@@ -174,16 +180,44 @@ module ketref_model #(
   // model then leaves OUT's network to it.
   task share(input int k, input real c_dac, inout real v_dac, input real r_sw, input real t_on);
     real c_s, i, q, d, d_inf, tau;
-    c_s = cdec[k] * c_dac / (cdec[k] + c_dac);
-    i = i_net[k];
-    q = cdec[k] * v_c[k] + c_dac * v_dac + i * t_on;
-    d_inf = i * c_s * (r_sw / cdec[k] - rdec[k] / c_dac);
-    tau = (rdec[k] + r_sw) * c_s;
-    d = d_inf + (v_c[k] - v_dac - d_inf) * $exp(-t_on / tau);
-    v_c[k] = (q + c_dac * d) / (cdec[k] + c_dac);
-    v_dac = (q - cdec[k] * d) / (cdec[k] + c_dac);
-    v_out[k] = v_c[k] + rdec[k] * (i * r_sw - d) / (rdec[k] + r_sw);
+    if (cdir[k] > 0.0) begin
+      split(k, i_net[k], 1, c_dac, v_dac, r_sw, t_on);
+    end else begin
+      c_s = cdec[k] * c_dac / (cdec[k] + c_dac);
+      i = i_net[k];
+      q = cdec[k] * v_c[k] + c_dac * v_dac + i * t_on;
+      d_inf = i * c_s * (r_sw / cdec[k] - rdec[k] / c_dac);
+      tau = (rdec[k] + r_sw) * c_s;
+      d = d_inf + (v_c[k] - v_dac - d_inf) * $exp(-t_on / tau);
+      v_c[k] = (q + c_dac * d) / (cdec[k] + c_dac);
+      v_dac = (q - cdec[k] * d) / (cdec[k] + c_dac);
+      v_out[k] = v_c[k] + rdec[k] * (i * r_sw - d) / (rdec[k] + r_sw);
+    end
     shared[k] = 1;
+  endtask
+
+  // A split Cdec (CDIR > 0): OUT holds CDIR and feeds Cdec through RDEC, and with on = 1 the DAC's c_dac
+  // at v_dac through r_sw. The three node equations
+  //   CDIR dv_out/dt = i - (v_out - v_c) / RDEC - (v_out - v_dac) / r_sw
+  //   Cdec dv_c/dt   = (v_out - v_c) / RDEC,   c_dac dv_dac/dt = (v_out - v_dac) / r_sw
+  // are stepped over t (s) in N_SPLIT backward-Euler steps of h (stable for any RC, charge kept exactly):
+  // with a = CDIR / h, b = Cdec / h, c = c_dac / h, g1 = 1 / RDEC, g2 = 1 / r_sw,
+  //   v_out' = (a v_out + i + g1 b v_c / (b + g1) + g2 c v_dac / (c + g2)) / (a + g1 b / (b + g1) + g2 c / (c + g2))
+  //   v_c' = (b v_c + g1 v_out') / (b + g1),   v_dac' = (c v_dac + g2 v_out') / (c + g2)
+  localparam int N_SPLIT = 20;
+  task split(input int k, input real i, input bit on, input real c_dac, inout real v_dac, input real r_sw,
+             input real t);
+    real h, a, b, c, g1, g2, vo;
+    h = t / N_SPLIT;
+    a = cdir[k] / h;  b = cdec[k] / h;  g1 = 1.0 / rdec[k];
+    c = on ? c_dac / h : 0.0;  g2 = on ? 1.0 / r_sw : 0.0;
+    for (int n = 0; n < N_SPLIT; n = n + 1) begin
+      vo = (a * v_out[k] + i + g1 * b * v_c[k] / (b + g1) + (on ? g2 * c * v_dac / (c + g2) : 0.0))
+           / (a + g1 * b / (b + g1) + (on ? g2 * c / (c + g2) : 0.0));
+      v_c[k] = (b * v_c[k] + g1 * vo) / (b + g1);
+      if (on) v_dac = (c * v_dac + g2 * vo) / (c + g2);
+      v_out[k] = vo;
+    end
   endtask
 
   // the typ tables, or the named file
@@ -252,7 +286,9 @@ module ketref_model #(
   initial begin
     nan = $bitstoreal(64'h7ff8_0000_0000_0000);
     vos = '{VOS_H, VOS_M, VOS_L};
-    cdec = '{CDEC_H, CDEC_M, CDEC_L};  rdec = '{RDEC_H, RDEC_M, RDEC_L};
+    cdec = '{CDEC_H, CDEC_M, CDEC_L};  rdec = '{RDEC_H, RDEC_M, RDEC_L};  cdir = '{CDIR_H, CDIR_M, CDIR_L};
+    for (int k = 0; k < 3; k = k + 1)
+      if (cdir[k] > 0.0 && !(rdec[k] > 0.0)) $fatal(1, "ketref_model: follower %0d has CDIR but no RDEC", k);
     c_in = '{C_IN_H, C_IN_M, C_IN_L};  c_cpl = '{C_CPL_H, C_CPL_M, C_CPL_L};
     r_tap = '{R_TAP_H, R_TAP_M, R_TAP_L};  r_force = '{R_FORCE_H, R_FORCE_M, R_FORCE_L};
     r_sense = '{R_SENSE_H, R_SENSE_M, R_SENSE_L};
@@ -338,6 +374,8 @@ module ketref_model #(
           // power-down: the follower is off and its pull-down holds OUT and Cdec at VSS
           i_x[k] = 0.0;  i_a[k] = 0.0;  i_b[k] = 0.0;  i_out[k] = 0.0;
           v_c[k] = VSS;  v_out[k] = VSS;
+        end else if (!shared[k] && cdir[k] > 0.0) begin
+          split(k, i_out[k] - i_sense, 0, 0.0, v_none, 1.0, DT);
         end else if (!shared[k]) begin
           v_c[k] = v_c[k] + DT * i_net[k] / cdec[k];
           v_out[k] = v_c[k] + rdec[k] * (i_out[k] - i_sense);

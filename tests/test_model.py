@@ -205,3 +205,21 @@ def test_share_keeps_charge(tmp_path):
     v_ref, v_dac, v_expect = (float(x) for x in line[0].split()[1:])
     assert v_ref == pytest.approx(v_expect, abs=1e-6)
     assert v_dac == pytest.approx(v_expect, abs=1e-6)
+
+
+def test_split_cdec_takes_the_first_share_and_keeps_charge(tmp_path):
+    """A split Cdec (DR23): within 0.5 ns the DAC shares with the capacitance on OUT alone (the part behind
+    330 Ohm has not moved: tau 1.7 ns); at the end every node sits at the charge-weighted mean."""
+    out = icarus_case(tmp_path, "model_split_tb.sv")
+    line = [ln for ln in out if ln.startswith("split ")]
+    assert len(line) == 1, out
+    v0, v_first, _, v_out, v_c, v_dac = (float(x) for x in line[0].split()[1:])
+    c_dir, c_ser, c_dac = 10e-12, 10e-12, 4e-12
+    first = (c_dir * v0 + c_dac * 0.4) / (c_dir + c_dac)
+    assert abs(v0 - 0.4) > 0.1      # unpowered, VRHIGH rests at VSS: the DAC's 0.4 V is a kick
+    # the part behind the resistor has given some charge back within 0.5 ns, so OUT sits a little
+    # towards where it started
+    assert 0 < (v_first - first) / (v0 - first) < 0.3
+    mean = ((c_dir + c_ser) * v0 + c_dac * 0.4) / (c_dir + c_ser + c_dac)
+    for v in (v_out, v_c, v_dac):
+        assert v == pytest.approx(mean, abs=1e-6)
