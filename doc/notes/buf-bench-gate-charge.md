@@ -13,5 +13,5 @@ drains it with its own RC, so the loop answers a moving INP.
 integrated by ngspice on its own time points (`integ` before `linearize`). bufl then reads 5.17 / 5.45 /
 4.90 fC at typ / slow / fast, and bufm 4.00 / 4.40 / 3.72 fC (extracted cells of 739b0a1). bufl's row is
 now missed at typ and slow, and the class-AB stage has to mend it (DR22). The same change moved the block
-benches' pm_deg by 1 to 3 deg down (bufl at slow: 63.7 to 60.4 deg) and psrr_db by up to 5 dB down: INP is
+benches' pm_deg by 0.9 to 3.3 deg down (bufl at slow: 63.7 to 60.4 deg) and psrr_db by up to 5 dB down: INP is
 no longer an AC ground.
