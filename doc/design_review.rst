@@ -6,8 +6,8 @@ filed on their own after it, DR11 to DR15 of the second round, DR16, DR18, DR21 
 review of 68262c5 (R1) and what the modes' step found itself (R2), for each crossing or run that broke
 a block or missed a row (X1 to X8), for the model's agreement (M1 to M3), for the planted faults added
 with the model, the controller and the power-down (P1 to P4), and for the faults that the layout and
-the flow found in the tools (T1 to T3), and the review of 9f261b5 (R3 to R6). DR21, DR24, M3 and P4 quote
-their own runs, named in each; R3 to R6 quote "the step's run", ``signoff run
+the flow found in the tools (T1 to T3), the review of 9f261b5 (R3 to R6), and the block benches' gate charge
+(R7). DR21, DR24, M3, P4 and R7 quote their own runs, named in each; R3 to R6 quote "the step's run", ``signoff run
 signoff/ketref.toml`` in ``.ci/run`` on a clean clone of ce8209b (SIGNOFF FAIL on the fault of DR9, since aimed anew);
 the other rows DR16 to M2 and P3 quote "the modes' run":
 ``signoff run signoff/ketref.toml`` on a clean clone of 7befad1 (the run ``.ci/run`` makes), and
@@ -442,3 +442,15 @@ is ``make mc`` (doc/mc.md), both on 6845a32, whose netlists the release commit s
      - tests/faults/pd_o1_release_unreferenced.patch puts XSH's gate on VSS in a copy.
      - Caught by row pd_overshoot_pulse: on a patched copy at typ the pd bench gives overshoot_pulse_mv
        164.3 mV (207.7 at 1.08 V) against 50, the long power-down's wakes still 4.4 mV.
+   * - R7
+     - The buffer block benches drove INP from an ideal source and integrated its current on 0.2 ns
+       samples: bufl's gate charge read 3.17 fC where the tap's 7 kOhm and a fine step give 5.25 fC
+       (row bufl_qgate, 5 fC).
+     - medium
+     - INP through rtap, the tap switch's Ron at slow (2.7, 3.3, 7 kOhm); the charge integrated by
+       ngspice on its own steps (design note "Buffer block benches: the gate charge read low"). The
+       row is then missed by the drawn bufl (signoff/pending); the class-AB bufl in progress (an FVF
+       pair whose INP device holds its current through a kick) reads 1.49 / 1.55 / 1.57 fC on the
+       branch cab, not landed.
+     - bufl_qgate with the drawn bufl: 5.17 / 5.45 / 4.90 fC at typ / slow / fast (`signoff sim` on
+       739b0a1).
