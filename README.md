@@ -161,6 +161,24 @@ reason (`signoff/pending` holds them all):
   The rows carry `out_of_reach` with those records, which signoff accepts at a release; they still
   keep the verdict at OPEN.
 
+Since that run, two things changed in how the buffer block benches measure (design note "Buffer block
+benches: the gate charge read low"; review row R7). They drive INP through the tap switch's Ron, and they
+integrate the gate charge on ngspice's own steps. The drawn bufl's charge per kick then reads 5.17 / 5.45
+/ 4.90 fC at typ / slow / fast against row bufl_qgate's 5 fC (the old bench read 3.17 fC). The row stands
+in `signoff/pending`.
+
+The class-AB issue is in progress on two branches, not merged:
+
+- **dr23:** VRHIGH's Cdec split, 10 pF on VRHIGH and 10 pF behind 1.16 kOhm. The dip from a kick from
+  VRLOW falls from 4.5 to 1.7 times VRLOW's own kick.
+- **cab:** the three class-AB buffers, drawn and SIGNOFF PASS cell by cell. Their peaks reach 200 uA
+  everywhere for bufh and bufl; bufm, with its boost limited, reaches 200 uA at typ (source) and
+  fast_cold only.
+
+Neither branch has landed, because the real-number model no longer follows the circuit: its row misses
+with the split and gives no figure with the class-AB buffers (design note "Model: VRHIGH settles twice
+as late in the model once Cdec is split").
+
 Open beside it, outside this configuration's verdict:
 
 - `signoff/ketref_core.toml`: the rows lu_b and wide_metal can't run under signoff (it refuses a
