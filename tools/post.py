@@ -265,7 +265,7 @@ def post_buffer(d, args):
     # the plan's class-AB ratio: each peak against the buffer's own quiescent current
     emit("isrc_ratio", peaks["isrc_ua"] / op["iq_ua"])
     emit("isnk_ratio", peaks["isnk_ua"] / op["iq_ua"])
-    v = waveform.read(d / "kick.wav", ["time", "vout", "iin", "vck", "qin"], min_rows=1000)
+    v = waveform.read(d / "kick.wav", ["time", "vout", "vck", "qin"], min_rows=1000)
     fig = measure.buffer_kick_figures(v["time"], v["vout"], v["qin"], v["vck"])
     print(f"# kick of {fig['kick_mv']:.1f} mV on the output")
     emit("qgate_fc", fig["qgate_fc"])

@@ -66,7 +66,6 @@ tran 0.1n $&tstop $&tstart 0.2n
 let qin = integ(-i(vin))
 linearize
 let vout = v(out)
-let iin = -i(vin)
 let vck = v(ck)
-wrdata kick.wav vout iin vck qin
+wrdata kick.wav vout vck qin
 .endc
