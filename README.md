@@ -170,7 +170,8 @@ in `signoff/pending`.
 The class-AB issue is in progress on two branches, not merged:
 
 - **dr23:** VRHIGH's Cdec split, 10 pF on VRHIGH and 10 pF behind 1.16 kOhm. The dip from a kick from
-  VRLOW falls from 4.5 to 1.7 times VRLOW's own kick.
+  VRLOW falls from 4.5 to 1.7 times VRLOW's own kick (kick bench, `signoff sim signoff/ketref.toml kick`
+  at typ, slow and fast on ce8209b's waveforms and on d2f9076).
 - **cab:** the three class-AB buffers, drawn and SIGNOFF PASS cell by cell. Their peaks reach 200 uA
   everywhere for bufh and bufl; bufm, with its boost limited, reaches 200 uA at typ (source) and
   fast_cold only.
