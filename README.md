@@ -173,8 +173,8 @@ The class-AB issue is in progress on two branches, not merged:
   VRLOW falls from 4.5 to 1.7 times VRLOW's own kick (kick bench, `signoff sim signoff/ketref.toml kick`
   at typ, slow and fast on ce8209b's waveforms and on d2f9076).
 - **cab:** the three class-AB buffers, drawn and SIGNOFF PASS cell by cell. Their peaks reach 200 uA
-  everywhere for bufh and bufl; bufm, with its boost limited, reaches 200 uA at typ (source) and
-  fast_cold only.
+  everywhere for bufh and bufl; bufm, with its boost limited, reaches 200 uA only at typ and fast
+  (source) and at fast_cold (block benches on bdec5b4, doc/attempts/bufm-class-ab-3.md on that branch).
 
 Neither branch has landed, because the real-number model no longer follows the circuit: its row misses
 with the split and gives no figure with the class-AB buffers (design note "Model: VRHIGH settles twice
