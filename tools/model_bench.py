@@ -14,6 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import measure  # noqa: E402
+import model_defaults  # noqa: E402  (reads the defaults it writes into the model)
 import post  # noqa: E402  (the block benches' reader of 'name value' files)
 import waveform  # noqa: E402
 from waveform import WaveformError  # noqa: E402
@@ -563,6 +564,33 @@ def model_power_down(c, d, p):
     return d / "pd.wav", t_en
 
 
+def defaults_error(p, curves, src):
+    """The model's shipped defaults (src, rtl/ketref_model.sv's text, as tools/model_defaults.py writes them)
+    against this run's parameters and tables, in %: each parameter's |default - run| / |run|, and each table's
+    largest |default - run| over its follower's largest |run| (a table that is zero in the run and in the
+    defaults: 0; a zero run value against a non-zero default: 100)."""
+    try:
+        params, tables = model_defaults.shipped(src)
+    except ValueError as e:
+        raise BenchError(f"rtl/ketref_model.sv: {e}") from None
+    err = {}
+    for name, run in sorted(p.items()):
+        if name not in params:
+            raise BenchError(f"rtl/ketref_model.sv has no default for the parameter {name}")
+        err[name] = (100.0 * abs(params[name] - run) / abs(run) if run != 0
+                     else (0.0 if params[name] == 0 else 100.0))
+    n = len(GRID)
+    for t, name in enumerate(model_defaults.TABLES):
+        if len(tables[name]) != 3 * n:
+            raise BenchError(f"rtl/ketref_model.sv: table {name} holds {len(tables[name])} values, {3 * n} expected")
+        for k, b in enumerate(BUFFERS):
+            run = curves[b][:, t]
+            diff = np.max(np.abs(np.array(tables[name][k * n:(k + 1) * n]) - run))
+            scale = np.max(np.abs(run))
+            err[f"{name}_{KEY[b]}"] = float(100.0 * diff / scale if scale > 0 else (0.0 if diff == 0 else 100.0))
+    return err
+
+
 # ---- the one measurement of both ------------------------------------------------------------------------
 
 def measure_kick(path):
@@ -637,6 +665,24 @@ def main():
     print(f"wake_tr_us = {pd_tr['wake_us']:.6g}")
     print(f"wake_model_us = {pd_mo['wake'] * 1e6:.6g}")
     print(f"settle_err_pct = {worst:.6g}")
+    # the shipped defaults are the typ run's (the model's comment, the datasheet): at typ, nominal, each
+    # default against this run, T_WAKE and IDD_PD against the pd bench's wake_us and idd_off_ua
+    if (env("SIGNOFF_CORNER"), env("SIGNOFF_PROCESS"), c.vdd, float(env("SIGNOFF_TEMP"))) == ("typ", "tt", 1.2, 27.0):
+        try:
+            de = defaults_error(p, curves, (ROOT / "rtl/ketref_model.sv").read_text())
+        except BenchError as e:
+            print(f"error: model: BenchError: {e}")
+            return 1
+        params = model_defaults.shipped((ROOT / "rtl/ketref_model.sv").read_text())[0]
+        off = sorted((v, k) for k, v in de.items() if v > 0.1)[::-1]
+        print(f"# defaults against this run: T_WAKE {params['T_WAKE'] * 1e6:.5g} us against wake_us "
+              f"{pd_tr['wake_us']:.5g}, IDD_PD {params['IDD_PD'] * 1e6:.5g} uA against idd_off_ua "
+              f"{pd_tr['idd_off_ua']:.5g}; above 0.1 %: " + (", ".join(f"{k} {v:.3g}" for v, k in off) or "none"))
+        print(f"defaults_t_wake_err_pct = {de['T_WAKE']:.6g}")
+        print(f"defaults_idd_pd_err_pct = {de['IDD_PD']:.6g}")
+        print(f"defaults_err_pct = {max(de.values()):.6g}")
+    else:
+        print("# defaults: compared at typ (tt, 1.2 V, 27 C) only, the corner they are written from")
     return 0
 
 

@@ -12,6 +12,20 @@ MODEL = Path("rtl/ketref_model.sv")
 TABLES = ("curve", "pole_a", "pole_b", "curve_x", "pole_x")   # curves.txt: e, then 3 columns each
 
 
+def shipped(src):
+    """The defaults that this tool writes, as they stand in the model's text src: {parameter: value} and
+    {table: [values, H then M then L]}."""
+    params = {name: float(value) for name, value in
+              re.findall(r"^\s*parameter real (\w+)\s*=\s*([-+0-9.eE]+)", src, re.M)}
+    tables = {}
+    for name in TABLES:
+        m = re.findall(rf"\b{name} = '\{{([^}}]*)\}};", src)
+        if len(m) != 1:
+            raise ValueError(f"table {name} is not in the model once")
+        tables[name] = [float(x) for x in m[0].replace("\n", " ").split(",")]
+    return params, tables
+
+
 def main(run, what):
     run = Path(run)
     params = dict(re.findall(r"^\.(\w+)\(([-+0-9.eE]+)\),?$", (run / "model_params.svh").read_text(), re.M))
