@@ -6,20 +6,20 @@ module ketref_model #(
   // explicit time step (s): PA DT and PB DT stay below 0.1 with the block benches' values
   parameter real DT        = 0.1e-9,
   // OTA in its ladder loop: VOTA = A0 (VBG + VOS_OTA - BETA VOTA)
-  parameter real A0_OTA    = 4.5660e+03,      // its open-loop gain (V/V)
-  parameter real VOS_OTA   = 1.1102e-04, // V, its input offset (the bench's MID - VBG less the finite-gain part)
+  parameter real A0_OTA    = 4.5673e+03,      // its open-loop gain (V/V)
+  parameter real VOS_OTA   = 1.1071e-04, // V, its input offset (the bench's MID - VBG less the finite-gain part)
   // VOTA's impedance to a current from VRHIGH's buffer input (the OTA's loop, the ladder's Cu chain):
   // Z = (B0 + B1 u + B2 u^2 + B3 u^3) / (A0 + A1 u + A2 u^2 + A3 u^3 + u^4) Ohm, u = s Z_T; a
   // resonance near 14 MHz at typ, which the buffer's kick-back rings (defaults: fit at typ)
   parameter real Z_T       = 1.0000e-08,   // s
-  parameter real Z_B0      = 5.7267e-02,
-  parameter real Z_B1      = 1.7680e+01,
-  parameter real Z_B2      = 3.5708e+02,
-  parameter real Z_B3      = 9.1500e+02,
-  parameter real Z_A0      = 3.1128e-03,
-  parameter real Z_A1      = 6.7086e-02,
-  parameter real Z_A2      = 9.1768e-01,
-  parameter real Z_A3      = 4.6559e-01,
+  parameter real Z_B0      = 5.7673e-02,
+  parameter real Z_B1      = 1.7529e+01,
+  parameter real Z_B2      = 3.5593e+02,
+  parameter real Z_B3      = 9.1434e+02,
+  parameter real Z_A0      = 3.0995e-03,
+  parameter real Z_A1      = 6.6823e-02,
+  parameter real Z_A2      = 9.1853e-01,
+  parameter real Z_A3      = 4.6444e-01,
   // ladder: four units Ra (VOTA-T06), Rb (T06-MID), Rc (MID-T02), Rd (T02-BOT) and their ratios
   parameter real RU        = 1.2506e+04,   // Ohm, mean unit (sets the tap's source resistance and its current)
   parameter real BETA      = 5.0000e-01,       // MID / VOTA = (Rc + Rd) / (Ra + Rb + Rc + Rd)
@@ -45,7 +45,7 @@ module ketref_model #(
   parameter real IQ_H      = 6.8062e-05,
   parameter real IQ_M      = 6.3542e-05,
   parameter real IQ_L      = 5.5789e-05,
-  parameter real IQ_OTA    = 2.8372e-05,
+  parameter real IQ_OTA    = 2.9690e-05,
   parameter real IQ_BIAS   = 5.0381e-06,
   parameter real IQ_TMUX   = 1.3109e-05,
   parameter real IBIAS_NOM = 5.0e-6,    // the mirrors scale every block current with IBIAS
@@ -90,8 +90,8 @@ module ketref_model #(
   // every reference is within 0.2 mV (row 3's band) of its settled value: the power-down bench's
   // (benches/pd.sp) idd_off_ua and wake_us at the corner, the worst of its two O1 starts and two wakes.
   // The wake is VOTA's exponential approach (below), without the transistors' overshoot
-  parameter real IDD_PD    = 1.2497e-07,
-  parameter real T_WAKE    = 4.3233e-06,
+  parameter real IDD_PD    = 1.5319e-07,
+  parameter real T_WAKE    = 5.8320e-06,
   // the tables, one row a point of the 12.5 mV grid from -100 to +100 mV: e (V); I(e) of H, M, L (A,
   // sourced out of OUT positive, OUT held, from the buffer block benches); PA(e) of H, M, L; PB(e) of H,
   // M, L (rad/s); X(e) of H, M, L (A); PX(e) of H, M, L (rad/s); "" keeps the typ tables below
@@ -225,7 +225,7 @@ module ketref_model #(
     int fd, n, j;
     real e, ih, im, il, pah, pam, pal, pbh, pbm, pbl, xh, xm, xl, pxh, pxm, pxl;
     if (CURVE_FILE == "") begin
-      // the model bench's tables at typ (tt, 1.2 V, 27 C): model --corner typ, build/h/model_typ1 (bench of 7f61ca2)
+      // the model bench's tables at typ (tt, 1.2 V, 27 C): model --corner typ --samples 0, netlists of 92cf7cb
       curve = '{-1.0675e-04, -1.0289e-04, -9.7311e-05, -8.9226e-05, -7.7486e-05, -6.0537e-05, -3.8986e-05, -1.8246e-05,
                 0.0000e+00, 1.8103e-05, 3.8467e-05, 5.9322e-05, 7.5186e-05, 8.5795e-05, 9.2937e-05, 9.7819e-05,
                 1.0119e-04, -8.8204e-05, -8.3004e-05, -7.6107e-05, -6.7290e-05, -5.6534e-05, -4.4021e-05, -3.0131e-05,

@@ -167,6 +167,13 @@ integrate the gate charge on ngspice's own steps. The drawn bufl's charge per ki
 / 4.90 fC at typ / slow / fast against row bufl_qgate's 5 fC (the old bench read 3.17 fC). The row stands
 in `signoff/pending`.
 
+A row added since that run, model_defaults, holds the model's shipped defaults (the ones a chip's
+simulation at typ runs on) to the model bench's typ run within 1%: 0.0047% at typ (`signoff sim
+signoff/ketref.toml model --corner typ --samples 0` on the netlists of 92cf7cb; design note "Model: the
+shipped defaults predated the wake-up"). At its defaults the model's references are within 0.2 mV
+5.85 us after EN rises, the transistors' 5.83 us (T_WAKE is the pd bench's wake_us), and it draws
+0.153 uA with EN low (IDD_PD).
+
 The class-AB issue is in progress on two branches, not merged:
 
 - **dr23:** VRHIGH's Cdec split, 10 pF on VRHIGH and 10 pF behind 1.16 kOhm. The dip from a kick from

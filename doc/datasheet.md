@@ -579,8 +579,11 @@ Icarus, and measures both with the same Python (tools/measure.py settling_times)
 kicked reference's time to settle within 0.2 mV of its idle value; settle_err_pct is the worst
 |t_model - t_transistors| / t_transistors. It also prints each reference's error against nominal and
 the supply current, the model's beside the transistors'. The row "Settling time of the real-number
-model" above holds its figures; the model's typ defaults are the bench's typ run (written by
-tools/model_defaults.py). Not modelled: the coupling of bufm's and bufl's kick-back into T06 and MID,
+model" above holds its figures. The model's typ defaults, the ones a chip's simulation at typ runs on,
+are the bench's typ run (written by tools/model_defaults.py); at typ the bench compares each default
+with its own run, T_WAKE and IDD_PD with the pd bench's wake_us and idd_off_ua, and the row
+"Real-number model: its shipped defaults against the model bench's typ run" holds the worst parameter
+or table entry within 1%. Not modelled: the coupling of bufm's and bufl's kick-back into T06 and MID,
 and the OTA's slow response to VBG.
 
 ### The controller's layout (flow/)
