@@ -6,8 +6,8 @@ filed on their own after it, DR11 to DR15 of the second round, DR16, DR18, DR21 
 review of 68262c5 (R1) and what the modes' step found itself (R2), for each crossing or run that broke
 a block or missed a row (X1 to X8), for the model's agreement (M1 to M4), for the planted faults added
 with the model, the controller and the power-down (P1 to P4), and for the faults that the layout and
-the flow found in the tools (T1 to T3), the review of 9f261b5 (R3 to R6), and the block benches' gate charge
-(R7). DR21, DR24, M3, M4, P4 and R7 quote their own runs, named in each; R3 to R6 quote "the step's run", ``signoff run
+the flow found in the tools (T1 to T3), the review of 9f261b5 (R3 to R6), the block benches' gate charge
+(R7), and the datasheet's own faults (D1). DR21, DR24, M3, M4, P4 and R7 quote their own runs, named in each; R3 to R6 quote "the step's run", ``signoff run
 signoff/ketref.toml`` in ``.ci/run`` on a clean clone of ce8209b (SIGNOFF FAIL on the fault of DR9, since aimed anew);
 the other rows DR16 to M2 and P3 quote "the modes' run":
 ``signoff run signoff/ketref.toml`` on a clean clone of 7befad1 (the run ``.ci/run`` makes), and
@@ -460,3 +460,9 @@ is ``make mc`` (doc/mc.md), both on 6845a32, whose netlists the release commit s
      - Rewritten by tools/model_defaults.py; design note "Model: the shipped defaults predated the
        wake-up".
      - Row model_defaults at typ: 25.87 % before, 0.0047 % after.
+   * - D1
+     - The datasheet allowed conversions during a reference read; the tester's 100 pF then makes the
+       read reference miss row 3.
+     - low
+     - The datasheet (Test port and modes) forbids it.
+     - Documents only; no bench kicks during a read.

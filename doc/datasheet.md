@@ -251,10 +251,12 @@ the offset test (R = 0) reads a buffer's offset, the reference read (R = 1) read
    difference.
 
 While a buffer is in the offset test, its reference carries the forced voltage plus its offset, so the
-SAR must not convert. In the reference read every reference keeps working. In normal mode ATEST_F and
-ATEST_S may be left unbonded or held anywhere from VSS to VDD by a tester channel (about 100 Ohm): the
-off sense and force paths' middle nodes are held by small followers of their own reference, so the
-pad's leakage is not drawn from the reference (DR18; the row "Pads held at a rail" in the results).
+SAR must not convert. The SAR must not convert during a reference read either, because the tester's
+capacitance on ATEST_S loads the read reference through the sense path, so that reference misses row 3
+after a DAC kick. In normal mode ATEST_F and ATEST_S may be left unbonded or held anywhere from VSS to
+VDD by a tester channel (about 100 Ohm): the off sense and force paths' middle nodes are held by small
+followers of their own reference, so the pad's leakage is not drawn from the reference (DR18; the row
+"Pads held at a rail" in the results).
 
 ### Power-down
 
