@@ -455,11 +455,11 @@ is ``make mc`` (doc/mc.md), both on 6845a32, whose netlists the release commit s
      - bufl_qgate with the drawn bufl: 5.17 / 5.45 / 4.90 fC at typ / slow / fast (`signoff sim` on
        739b0a1).
    * - M4
-     - The model's shipped defaults predated the wake-up: T_WAKE 4.32 us, the pd bench 5.83.
+     - Shipped model defaults predated the wake-up: T_WAKE 4.32 us, the pd bench 5.83.
      - medium
      - Rewritten by tools/model_defaults.py; design note "Model: the shipped defaults predated the
        wake-up".
-     - Row model_defaults at typ: 25.87 % before, 0.0047 % after.
+     - Row model_defaults: 25.87 % on bb7acbd, 0.0047 % on 5be2479 (.ci/run).
    * - D1
      - The datasheet allowed conversions during a reference read; the tester's 100 pF then makes the
        read reference miss row 3.

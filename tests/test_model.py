@@ -227,21 +227,21 @@ def test_split_cdec_takes_the_first_share_and_keeps_charge(tmp_path):
 
 
 def shipped_as_run():
-    """rtl/ketref_model.sv's text, its defaults, and a run that equals them: some parameters (a zero one
+    """rtl/ketref_model.sv's defaults, and a run that equals them: some parameters (a zero one
     among them) and every table as the bench's curves, one column a table."""
-    src = (ROOT / "rtl/ketref_model.sv").read_text()
-    params, tables = model_defaults.shipped(src)
+    shipped = model_defaults.shipped((ROOT / "rtl/ketref_model.sv").read_text())
+    params, tables = shipped
     p = {k: params[k] for k in ("T_WAKE", "IDD_PD", "VOS_H", "RDEC_M", "Z_B0")}
     n = len(model_bench.GRID)
     curves = {b: np.column_stack([tables[t][k * n:(k + 1) * n] for t in model_defaults.TABLES])
               for k, b in enumerate(model_bench.BUFFERS)}
-    return src, p, curves
+    return shipped, p, curves
 
 
 def test_defaults_equal_to_the_run_give_zero():
-    src, p, curves = shipped_as_run()
+    shipped, p, curves = shipped_as_run()
     assert p["RDEC_M"] == 0
-    err = model_bench.defaults_error(p, curves, src)
+    err = model_bench.defaults_error(p, curves, shipped)
     assert len(err) == len(p) + 3 * len(model_defaults.TABLES)
     assert max(err.values()) == 0
 
@@ -249,18 +249,18 @@ def test_defaults_equal_to_the_run_give_zero():
 def test_a_stale_default_shows_against_the_run():
     """A run whose wake-up is 35 % longer than the shipped T_WAKE: the default is 25.9 % short of it; a
     table entry moved by 2 % of its follower's largest value: 2 %; the others stay at zero."""
-    src, p, curves = shipped_as_run()
+    shipped, p, curves = shipped_as_run()
     p["T_WAKE"] *= 1.35
     col = model_defaults.TABLES.index("curve")
     curves["bufm"][3, col] += 0.02 * np.max(np.abs(curves["bufm"][:, col]))
-    err = model_bench.defaults_error(p, curves, src)
+    err = model_bench.defaults_error(p, curves, shipped)
     assert err["T_WAKE"] == pytest.approx(100 * 0.35 / 1.35, rel=1e-9)
     assert err["curve_M"] == pytest.approx(2.0, rel=1e-6)
     assert [k for k, v in err.items() if v > 0] == ["T_WAKE", "curve_M"]
 
 
 def test_a_run_parameter_without_a_default_fails():
-    src, p, curves = shipped_as_run()
+    shipped, p, curves = shipped_as_run()
     p["NOT_IN_MODEL"] = 1.0
     with pytest.raises(model_bench.BenchError):
-        model_bench.defaults_error(p, curves, src)
+        model_bench.defaults_error(p, curves, shipped)

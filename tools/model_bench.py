@@ -564,15 +564,13 @@ def model_power_down(c, d, p):
     return d / "pd.wav", t_en
 
 
-def defaults_error(p, curves, src):
-    """The model's shipped defaults (src, rtl/ketref_model.sv's text, as tools/model_defaults.py writes them)
-    against this run's parameters and tables, in %: each parameter's |default - run| / |run|, and each table's
-    largest |default - run| over its follower's largest |run| (a table that is zero in the run and in the
-    defaults: 0; a zero run value against a non-zero default: 100)."""
-    try:
-        params, tables = model_defaults.shipped(src)
-    except ValueError as e:
-        raise BenchError(f"rtl/ketref_model.sv: {e}") from None
+def defaults_error(p, curves, shipped):
+    """The model's shipped defaults (shipped: model_defaults.shipped() of rtl/ketref_model.sv, the parameters
+    and tables that tools/model_defaults.py writes) against this run's parameters and tables, in %: each
+    parameter's |default - run| / |run|, and each table's largest |default - run| over its follower's largest
+    |run| (a table that is zero in the run and in the defaults: 0; a zero run value against a non-zero
+    default: 100)."""
+    params, tables = shipped
     err = {}
     for name, run in sorted(p.items()):
         if name not in params:
@@ -636,6 +634,16 @@ def main():
         mo = measure_kick(dm / "kick.wav")
         worst, errs = measure.settle_error_pct(mo["rows"], tr["rows"])
         pd_tr, pd_mo = runs["pd"][2], measure_power_down(*model_power_down(c, dm, p))
+        # the shipped defaults are the typ run's (the model's comment, the datasheet): at typ, nominal, each
+        # default against this run, T_WAKE and IDD_PD against the pd bench's wake_us and idd_off_ua
+        at_typ = (env("SIGNOFF_CORNER"), env("SIGNOFF_PROCESS"), c.vdd, float(env("SIGNOFF_TEMP"))) \
+            == ("typ", "tt", 1.2, 27.0)
+        if at_typ:
+            try:
+                shipped = model_defaults.shipped((ROOT / "rtl/ketref_model.sv").read_text())
+            except ValueError as e:
+                raise BenchError(f"rtl/ketref_model.sv: {e}") from None
+            de = defaults_error(p, curves, shipped)
     except (BenchError, WaveformError, OSError, KeyError, subprocess.SubprocessError) as e:
         print(f"error: model: {type(e).__name__}: {e}")
         print("\n".join(NOTES))
@@ -665,18 +673,10 @@ def main():
     print(f"wake_tr_us = {pd_tr['wake_us']:.6g}")
     print(f"wake_model_us = {pd_mo['wake'] * 1e6:.6g}")
     print(f"settle_err_pct = {worst:.6g}")
-    # the shipped defaults are the typ run's (the model's comment, the datasheet): at typ, nominal, each
-    # default against this run, T_WAKE and IDD_PD against the pd bench's wake_us and idd_off_ua
-    if (env("SIGNOFF_CORNER"), env("SIGNOFF_PROCESS"), c.vdd, float(env("SIGNOFF_TEMP"))) == ("typ", "tt", 1.2, 27.0):
-        try:
-            de = defaults_error(p, curves, (ROOT / "rtl/ketref_model.sv").read_text())
-        except BenchError as e:
-            print(f"error: model: BenchError: {e}")
-            return 1
-        params = model_defaults.shipped((ROOT / "rtl/ketref_model.sv").read_text())[0]
+    if at_typ:
         off = sorted((v, k) for k, v in de.items() if v > 0.1)[::-1]
-        print(f"# defaults against this run: T_WAKE {params['T_WAKE'] * 1e6:.5g} us against wake_us "
-              f"{pd_tr['wake_us']:.5g}, IDD_PD {params['IDD_PD'] * 1e6:.5g} uA against idd_off_ua "
+        print(f"# defaults against this run: T_WAKE {shipped[0]['T_WAKE'] * 1e6:.5g} us against wake_us "
+              f"{pd_tr['wake_us']:.5g}, IDD_PD {shipped[0]['IDD_PD'] * 1e6:.5g} uA against idd_off_ua "
               f"{pd_tr['idd_off_ua']:.5g}; above 0.1 %: " + (", ".join(f"{k} {v:.3g}" for v, k in off) or "none"))
         print(f"defaults_t_wake_err_pct = {de['T_WAKE']:.6g}")
         print(f"defaults_idd_pd_err_pct = {de['IDD_PD']:.6g}")
