@@ -12,14 +12,22 @@ MODEL = Path("rtl/ketref_model.sv")
 TABLES = ("curve", "pole_a", "pole_b", "curve_x", "pole_x")   # curves.txt: e, then 3 columns each
 
 
+# Where the defaults stand in the model's text, for the writer (main) and the reader (shipped) alike
+def param_re(name):
+    return rf"(?P<head>parameter real (?P<name>{name})\s*=\s*)(?P<value>[-+0-9.eE]+)"
+
+
+def table_re(name):
+    return rf"(?P<head>\b{name} = '\{{)(?P<values>[^}}]*)(?P<tail>\}};)"
+
+
 def shipped(src):
     """The defaults that this tool writes, as they stand in the model's text src: {parameter: value} and
     {table: [values, H then M then L]}."""
-    params = {name: float(value) for name, value in
-              re.findall(r"^\s*parameter real (\w+)\s*=\s*([-+0-9.eE]+)", src, re.M)}
+    params = {m["name"]: float(m["value"]) for m in re.finditer(param_re(r"\w+"), src)}
     tables = {}
     for name in TABLES:
-        m = re.findall(rf"\b{name} = '\{{([^}}]*)\}};", src)
+        m = [t["values"] for t in re.finditer(table_re(name), src)]
         if len(m) != 1:
             raise ValueError(f"table {name} is not in the model once")
         tables[name] = [float(x) for x in m[0].replace("\n", " ").split(",")]
@@ -34,14 +42,14 @@ def main(run, what):
         sys.exit(f"model_defaults: {run} holds no model bench run (17 rows of 16 numbers, named parameters)")
     src = MODEL.read_text()
     for name, value in params.items():
-        src, n = re.subn(rf"(parameter real {name}\s*=\s*)[-+0-9.eE]+", rf"\g<1>{float(value):.4e}", src)
+        src, n = re.subn(param_re(name), rf"\g<head>{float(value):.4e}", src)
         if n != 1:
             sys.exit(f"model_defaults: parameter {name} is not in {MODEL} once")
     for t, name in enumerate(TABLES):
         values = [r[1 + 3 * t + k] for k in range(3) for r in rows]          # H, then M, then L
         lines = [", ".join(f"{v:.4e}" for v in values[i:i + 8]) for i in range(0, len(values), 8)]
         body = (",\n" + " " * 16).join(lines)
-        src, n = re.subn(rf"({name} = '\{{)[^}}]*(\}};)", lambda m: m.group(1) + body + m.group(2), src)
+        src, n = re.subn(table_re(name), lambda m: m["head"] + body + m["tail"], src)
         if n != 1:
             sys.exit(f"model_defaults: table {name} is not in {MODEL} once")
     src, n = re.subn(r"(      // the model bench's tables at typ \(tt, 1\.2 V, 27 C\)).*", lambda m: m.group(1) + ": " + what, src)
