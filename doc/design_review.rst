@@ -459,7 +459,7 @@ is ``make mc`` (doc/mc.md), both on 6845a32, whose netlists the release commit s
      - medium
      - Rewritten by tools/model_defaults.py; design note "Model: the shipped defaults predated the
        wake-up".
-     - Row model_defaults: 25.87 % on bb7acbd, 0.0047 % on 5be2479 (.ci/run).
+     - Row model_defaults: 25.87 % on bb7acbd, 0.0047 % on f51b82b (.ci/run).
    * - D1
      - The datasheet allowed conversions during a reference read; the tester's 100 pF then makes the
        read reference miss row 3.
